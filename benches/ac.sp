@@ -1,0 +1,29 @@
+ac: differential transimpedance of the front end, trim code 15
+* ----------------------------------------------------------------------------
+* ac.sp: bandwidth and high-pass corner, parameter iamb
+* ----------------------------------------------------------------------------
+.include benches/cells.inc
+
+.param code_a=15 code_b=15 dac=0 sel=0 test=0 test_end=1
+.param iamb_a={iamb} iamb_b={iamb}
+.include benches/frontend.inc
+
+isignal vdd ina dc 0 ac 1
+
+.include benches/onarx_dut.inc
+
+
+.control
+* first pass: follow the ambient current up from the dark operating point
+dc vscale 0 1 0.05
+set filetype=ascii
+write continuation.raw all
+shell python3 $ROOT/onarx/continuation.py run.sp continuation.raw
+source pass2.sp
+quit
+echo second pass
+ac dec 40 10 100meg
+let zt = abs(v(outp) - v(outn))
+wrdata ac.txt zt
+.endc
+.end

@@ -1,0 +1,42 @@
+ambient: signal at the output with and without 20 uA of ambient light
+* ----------------------------------------------------------------------------
+* ambient.sp: dev_db, 200 nA pp at 100 kHz on ina
+* ----------------------------------------------------------------------------
+.include benches/cells.inc
+
+.param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1
+.param iamb=20u iamb_a=20u iamb_b=20u
+.include benches/frontend.inc
+
+isignal vdd ina dc 0 sin(0 100n 100k)
+
+.include benches/onarx_dut.inc
+
+
+.control
+option method=gear reltol=1e-4
+
+* dark run from its own operating point
+alter vscale dc=0
+save outp outn
+tran 10n 60u 0 20n
+let vod = v(outp) - v(outn)
+wrdata ambient_0.txt vod
+
+* first pass: follow the ambient current up from the dark operating point
+alter vscale dc=1
+save all
+dc vscale 0 1 0.05
+set filetype=ascii
+write continuation.raw all
+shell python3 $ROOT/onarx/continuation.py run.sp continuation.raw
+source pass2.sp
+quit
+echo second pass
+option method=gear reltol=1e-4
+save outp outn
+tran 10n 60u 0 20n
+let vod = v(outp) - v(outn)
+wrdata ambient_20.txt vod
+.endc
+.end

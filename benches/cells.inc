@@ -1,0 +1,10 @@
+* ----------------------------------------------------------------------------
+* cells.inc: the front end's blocks and top level
+* ----------------------------------------------------------------------------
+.include circuits/bias_mirror.sp
+.include circuits/tia_half.sp
+.include circuits/dcr_integrator.sp
+.include circuits/output_stage.sp
+.include circuits/test_dac.sp
+.include circuits/level_shifter.sp
+.include circuits/onarx.sp

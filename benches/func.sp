@@ -1,0 +1,32 @@
+func: Manchester data over 20 uA of ambient light on both inputs
+* ----------------------------------------------------------------------------
+* func.sp: eye_mv of 1 Mb/s Manchester PRBS-7, 200 nA pp on ina
+* ----------------------------------------------------------------------------
+* The signal sits at its mean before the data starts, so the operating
+* point holds the data mean.
+.include benches/cells.inc
+
+.param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1
+.param iamb=20u iamb_a=20u iamb_b=20u
+.include benches/frontend.inc
+.include benches/data/manchester_prbs7.inc
+
+.include benches/onarx_dut.inc
+
+
+.control
+* first pass: follow the ambient current up from the dark operating point
+dc vscale 0 1 0.05
+set filetype=ascii
+write continuation.raw all
+shell python3 $ROOT/onarx/continuation.py run.sp continuation.raw
+source pass2.sp
+quit
+echo second pass
+option method=gear reltol=1e-4
+save outp outn
+tran 10n 138u 0 20n
+let vod = v(outp) - v(outn)
+wrdata func.txt vod
+.endc
+.end

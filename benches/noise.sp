@@ -1,0 +1,34 @@
+noise: input-referred noise of the front end, no ambient
+* ----------------------------------------------------------------------------
+* noise.sp: in_rms_na from 1 kHz to 2 MHz, and the rppd noise check
+* ----------------------------------------------------------------------------
+* The photodiode current source is noiseless, so its shot noise is left out.
+* A lone rppd and an ideal resistor are run through .noise first: for a
+* resistor that makes thermal noise, output times input noise density is
+* 4kT whatever its value, so the two products must agree.
+.include benches/cells.inc
+
+.param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1
+.param iamb=0 iamb_a=0 iamb_b=0
+.include benches/frontend.inc
+
+isignal vdd ina dc 0 ac 1
+
+.include benches/onarx_dut.inc
+
+
+* ---------------------------------------------------------------- resistor check
+xrcheck rcheck 0 0 rppd w=2u l=12.9u
+icheck 0 rcheck dc 0 ac 1
+rideal ideal 0 10k
+iideal 0 ideal dc 0 ac 1
+
+.control
+noise v(rcheck) icheck dec 10 1k 1meg
+wrdata rppd_noise.txt noise1.onoise_spectrum noise1.inoise_spectrum
+noise v(ideal) iideal dec 10 1k 1meg
+wrdata ideal_noise.txt noise3.onoise_spectrum noise3.inoise_spectrum
+noise v(outp,outn) isignal dec 20 500 4meg
+wrdata noise.txt noise5.inoise_spectrum
+.endc
+.end

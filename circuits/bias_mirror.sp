@@ -1,0 +1,105 @@
+* ----------------------------------------------------------------------------
+* bias_mirror.sp: bias currents, vref string and sink replica
+* ----------------------------------------------------------------------------
+
+.subckt bias_mirror iref vref vref_dcr vrep ib_tia_a ib_tia_b ib_dcr_a ib_dcr_b ib_out ib_dac vdd vss
+
+* ============================================================================
+* NMOS reference, 0.2 uA units
+* ============================================================================
+* Every mirror device has 0.35 V of rppd degeneration, which cuts the effect
+* of threshold mismatch on ib_dac about fivefold. The resistor in series with
+* iref lifts the cascode gates 0.25 V above gn (wide-swing cascode without an
+* extra branch).
+*
+* xmclamp bounds the voltage across xrcas during the operating-point search.
+* Without it the r3_cmc resistor absorbs the whole compliance of the iref
+* source and ngspice settles on a false solution near -1e16 V. The clamp stays
+* below threshold in operation, and its current ends in gn anyway.
+
+xrcas    iref      gn     vss    rppd         w=1u   l=97u          ; 25 kOhm x 10 uA gives the 0.25 V cascode lift
+xmclamp  iref      iref   gn     vss  sg13_hv_nmos  w=1u   l=8u     ; off in operation, minimum useful size
+xmcref   gn        iref   cref   vss  sg13_hv_nmos  w=4u   l=2u  m=50   ; gm/ID 22, ID/W 0.05 uA/um from the L = 2 um table
+xmref    cref      gn     sref   vss  sg13_hv_nmos  w=12u  l=8u  m=50   ; gm/ID 19, ID/W 0.017 uA/um from the L = 8 um table
+xrref    sref      vss    vss    rppd         w=4u   l=539.8u       ; 35 kOhm, 4 um wide to keep its mismatch below ib_dac's
+
+* ============================================================================
+* NMOS outputs
+* ============================================================================
+
+* ib_tia_a, 10 uA
+xmctia1  ib_tia_a  iref   ctia1  vss  sg13_hv_nmos  w=4u   l=2u  m=50   ; reference cascode density
+xmtia1   ctia1     gn     stia1  vss  sg13_hv_nmos  w=12u  l=8u  m=50   ; 50 units
+xrtia1   stia1     vss    vss    rppd         w=1u   l=136u         ; 35 kOhm
+
+* ib_tia_b, 10 uA
+xmctia2  ib_tia_b  iref   ctia2  vss  sg13_hv_nmos  w=4u   l=2u  m=50   ; reference cascode density
+xmtia2   ctia2     gn     stia2  vss  sg13_hv_nmos  w=12u  l=8u  m=50   ; 50 units
+xrtia2   stia2     vss    vss    rppd         w=1u   l=136u         ; 35 kOhm
+
+* ib_out, 20 uA
+xmcout   ib_out    iref   cout   vss  sg13_hv_nmos  w=4u   l=2u  m=100  ; reference cascode density
+xmout    cout      gn     sout   vss  sg13_hv_nmos  w=12u  l=8u  m=100  ; 100 units
+xrout    sout      vss    vss    rppd         w=1u   l=67.8u        ; 17.5 kOhm
+
+* ib_dcr_a, 1 uA
+xmcdcr1  ib_dcr_a  iref   cdcr1  vss  sg13_hv_nmos  w=4u   l=2u  m=5    ; reference cascode density
+xmdcr1   cdcr1     gn     sdcr1  vss  sg13_hv_nmos  w=12u  l=8u  m=5    ; 5 units
+xrdcr1   sdcr1     vss    vss    rppd         w=1u   l=1362u        ; 350 kOhm
+
+* ib_dcr_b, 1 uA
+xmcdcr2  ib_dcr_b  iref   cdcr2  vss  sg13_hv_nmos  w=4u   l=2u  m=5    ; reference cascode density
+xmdcr2   cdcr2     gn     sdcr2  vss  sg13_hv_nmos  w=12u  l=8u  m=5    ; 5 units
+xrdcr2   sdcr2     vss    vss    rppd         w=1u   l=1362u        ; 350 kOhm
+
+* ib_dac, 0.8 uA
+* The DAC full scale follows this current directly. Its 384 um2 of gate and
+* 1700 um2 of resistor give about 0.1 % sigma against iref.
+xmcdac   ib_dac    iref   cdac   vss  sg13_hv_nmos  w=4u   l=2u  m=4    ; reference cascode density
+xmdac    cdac      gn     sdac   vss  sg13_hv_nmos  w=12u  l=8u  m=4    ; 4 units
+xrdac    sdac      vss    vss    rppd         w=1u   l=1703u        ; 437.5 kOhm
+
+* PMOS mirror feed, 2 uA
+xmcfeed  pgate     iref   cfeed  vss  sg13_hv_nmos  w=4u   l=2u  m=10   ; reference cascode density
+xmfeed   cfeed     gn     sfeed  vss  sg13_hv_nmos  w=12u  l=8u  m=10   ; 10 units
+xrfeed   sfeed     vss    vss    rppd         w=1u   l=681u         ; 175 kOhm
+
+* ============================================================================
+* PMOS mirror, 1 uA units
+* ============================================================================
+
+xmpin    pgate     pgate  vdd    vdd  sg13_hv_pmos  w=12u  l=8u  m=2    ; gm/ID 8, ID/W 0.083 uA/um from the L = 8 um table
+xmpref   vref_dcr  pgate  vdd    vdd  sg13_hv_pmos  w=12u  l=8u  m=10   ; gm/gds 3200 holds the Vds error near 0.3 %
+xmprep   vrep      pgate  vdd    vdd  sg13_hv_pmos  w=12u  l=8u  m=1    ; 1 uA pedestal
+
+* ============================================================================
+* vref string, 10 kOhm units
+* ============================================================================
+
+xs1      vref      s1     vss    rppd         w=2u   l=77u          ; 10 kOhm
+xs2      s1        s2     vss    rppd         w=2u   l=77u          ; 10 kOhm
+xs3      s2        s3     vss    rppd         w=2u   l=77u          ; 10 kOhm
+xs4      s3        s4     vss    rppd         w=2u   l=77u          ; 10 kOhm
+xs5      s4        s5     vss    rppd         w=2u   l=77u          ; 10 kOhm
+xs6      s5        s6     vss    rppd         w=2u   l=77u          ; 10 kOhm
+xs7      s6        s7     vss    rppd         w=2u   l=77u          ; 10 kOhm
+xs8      s7        s8     vss    rppd         w=2u   l=77u          ; 10 kOhm
+xs9      s8        s9     vss    rppd         w=2u   l=77u          ; 10 kOhm
+xs10     s9        s10    vss    rppd         w=2u   l=77u          ; 10 kOhm
+xs11     s10       s11    vss    rppd         w=2u   l=77u          ; 10 kOhm
+xs12     s11       vss    vss    rppd         w=2u   l=77u          ; 10 kOhm
+xs13     vref_dcr  vref   vss    rppd         w=2u   l=77u          ; 10 kOhm, 100 mV above vref
+
+* decoupling
+xcref    vref      vss           cap_cmim     w=100u l=100u         ; 15 pF
+xcdcr    vref_dcr  vss           cap_cmim     w=100u l=100u         ; 15 pF
+
+* ============================================================================
+* TIA input sink replica
+* ============================================================================
+
+xmrep    vrep      vrep   srep   vss  sg13_hv_nmos  w=10u  l=2u         ; copy of the tia_half sink
+xrrep    srep      vss    vss    rppd         w=1u   l=96u          ; 25 kOhm, copy of the sink degeneration
+xcrep    vrep      vss           cap_cmim     w=52u  l=52u          ; 4 pF
+
+.ends bias_mirror

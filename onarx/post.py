@@ -1,0 +1,126 @@
+# ----------------------------------------------------------------------------
+# post.py: figures of each bench from the data its deck wrote
+# ----------------------------------------------------------------------------
+"""Print a bench's figures as `name = value` from the files in a run folder.
+
+    python3 -m onarx.post BENCH [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR.  Any missing or garbled file is an error
+with a non-zero exit.
+"""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from onarx import measure
+from onarx.measure import MeasurementError
+
+SIGNAL_HZ = 100e3
+CHIP_TIME = 0.5e-6
+FUNC_START = 10e-6
+
+
+def ac(folder):
+    freq, (zt,) = measure.read_wrdata(folder / "ac.txt", 1)
+    band = measure.passband(freq, zt)
+    if band["lower_hz"] is None:
+        raise MeasurementError("no high-pass corner below the reference")
+    return {"zt_100k_kohm": band["reference"] / 1e3,
+            "bw_mhz": band["upper_hz"] / 1e6,
+            "hp_khz": band["lower_hz"] / 1e3}
+
+
+def noise(folder):
+    freq, (density,) = measure.read_wrdata(folder / "noise.txt", 1)
+    _, (out_rppd, in_rppd) = measure.read_wrdata(folder / "rppd_noise.txt", 2)
+    _, (out_ideal, in_ideal) = measure.read_wrdata(folder / "ideal_noise.txt", 2)
+    ratio = float(np.median(out_rppd * in_rppd / (out_ideal * in_ideal)))
+    return {"rppd_noise_ratio": ratio,
+            "in_rms_na": measure.integrated_noise(freq, density, 1e3, 2e6) * 1e9}
+
+
+def stab(folder):
+    figures = {"tia_pm_deg": [], "dcr_pm_deg": []}
+    for half in ("a", "b"):
+        for code in (0, 15):
+            name = f"{half}{code}"
+            freq, (vin_re, vin_im, vref_re, vref_im) = measure.read_wrdata(
+                folder / f"tia_{name}.txt", 4)
+            loop = measure.input_loop_gain(vin_re + 1j * vin_im, vref_re + 1j * vref_im)
+            figures["tia_pm_deg"].append(measure.phase_margin(freq, loop))
+            freq, (vx_re, vx_im, vy_re, vy_im) = measure.read_wrdata(folder / f"dcrv_{name}.txt", 4)
+            freq_i, (i_re, i_im) = measure.read_wrdata(folder / f"dcri_{name}.txt", 2)
+            if not np.array_equal(freq, freq_i):
+                raise MeasurementError(f"probe runs of {name} are not on one sweep")
+            loop = measure.tian_loop_gain(vx_re + 1j * vx_im, vy_re + 1j * vy_im,
+                                          i_re + 1j * i_im)
+            figures["dcr_pm_deg"].append(measure.phase_margin(freq, loop))
+    return figures
+
+
+def ambient(folder):
+    amplitudes = []
+    for name in ("ambient_0.txt", "ambient_20.txt"):
+        time, (vod,) = measure.read_wrdata(folder / name, 1)
+        amplitudes.append(measure.sine_amplitude(time, vod, SIGNAL_HZ,
+                                                 time[-1] - 30e-6, time[-1]))
+    if min(amplitudes) <= 0:
+        raise MeasurementError("no signal at the output")
+    return {"amp_0ua_mv": amplitudes[0] * 1e3, "amp_20ua_mv": amplitudes[1] * 1e3,
+            "dev_db": abs(20 * math.log10(amplitudes[1] / amplitudes[0]))}
+
+
+def power(folder):
+    time, (i_vdd, i_vddd, vdd, vddd) = measure.read_wrdata(folder / "power.txt", 4)
+    watts = measure.average_power(time, [(i_vdd, float(vdd[-1])), (i_vddd, float(vddd[-1]))],
+                                  time[-1] - 5e-6, time[-1])
+    return {"power_mw": watts * 1e3}
+
+
+def func(folder):
+    time, (vod,) = measure.read_wrdata(folder / "func.txt", 1)
+    chips = measure.manchester(measure.prbs7())
+    height = measure.eye_height(time, vod, chips, CHIP_TIME, FUNC_START)
+    return {"eye_mv": height * 1e3}
+
+
+def dac(folder):
+    table = measure.read_table(folder / "dac.txt", 3)
+    if not np.array_equal(table[:, 0], np.arange(measure.DAC_CODES)):
+        raise MeasurementError("dac.txt must hold codes 0 to 31 in order")
+    figures = {}
+    for column in (1, 2):
+        for name, value in measure.dac_figures(table[:, column]).items():
+            figures.setdefault(name, []).append(value)
+    return figures
+
+
+BENCHES = {"ac": ac, "noise": noise, "stab": stab, "ambient": ambient,
+           "power": power, "func": func, "dac": dac}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m onarx.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not folder.is_dir():
+        print(f"post: no run folder {folder}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except MeasurementError as error:
+        print(f"post: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, values in figures.items():
+        for value in values if isinstance(values, list) else [values]:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

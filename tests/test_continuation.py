@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# test_continuation.py: node sets and second pass from an ambient sweep
+# ----------------------------------------------------------------------------
+import subprocess
+import sys
+
+import pytest
+
+from onarx import continuation
+from onarx.continuation import ContinuationError
+
+RAW = """Title: sweep
+Date: today
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\tv(gate)\tvoltage
+\t2\tv(n.x1.m1#gp)\tvoltage
+\t3\ti(vscale)\tcurrent
+Values:
+ 0\t0.000000e+00
+\t6.400000e-01
+\t6.400000e-01
+\t0.000000e+00
+ 1\t1.000000e+00
+\t1.683300e+00
+\t1.683300e+00
+\t1.000000e-09
+"""
+
+DECK = """bench
+.nodeset v(gate)=0.64
+r1 a 0 1k
+.control
+dc vscale 0 1 0.05
+source pass2.sp
+quit
+echo second pass
+ac dec 10 1 1meg
+.endc
+.end
+"""
+
+
+def test_last_point_becomes_node_sets(tmp_path):
+    raw = tmp_path / "sweep.raw"
+    raw.write_text(RAW)
+    names, values = continuation.read_ascii_raw(raw)
+    text = continuation.node_sets(names, values)
+    assert text == ".nodeset v(gate)=1.6833\n"
+
+
+def test_second_pass_keeps_only_the_second_half(tmp_path):
+    text = continuation.second_pass(DECK, "continuation.nodeset")
+    assert ".nodeset" not in text.replace(".include continuation.nodeset", "")
+    assert "dc vscale" not in text and "source pass2.sp" not in text
+    assert text.index(".include continuation.nodeset") < text.index(".control")
+    assert "ac dec 10 1 1meg" in text and "r1 a 0 1k" in text
+
+
+def test_deck_without_marker_fails():
+    with pytest.raises(ContinuationError):
+        continuation.second_pass(DECK.replace("echo second pass\n", ""), "x")
+
+
+def test_garbled_raw_fails(tmp_path):
+    raw = tmp_path / "sweep.raw"
+    raw.write_text(RAW.replace("1.683300e+00", "one point six"))
+    with pytest.raises(ContinuationError):
+        continuation.read_ascii_raw(raw)
+    raw.write_text(RAW.replace("No. Points: 2", "No. Points: 3"))
+    with pytest.raises(ContinuationError):
+        continuation.read_ascii_raw(raw)
+
+
+def test_missing_raw_exits_non_zero(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(DECK)
+    result = subprocess.run([sys.executable, continuation.__file__, str(deck),
+                             str(tmp_path / "none.raw")], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert not (tmp_path / "pass2.sp").exists()

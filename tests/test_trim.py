@@ -1,0 +1,95 @@
+# ----------------------------------------------------------------------------
+# test_trim.py: trim code choice and its failures
+# ----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
+import pytest
+
+from onarx import trim
+from onarx.trim import TrimError
+
+
+def levels(zt, sign=1, offset=0.05):
+    """Vod at DAC codes 4 and 28 for a half of transimpedance zt."""
+    return (offset + sign * 4 * trim.LSB * zt, offset + sign * 28 * trim.LSB * zt)
+
+
+# ---------------------------------------------------------------- known answers
+def test_code_for_a_known_half():
+    # 3400 Ohm a unit at code 8 (60 units, 204 kOhm): 59 units give 200.6 kOhm
+    zt = trim.half_transimpedance(*levels(204e3), sign=1)
+    assert zt == pytest.approx(204e3, rel=1e-9)
+    assert trim.pick_code(zt) == 7
+
+
+def test_code_for_input_b_uses_the_other_sign():
+    zt = trim.half_transimpedance(*levels(190e3, sign=-1), sign=-1)
+    assert zt == pytest.approx(190e3, rel=1e-9)
+    # 3166.7 Ohm a unit: 63 units give 199.5 kOhm
+    assert trim.pick_code(zt) == 11
+
+
+def test_swapped_sign_fails():
+    with pytest.raises(TrimError):
+        trim.half_transimpedance(*levels(200e3, sign=-1), sign=1)
+
+
+def test_factor_of_two_moves_the_code_to_an_end():
+    assert trim.pick_code(2 * 204e3) == 0
+    assert trim.pick_code(204e3 / 2) == 15
+
+
+def test_codes_at_both_ends_in_both_orders():
+    high, low = 60 * 200e3 / 52, 60 * 200e3 / 67
+    assert [trim.pick_code(zt) for zt in (high, low)] == [0, 15]
+    assert [trim.pick_code(zt) for zt in (low, high)] == [15, 0]
+
+
+def test_nominal_half_keeps_the_start_code():
+    assert trim.pick_code(200e3 * 60 / 60) == 8
+
+
+def test_garbled_readings_fail():
+    with pytest.raises(TrimError):
+        trim.half_transimpedance(float("nan"), 0.1, 1)
+    with pytest.raises(TrimError):
+        trim.half_transimpedance("0.1", 0.2, 1)
+    with pytest.raises(TrimError):
+        trim.feedback_units(16)
+
+
+# ---------------------------------------------------------------- simulator failures
+def test_missing_environment_exits_non_zero(tmp_path):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "onarx.trim"], env=env,
+                            capture_output=True, text=True, cwd=trim.ROOT)
+    assert result.returncode == 2
+    assert "SIGNOFF_HEADER" in result.stderr
+
+
+def test_garbled_netlist_exits_non_zero(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("this is not a netlist\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
+    result = subprocess.run([sys.executable, "-m", "onarx.trim"], env=env,
+                            capture_output=True, text=True, cwd=trim.ROOT, timeout=120)
+    assert result.returncode == 1
+    assert "trim:" in result.stderr
+    assert "zt_kohm" not in result.stdout
+
+
+def test_session_rejects_an_unknown_command(tmp_path):
+    deck = tmp_path / "small.sp"
+    deck.write_text("small\nv1 a 0 1\nr1 a 0 1k\n.end\n")
+    session = trim.Session(deck.name, tmp_path)
+    try:
+        assert session.value("1 + 1") == 2
+        with pytest.raises(TrimError):
+            session.command("bogus")
+    finally:
+        session.close()
