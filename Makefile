@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG  = signoff/onarx.toml
 
-.PHONY: all build gmid stimulus test signoff sim crossings clean
+.PHONY: all build gmid plots stimulus test signoff sim crossings clean
 
 all: build test signoff
 
@@ -33,8 +33,14 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches at the crossings, outside CI
+CROSSINGS = sf_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
 crossings:
-	$(PYTHON) -m onarx.crossings
+	for deck in benches/blocks/*_tb.sp; do \
+	    for corner in $(CROSSINGS); do \
+	        echo "== $$deck $$corner"; \
+	        $(PYTHON) -m onarx.bench $$deck --corner $$corner || exit 1; \
+	    done; \
+	done
 
 clean:
 	rm -rf build

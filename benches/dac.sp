@@ -64,7 +64,10 @@ xls_en  a_en  en    enb    vddd vdd 0 level_shifter
 save i(vouta) i(voutb)
 let stop = 65 * tstep
 let tprint = tstep / 20
-tran $&tprint $&stop
+let tlimit = tstep / 100
+* a 20 ns step limit carries the code edges through at ss_cold, where the
+* default limit stalled some samples at the iref node
+tran $&tprint $&stop 0 $&tlimit
 linearize i(vouta) i(voutb)
 
 * one sample 5 % before the end of each step, step k holds code 31 - (k mod 32)

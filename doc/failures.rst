@@ -50,11 +50,15 @@ and the transient fall-back ended with the TIA output at 10 mV, the sink
 gate at 20 mV and vref at 0.97 V. The loop gain then read near zero, and
 the ambient bench read no signal. The fall-back stops long before the slow
 DC-restore loop (6 nA into 20 pF) has settled, so its answer only looks
-converged. Node sets that follow the ambient current on the sink gate
-(0.64 V + 45 kOhm x iamb) and on the sink source (25 kOhm x iamb), added to
-those of note 4, make every run converge by gmin stepping. The trim
-procedure now refuses a transient fall-back and checks that both TIA
-outputs sit between 0.5 and 2.5 V in test mode.
+converged. Node sets on the sink gate and source helped at tt but not at
+ss_cold, where even node sets within 20 mV of the true point failed: the
+gmin path jumps where the restore loop closes. A DC sweep of the ambient
+current from zero follows the solution, and the gate reached 1.683 V at
+ss_cold, as a 4 ms transient also showed. The benches now take the settled
+point of a first pass and hand every node voltage of it to a second pass as
+node sets (onarx.continuation), with which the operating point converges
+in two seconds. The trim procedure refuses a transient fall-back and checks
+that both TIA outputs sit between 0.5 and 2.5 V in test mode.
 
 6. Noise sweep ended short of 2 MHz
 -----------------------------------
@@ -70,3 +74,41 @@ At 125 C the operating point needed source stepping, which printed
 singular-matrix warnings on the way and then completed. The trim session
 took the warnings for an error. Completed stepping is now trusted, while
 the transient fall-back of note 5 is not.
+
+8. Normal-mode operating point failed at ff_cold after trim
+-----------------------------------------------------------
+
+At ff_cold the trim session solved every test-mode point, but the fresh
+normal-mode point for the AC reading failed. The normal-mode transimpedance
+is now read in a transient that starts from the test-mode point, in which
+test_en falls at 2 us and a 100 kHz sine on one input follows, fitted over
+its last four periods. The sink gates start at vrep, which is the dark
+state of the restore loop, so no fresh point is solved.
+
+9. Operating point search at ff_cold stalls at iref
+---------------------------------------------------
+
+At ff_cold the dark operating point of some benches (trim code 0 and 8)
+fails gmin and source stepping, and the ambient sweep of note 5 then stops
+at once with 'trouble with node iref'. A power-up transient from the
+unpowered circuit was tried as the first pass instead, and it stalled at
+about 25 us with the same message, at tt too. In a copy whose test DAC was
+replaced by a resistor the power-up ran through, and the node voltages just
+before the stall show every unit source drain of the DAC jumping from
+0.54 V to 1.71 V as its reference comes up. The rppd of the bias mirror's
+cascode lift and the clamp across it were ruled out (each replaced in a
+copy), and neither 5 pF of cmim on the pin, rshunt nor a larger gmin
+helped. The benches went back to the ambient sweep, the cause is not
+mended yet, and the runs that stall are listed as open.
+
+10. Test DAC cascode bias forms a self-biased loop
+--------------------------------------------------
+
+The test DAC takes its cascode bias from a branch that copies the current
+of its own reference diode, while that diode only conducts once the
+cascode bias exists. Its operating point needs node sets (note 4), and at
+power-up the reference and the 31 units come up abruptly together (note
+9). A reference of two stacked diodes, with the unit cascodes on the upper
+gate, removes the loop and was tried. With it the ambient sweep of the ac
+bench stopped at 14 uA at tt, so it was taken out again until the stall of
+note 9 is understood.

@@ -97,7 +97,7 @@ def plot(out, target):
             rows = np.loadtxt(Path(out) / f"{device}_L{length:g}.csv", delimiter=",", skiprows=1)
             rows = rows[rows[:, 2] > 3]
             style = "-" if device.endswith("nmos") else "--"
-            label = f"{device[6:]} L={length:g}"
+            label = f"{device[5:]} L={length:g}"
             axes[0].semilogy(rows[:, 2], rows[:, 3], style, label=label)
             axes[1].semilogy(rows[:, 2], rows[:, 5], style)
             axes[2].plot(rows[:, 2], rows[:, 4], style)

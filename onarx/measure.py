@@ -16,6 +16,13 @@ class MeasurementError(ValueError):
     pass
 
 
+def print_figures(figures):
+    """Print figures as `name = value`, a list once for each value."""
+    for name, values in figures.items():
+        for value in values if isinstance(values, list) else [values]:
+            print(f"{name} = {value:.6g}")
+
+
 def read_table(path, columns):
     """Read a whitespace table written by a bench, rejecting anything odd."""
     path = Path(path)
@@ -192,17 +199,28 @@ def _check_wave(time, values):
     return time, values
 
 
-def sine_amplitude(time, values, frequency, start, stop):
-    """Amplitude of the sine at `frequency`, fitted from start to stop."""
+def sine_phasor(time, values, frequency, start, stop):
+    """Complex amplitude of the sine at `frequency`, fitted from start to stop.
+
+    The phasor p stands for Im(p exp(j w t)), so A sin(w t + phi) gives
+    A exp(j phi).  An offset and a linear drift are fitted alongside, so a
+    restore loop still settling does not leak into the amplitude.
+    """
     time, values = _check_wave(time, values)
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasurementError("fit window outside the waveform")
     grid = np.linspace(start, stop, 4000)
     wave = np.interp(grid, time, values)
     phase = 2 * math.pi * frequency * grid
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid)])
+    drift = (grid - start) / (stop - start)
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(grid), drift])
     coefficients, *_ = np.linalg.lstsq(basis, wave, rcond=None)
-    return float(math.hypot(coefficients[0], coefficients[1]))
+    return complex(coefficients[0], coefficients[1])
+
+
+def sine_amplitude(time, values, frequency, start, stop):
+    """Amplitude of the sine at `frequency`, fitted from start to stop."""
+    return abs(sine_phasor(time, values, frequency, start, stop))
 
 
 def average_power(time, currents_and_volts, start, stop):

@@ -116,9 +116,7 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"post: {argv[0]}: {error}", file=sys.stderr)
         return 1
-    for name, values in figures.items():
-        for value in values if isinstance(values, list) else [values]:
-            print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

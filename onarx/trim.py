@@ -5,8 +5,8 @@
 
 In test mode at 27 C the DAC steps each input from code 4 to code 28
 (24 LSB, 384 nA) and Vod is read at both codes.  Each half's code is then
-picked from the nominal segment table, and Zt of each half is measured at
-100 kHz in normal mode at the run's temperature.  Everything runs in one
+picked from the nominal segment table, test_en is driven low, and Zt of
+each half is measured at 100 kHz in normal mode at the run's temperature.  Everything runs in one
 ngspice session, so a mismatch sample is the same throughout.
 
     python3 -m onarx.trim            (as a sign-off command bench)
@@ -17,7 +17,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from onarx import spice
+import numpy as np
+
+from onarx import measure, spice
 
 TARGET_OHM = 200e3
 LSB = 16e-9
@@ -26,6 +28,11 @@ START_CODE = 8
 BASE_UNITS = 52
 CODES = range(16)
 TRIM_TEMP = 27
+SIGNAL_HZ = 100e3
+SIGNAL_AMPLITUDE = 100e-9
+TEST_END = 2e-6
+SIGNAL_START = 10e-6
+RUN_END = 60e-6
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -116,12 +123,12 @@ def deck_text(header, netlist):
 .include {header}
 .include {netlist}
 {top}
-.param code_a={START_CODE} code_b={START_CODE} dac={LOW_CODE} sel=0 test=1 test_end=1
+.param code_a={START_CODE} code_b={START_CODE} dac={LOW_CODE} sel=0 test=1 test_end=1 powerup=0
 .param iamb=0 iamb_a=0 iamb_b=0
-.param ac_a=0 ac_b=0
+.param amp_a=0 amp_b=0
 {harness}
-isignal_a vdd ina dc 0 ac {{ac_a}}
-isignal_b vdd inb dc 0 ac {{ac_b}}
+isignal_a vdd ina dc 0 sin(0 {{amp_a}} {SIGNAL_HZ:g} {SIGNAL_START:g})
+isignal_b vdd inb dc 0 sin(0 {{amp_b}} {SIGNAL_HZ:g} {SIGNAL_START:g})
 {device}
 .end
 """
@@ -144,12 +151,27 @@ def read_vod(session, temp, **params):
     return session.value("v(outp) - v(outn)")
 
 
-def response(session, temp, **params):
-    settle(session, temp, **params)
-    session.command("ac lin 1 100k 100k")
-    real = session.value("real(v(outp) - v(outn))")
-    imag = session.value("imag(v(outp) - v(outn))")
-    return complex(real, imag)
+def leave_test_mode(session, folder, temp, name, **params):
+    """Transient from the test-mode point through test_en falling.
+
+    The normal-mode transimpedance is read from this run, because its
+    operating point is the test-mode one, with each sink gate held at
+    vrep; a fresh normal-mode point would have to solve the slow restore
+    loop from scratch.
+    """
+    settle(session, temp, test=1, test_end=f"{TEST_END:g}", dac=0, sel=0, **params)
+    session.command(f"tran 10n {RUN_END:g} 0 20n")
+    session.command(f"wrdata {name} v(outp)-v(outn) v(xdut.gate_a)-v(xdut.xcore.vrep) "
+                    "v(xdut.gate_b)-v(xdut.xcore.vrep)")
+    time, (vod, gate_a, gate_b) = measure.read_wrdata(Path(folder) / name, 3)
+    return time, vod, gate_a, gate_b
+
+
+def transimpedance(time, vod):
+    """Zt at 100 kHz, as a phasor, from the last four signal periods."""
+    voltage = measure.sine_phasor(time, vod, SIGNAL_HZ, RUN_END - 4 / SIGNAL_HZ, RUN_END)
+    # the source is A sin(w (t - t0)) with t0 a whole number of periods
+    return voltage / SIGNAL_AMPLITUDE
 
 
 def run(header, netlist, folder, temp):
@@ -168,18 +190,17 @@ def run(header, netlist, folder, temp):
             figures[f"zt_test_{half}_kohm"] = zt / 1e3
             figures[f"code_{half}"] = codes[half]
 
-        # return from test mode: each sink gate against vrep
-        settle(session, TRIM_TEMP, test=1, test_end="2u", dac=0, sel=0,
-               code_a=codes["a"], code_b=codes["b"])
-        session.command("tran 10n 2.5u 0 10n")
-        for half in ("a", "b"):
-            offset = session.value(
-                f"abs(v(xdut.gate_{half})[length(time)-1] - v(xdut.xcore.vrep)[length(time)-1])")
-            figures[f"gate_vrep_{half}_mv"] = offset * 1e3
-
-        # normal mode at the run's temperature
-        za = response(session, temp, test=0, test_end=1, ac_a=1, ac_b=0)
-        zb = -response(session, temp, test=0, ac_a=0, ac_b=1)
+        # return from test mode and normal mode at the run's temperature
+        codes_set = {"code_a": codes["a"], "code_b": codes["b"]}
+        time, vod, gate_a, gate_b = leave_test_mode(
+            session, folder, temp, "normal_a.txt", amp_a=SIGNAL_AMPLITUDE, amp_b=0, **codes_set)
+        for half, offset in (("a", gate_a), ("b", gate_b)):
+            figures[f"gate_vrep_{half}_mv"] = float(
+                np.interp(TEST_END + 0.5e-6, time, np.abs(offset))) * 1e3
+        za = transimpedance(time, vod)
+        time, vod, _, _ = leave_test_mode(
+            session, folder, temp, "normal_b.txt", amp_a=0, amp_b=SIGNAL_AMPLITUDE, **codes_set)
+        zb = -transimpedance(time, vod)
     finally:
         session.close()
     figures["zt_kohm"] = [abs(za) / 1e3, abs(zb) / 1e3]
@@ -201,12 +222,10 @@ def main():
         return 2
     try:
         figures = run(header, netlist, folder, temp)
-    except (TrimError, OSError, subprocess.SubprocessError) as error:
+    except (TrimError, measure.MeasurementError, OSError, subprocess.SubprocessError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    for name, values in figures.items():
-        for value in values if isinstance(values, list) else [values]:
-            print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -185,6 +185,28 @@ def test_sine_amplitude():
     assert measure.sine_amplitude(time, wave, 100e3, 30e-6, 60e-6) == pytest.approx(0.02, rel=1e-3)
 
 
+def test_sine_phasor_keeps_the_phase():
+    time = np.linspace(0, 60e-6, 6001)
+    lagging = 0.02 * np.sin(2 * np.pi * 100e3 * time - 0.5)
+    phasor = measure.sine_phasor(time, lagging, 100e3, 20e-6, 60e-6)
+    assert abs(phasor) == pytest.approx(0.02, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(-0.5, abs=1e-3)
+    inverted = measure.sine_phasor(time, -lagging, 100e3, 20e-6, 60e-6)
+    assert inverted == pytest.approx(-phasor, rel=1e-6)
+
+
+def test_sine_amplitude_ignores_a_drift():
+    time = np.linspace(0, 60e-6, 6001)
+    wave = 0.02 * np.sin(2 * np.pi * 100e3 * time) + 500 * time
+    assert measure.sine_amplitude(time, wave, 100e3, 20e-6, 60e-6) == pytest.approx(0.02, rel=1e-3)
+
+
+def test_sine_fit_window_outside_fails():
+    time = np.linspace(0, 60e-6, 601)
+    with pytest.raises(MeasurementError):
+        measure.sine_amplitude(time, np.sin(time), 100e3, 30e-6, 70e-6)
+
+
 def test_average_power():
     time = np.linspace(0, 10e-6, 101)
     current = np.full(101, 1e-3)
