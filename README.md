@@ -91,6 +91,27 @@ item that is not met yet with its reason.
 | shifter_high_vdd | shifter.shift_delay_ns | at most 20 | 2.303 | ns | met | schematic |
 <!-- results end -->
 
+The following notes apply to the benches.
+
+- The kit's rppd makes thermal noise in ngspice's .noise: the noise bench
+  runs a lone rppd beside an ideal resistor, and the product of output and
+  input noise densities, which is 4kT for any thermal resistor, agrees
+  (rppd_noise_ratio = 1.00 at every corner).
+- The TIA loop gain is taken by driving each op-amp's reference pin, where
+  V(in)/V(vref) is T/(1 + T). Its error is the op-amp's common-mode gain
+  over its differential gain. The DC-restore loop is opened at the sink
+  gate with a series voltage probe and a current probe (two AC runs).
+- With 20 uA of ambient the operating point is reached by a DC sweep of
+  the ambient current from the dark point, and every node voltage of its
+  last point is handed to the analyses as a node set (onarx.continuation).
+- Zt after trim is read in a transient that leaves test mode, with a
+  100 kHz sine on one input, so the restore loop starts from its dark
+  state instead of a fresh operating point.
+- At ff_cold some runs stop in ngspice with 'trouble with node iref' (the
+  dark point of the stab, ambient and func benches, and 5 of the 16 DAC
+  samples). They are listed in signoff/pending and described in
+  doc/failures.rst.
+
 ## 4 Use
 
 `signoff` is a required tool: it runs the benches at every corner and
@@ -115,7 +136,7 @@ While designing, one bench runs at one corner with
 `make sim BENCH=ac CORNER=tt`, and a block bench with
 `python3 -m onarx.bench benches/blocks/NAME_tb.sp --corner tt`.
 
-## 5 Layout of the repository
+## 5 Repository
 
 | Folder | Contents |
 |---|---|
