@@ -4,7 +4,7 @@ ambient: signal at the output with and without 20 uA of ambient light
 * ----------------------------------------------------------------------------
 .include benches/cells.inc
 
-.param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1 powerup=0
+.param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1
 .param iamb=20u iamb_a=20u iamb_b=20u
 .include benches/frontend.inc
 
@@ -17,14 +17,14 @@ isignal vdd ina dc 0 sin(0 100n 100k)
 option method=gear reltol=1e-4
 
 * dark run from its own operating point
-alter @vscale[pwl] = [ 0 0 1 0 ]
+alter vscale dc=0
 save outp outn
 tran 10n 60u 0 20n
 let vod = v(outp) - v(outn)
 wrdata ambient_0.txt vod
 
 * first pass: follow the ambient current up from the dark operating point
-alter @vscale[pwl] = [ 0 1 1 1 ]
+alter vscale dc=1
 save all
 dc vscale 0 1 0.05
 set filetype=ascii

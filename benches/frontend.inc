@@ -1,24 +1,21 @@
 * ----------------------------------------------------------------------------
 * frontend.inc: supplies, photodiodes and logic around the front end
 * ----------------------------------------------------------------------------
-* Expects .param code_a code_b dac sel test test_end iamb_a iamb_b and
-* powerup. The device line of the front end is the deck's own.
+* Expects .param code_a code_b dac sel test test_end iamb_a iamb_b. The
+* device line of the front end is the deck's own.
 
 * ---------------------------------------------------------------- supplies
-* With powerup = 1 every source starts at zero, so the operating point of a
-* transient run is the unpowered circuit, and ramps up (a power-up). With
-* powerup = 0 every source stays at its full value.
-vsupply vdd  0 pwl(0 {vdd*(1-powerup)} 10u {vdd})
-vlogic  vddd 0 pwl(0 {vddd*(1-powerup)} 10u {vddd})
-iref    vdd  iref pwl(0 {10u*(1-powerup)} 10u 10u)
+vsupply vdd  0 {vdd}
+vlogic  vddd 0 {vddd}
+iref    vdd  iref 10u
 
 * ---------------------------------------------------------------- photodiodes
 * 5 pF to vdd and the ambient current, which flows into the pin. Both
-* ambient currents follow vscale, which is 1 with powerup = 0 and ramps in
-* from 0.5 ms to 2.5 ms with powerup = 1.
+* ambient currents follow vscale (1), which a bench's first pass sweeps
+* from 0 to reach the operating point.
 cpd_a vdd ina 5p
 cpd_b vdd inb 5p
-vscale scale 0 pwl(0 {1-powerup} 0.5m {1-powerup} 2.5m 1)
+vscale scale 0 dc 1
 gamb_a vdd ina scale 0 {iamb_a}
 gamb_b vdd inb scale 0 {iamb_b}
 
@@ -34,21 +31,21 @@ cload_n outn 0 0.5p
 .param bit_d4={floor(dac/16)} bit_d3={floor(dac/8)-2*floor(dac/16)} bit_d2={floor(dac/4)-2*floor(dac/8)}
 .param bit_d1={floor(dac/2)-2*floor(dac/4)} bit_d0={dac-2*floor(dac/2)}
 
-vta3 sta3 0 pwl(0 {bit_a3*vddd*(1-powerup)} 1n {bit_a3*vddd})
-vta2 sta2 0 pwl(0 {bit_a2*vddd*(1-powerup)} 1n {bit_a2*vddd})
-vta1 sta1 0 pwl(0 {bit_a1*vddd*(1-powerup)} 1n {bit_a1*vddd})
-vta0 sta0 0 pwl(0 {bit_a0*vddd*(1-powerup)} 1n {bit_a0*vddd})
-vtb3 stb3 0 pwl(0 {bit_b3*vddd*(1-powerup)} 1n {bit_b3*vddd})
-vtb2 stb2 0 pwl(0 {bit_b2*vddd*(1-powerup)} 1n {bit_b2*vddd})
-vtb1 stb1 0 pwl(0 {bit_b1*vddd*(1-powerup)} 1n {bit_b1*vddd})
-vtb0 stb0 0 pwl(0 {bit_b0*vddd*(1-powerup)} 1n {bit_b0*vddd})
-vd4 sd4 0 pwl(0 {bit_d4*vddd*(1-powerup)} 1n {bit_d4*vddd})
-vd3 sd3 0 pwl(0 {bit_d3*vddd*(1-powerup)} 1n {bit_d3*vddd})
-vd2 sd2 0 pwl(0 {bit_d2*vddd*(1-powerup)} 1n {bit_d2*vddd})
-vd1 sd1 0 pwl(0 {bit_d1*vddd*(1-powerup)} 1n {bit_d1*vddd})
-vd0 sd0 0 pwl(0 {bit_d0*vddd*(1-powerup)} 1n {bit_d0*vddd})
-vsel ssel 0 pwl(0 {sel*vddd*(1-powerup)} 1n {sel*vddd})
-vtest stest 0 pwl(0 {test*vddd*(1-powerup)} 1n {test*vddd} {test_end} {test*vddd} {test_end+1n} 0)
+vta3 sta3 0 {bit_a3*vddd}
+vta2 sta2 0 {bit_a2*vddd}
+vta1 sta1 0 {bit_a1*vddd}
+vta0 sta0 0 {bit_a0*vddd}
+vtb3 stb3 0 {bit_b3*vddd}
+vtb2 stb2 0 {bit_b2*vddd}
+vtb1 stb1 0 {bit_b1*vddd}
+vtb0 stb0 0 {bit_b0*vddd}
+vd4 sd4 0 {bit_d4*vddd}
+vd3 sd3 0 {bit_d3*vddd}
+vd2 sd2 0 {bit_d2*vddd}
+vd1 sd1 0 {bit_d1*vddd}
+vd0 sd0 0 {bit_d0*vddd}
+vsel ssel 0 {sel*vddd}
+vtest stest 0 pwl(0 {test*vddd} {test_end} {test*vddd} {test_end+1n} 0)
 
 rta3 sta3 trim_a3 1k
 rta2 sta2 trim_a2 1k

@@ -6,7 +6,7 @@ func: Manchester data over 20 uA of ambient light on both inputs
 * point holds the data mean.
 .include benches/cells.inc
 
-.param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1 powerup=0
+.param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1
 .param iamb=20u iamb_a=20u iamb_b=20u
 .include benches/frontend.inc
 .include benches/data/manchester_prbs7.inc

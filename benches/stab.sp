@@ -7,7 +7,7 @@ stab: loop gain of each transimpedance and DC-restore loop
 * voltage probe and a current probe (two AC runs).
 .include benches/cells.inc
 
-.param code_a=0 code_b=0 dac=0 sel=0 test=0 test_end=1 powerup=0
+.param code_a=0 code_b=0 dac=0 sel=0 test=0 test_end=1
 .param iamb_a={iamb} iamb_b={iamb}
 .include benches/frontend.inc
 

@@ -12,9 +12,9 @@ solution in small steps instead.  This script, run from the bench by
   continuation.nodeset  a .nodeset line for every circuit node at the
                         sweep's last point;
   pass2.sp              the bench itself with those node sets in place of
-                        its own, its sources at full value (powerup = 0)
-                        and its first pass (the control lines up to the line
-                        "echo second pass") removed, for the bench to source.
+                        its own and its first pass (the control lines up to
+                        the line "echo second pass") removed, for the bench
+                        to source.
 
     python3 continuation.py RUN_DECK SWEEP_RAW
 """
@@ -71,7 +71,7 @@ def second_pass(deck_text, include):
         raise ContinuationError(f"'{MARKER}' must stand inside the control section")
     # the bench's own starting guesses give way to the swept point
     netlist = [l for l in lines[:begin] if not l.lower().startswith(".nodeset")]
-    return "\n".join(netlist + [".param powerup=0", f".include {include}", ".control"]
+    return "\n".join(netlist + [f".include {include}", ".control"]
                      + lines[marker + 1:]) + "\n"
 
 

@@ -123,7 +123,7 @@ def deck_text(header, netlist):
 .include {header}
 .include {netlist}
 {top}
-.param code_a={START_CODE} code_b={START_CODE} dac={LOW_CODE} sel=0 test=1 test_end=1 powerup=0
+.param code_a={START_CODE} code_b={START_CODE} dac={LOW_CODE} sel=0 test=1 test_end=1
 .param iamb=0 iamb_a=0 iamb_b=0
 .param amp_a=0 amp_b=0
 {harness}

@@ -58,7 +58,6 @@ def test_second_pass_keeps_only_the_second_half(tmp_path):
     assert ".nodeset" not in text.replace(".include continuation.nodeset", "")
     assert "dc vscale" not in text and "source pass2.sp" not in text
     assert text.index(".include continuation.nodeset") < text.index(".control")
-    assert ".param powerup=0" in text
     assert "ac dec 10 1 1meg" in text and "r1 a 0 1k" in text
 
 
