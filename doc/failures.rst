@@ -91,8 +91,9 @@ state of the restore loop, so no fresh point is solved.
 At ff_cold the dark operating point of some benches (trim code 0 and 8)
 fails gmin and source stepping, and the ambient sweep of note 5 then stops
 at once with 'trouble with node iref'. A power-up transient from the
-unpowered circuit was tried as the first pass instead, and it stalled at
-about 25 us with the same message, at tt too. In a copy whose test DAC was
+unpowered circuit was tried as the first pass instead, and at ff_cold it
+stalled at about 25 us with the same message (at tt too, once the DAC
+reference of note 10 was in). In a copy whose test DAC was
 replaced by a resistor the power-up ran through, and the node voltages just
 before the stall show every unit source drain of the DAC jumping from
 0.54 V to 1.71 V as its reference comes up. The rppd of the bias mirror's
@@ -112,3 +113,23 @@ power-up the reference and the 31 units come up abruptly together (note
 gate, removes the loop and was tried. With it the ambient sweep of the ac
 bench stopped at 14 uA at tt, so it was taken out again until the stall of
 note 9 is understood.
+
+11. Test DAC bench stalled at ss_cold code steps
+------------------------------------------------
+
+Of the 16 mismatch samples at ss_cold, most stopped at 126 us with
+'timestep too small' at node iref, on a code edge late in the sweep, under
+the default step limit. A step limit of 20 ns (a hundredth of the 2 us
+code step) carries every ss_cold sample through. At ff_cold 5 samples still
+stop (note 9).
+
+12. Trimmed Zt read high in one mismatch sample
+-----------------------------------------------
+
+The first transient reading of note 8 gave 204.9 kOhm in one tt sample,
+against 202 kOhm from the same sample's waveform refitted. After test_en
+falls, the restore loop of a sample with integrator offset still drifts by
+a few mV across the fit window, and a straight drift projects onto the sine
+of a four-period window. The fit now carries an offset and a linear drift
+term beside the sine (onarx.measure.sine_phasor), with a test of a sine on
+a ramp.
