@@ -117,18 +117,20 @@ def passband(freq, magnitude, reference_hz=100e3):
 def phase_margin(freq, loop_gain):
     """Least phase margin (deg) over every unity-gain crossing of a loop gain.
 
-    loop_gain is T of a negative-feedback loop, closed-loop 1/(1 + T).
+    loop_gain is T of a negative-feedback loop, closed-loop 1/(1 + T).  The
+    phase at each crossing is taken in (-360, 0] deg, that of a negative
+    feedback loop, so a loop of the wrong sign (T = -K/s, phase +90 deg)
+    reads about -90 deg of margin instead of 270.
     """
     freq, loop_gain = _check_sweep(freq, np.asarray(loop_gain, dtype=complex))
     magnitude = np.abs(loop_gain)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    phase -= 360 * round(phase[0] / 360)
     margins = []
     for k in range(len(freq) - 1):
         if magnitude[k] >= 1 > magnitude[k + 1]:
             share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
             crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
-            margins.append(180 + crossing_phase)
+            margins.append(180 - (-crossing_phase) % 360)
     if not margins:
         raise MeasurementError("loop gain never crosses unity")
     return float(min(margins))

@@ -109,6 +109,26 @@ def test_phase_margin_takes_the_worst_crossing():
     assert measure.phase_margin(freq, bad) < measure.phase_margin(freq, good) - 30
 
 
+def test_phase_margin_of_a_loop_of_the_wrong_sign_is_negative():
+    freq = np.logspace(0, 9, 900)
+    s = 1j * 2 * np.pi * freq
+    # T = -K/(s (1 + s/p)), crossing near 10 kHz with p at 1 MHz
+    loop = -2 * np.pi * 1e4 / (s * (1 + s / (2 * np.pi * 1e6)))
+    crossing = freq[np.argmin(np.abs(np.abs(loop) - 1))]
+    expected = -90 - math.degrees(math.atan(crossing / 1e6))
+    assert measure.phase_margin(freq, loop) == pytest.approx(expected, abs=0.3)
+    assert measure.phase_margin(freq, -loop) == pytest.approx(180 + expected, abs=0.3)
+
+
+def test_phase_margin_of_an_integrator_loop_with_lead():
+    freq = np.logspace(0, 9, 900)
+    s = 1j * 2 * np.pi * freq
+    # T = K/s, PM 90 deg whatever the phase at the first point
+    loop = 2 * np.pi * 1e4 / s
+    assert measure.phase_margin(freq, loop) == pytest.approx(90, abs=0.1)
+    assert measure.phase_margin(freq[100:], loop[100:]) == pytest.approx(90, abs=0.1)
+
+
 def test_phase_margin_without_crossing_fails():
     freq = np.logspace(0, 3, 30)
     with pytest.raises(MeasurementError):
