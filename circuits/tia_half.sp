@@ -20,8 +20,8 @@ xm4  d2 d1 vss vss sg13_hv_nmos w=8u l=1u             ; matched to xm3
 xm6  out d2 vss vss sg13_hv_nmos w=40u l=1u ng=4      ; 5 x xm4 for zero systematic offset, gm 0.8 mS, p2 near 80 MHz
 
 * Miller compensation with nulling resistor
-xcc  cc  out cap_cmim w=31u l=31u                     ; 1.45 pF, GBW = gm1 / (2 pi Cc) near 30 MHz
-xrz  d2  cc  vss rppd w=1u l=7.8u                     ; 2 kOhm, above 1/gm6 to put the zero in the left half plane
+xcc  cc  out cap_cmim w=27.7u l=27.7u                 ; 1.15 pF, GBW = gm1 / (2 pi Cc) near 38 MHz
+xrz  d2  cc  vss rppd w=1u l=39u                      ; 10 kOhm, left-half-plane zero near 15 MHz adds phase at the loop crossing, hot with bcs passives
 
 * feedback capacitor
 xcf  out in cap_cmim w=23u l=23u                      ; 0.8 pF, Butterworth with Cin 5.3 pF

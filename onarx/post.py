@@ -61,6 +61,15 @@ def stab(folder):
     return figures
 
 
+def tia(folder):
+    margins = []
+    for code in (0, 15):
+        freq, (vin_re, vin_im, vref_re, vref_im) = measure.read_wrdata(folder / f"tia_{code}.txt", 4)
+        loop = measure.input_loop_gain(vin_re + 1j * vin_im, vref_re + 1j * vref_im)
+        margins.append(measure.phase_margin(freq, loop))
+    return {"pm_deg": margins}
+
+
 def ambient(folder):
     amplitudes = []
     for name in ("ambient_0.txt", "ambient_20.txt"):
@@ -98,7 +107,7 @@ def dac(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "noise": noise, "stab": stab, "ambient": ambient,
+BENCHES = {"ac": ac, "noise": noise, "stab": stab, "tia": tia, "ambient": ambient,
            "power": power, "func": func, "dac": dac}
 
 
