@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG  = signoff/onarx.toml
 
-.PHONY: all build gmid plots stimulus test signoff sim crossings clean
+.PHONY: all build gmid plots stimulus test signoff sim crossings acquisition clean
 
 all: build test signoff
 
@@ -32,15 +32,13 @@ CORNER ?= tt
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# block benches at the crossings, outside CI
-CROSSINGS = sf_cold_high ff_hot_low ss_hot_bcs ff_cold_wcs
+# block benches and the trim at the crossings, outside CI
 crossings:
-	for deck in benches/blocks/*_tb.sp; do \
-	    for corner in $(CROSSINGS); do \
-	        echo "== $$deck $$corner"; \
-	        $(PYTHON) -m onarx.bench $$deck --corner $$corner || exit 1; \
-	    done; \
-	done
+	$(PYTHON) -m onarx.bench --crossings --out build/crossings
+
+# ambient steps on transistors at tt and ss_hot, outside CI
+acquisition:
+	$(PYTHON) -m onarx.acquisition --corner tt --corner ss_hot --out build/acquisition
 
 clean:
 	rm -rf build

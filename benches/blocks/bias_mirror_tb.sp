@@ -35,6 +35,8 @@ xup iref2 vref2 vref_dcr2 vrep2 hold2 hold2 hold2 hold2 hold2 hold2 vdd2 0 bias_
 
 .control
 op
+let vref_op = v(vref)
+set vref_dc = $&vref_op
 echo "vref_v = $&v(vref)"
 echo "vref_dcr_v = $&v(vref_dcr)"
 echo "vrep_v = $&v(vrep)"
@@ -72,7 +74,9 @@ let error = abs(v(vref2) - v(vref)) / v(vref)
 meas tran vref_up_v find v(vref2) at=60u
 meas tran settle_time when error = 0.01 fall=last
 let settle = settle_time * 1e6
+let vref_up_err_pct = abs(vref_up_v / $vref_dc - 1) * 100
 echo "vref_up_v = $&vref_up_v"
+echo "vref_up_err_pct = $&vref_up_err_pct"
 echo "settle_us = $&settle"
 .endc
 
