@@ -86,8 +86,13 @@ def run(deck, corner_name, seed=None, out=None, extra_params=()):
     text = deck.read_text().splitlines()
     tag = corner_name if seed is None else f"{corner_name}_seed{seed}"
     folder = Path(out) if out else ROOT / "build" / "blocks" / deck.stem / tag
-    params = "\n".join(f".param {p}" for p in extra_params)
-    body = "\n".join([text[0], header(corner_name, seed), params] + text[1:]) + "\n"
+    # Extra parameters go after the deck's own, since ngspice keeps the
+    # last definition of a parameter.
+    split = next((k for k, line in enumerate(text) if k and line.strip().lower()
+                  in (".control", ".end")), len(text))
+    params = [f".param {p}" for p in extra_params]
+    body = "\n".join([text[0], header(corner_name, seed)] + text[1:split] + params
+                     + text[split:]) + "\n"
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.txt"):
         old.unlink()
@@ -115,7 +120,7 @@ def run(deck, corner_name, seed=None, out=None, extra_params=()):
 # ============================================================================
 def run_trim(corner_name, temp, folder):
     """The trim command bench with a header and netlist written here."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(corner_name) + "\n")
     (folder / "cells.spice").write_text(
@@ -236,7 +241,7 @@ def summarise(results):
 
 
 def crossings(out, jobs=2):
-    out = Path(out)
+    out = Path(out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     cases = [(deck, name) for deck in sorted(BLOCKS.glob("*_tb.sp")) for name in CROSSING_RUNS]
 
