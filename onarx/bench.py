@@ -86,13 +86,13 @@ def run(deck, corner_name, seed=None, out=None, extra_params=()):
     text = deck.read_text().splitlines()
     tag = corner_name if seed is None else f"{corner_name}_seed{seed}"
     folder = Path(out) if out else ROOT / "build" / "blocks" / deck.stem / tag
-    # Extra parameters go after the deck's own, since ngspice keeps the
-    # last definition of a parameter.
+    # Extra parameters go ahead of the deck, for decks that expect them, and
+    # again after its own, since ngspice keeps the last definition.
     split = next((k for k, line in enumerate(text) if k and line.strip().lower()
                   in (".control", ".end")), len(text))
     params = [f".param {p}" for p in extra_params]
-    body = "\n".join([text[0], header(corner_name, seed)] + text[1:split] + params
-                     + text[split:]) + "\n"
+    body = "\n".join([text[0], header(corner_name, seed)] + params + text[1:split]
+                     + params + text[split:]) + "\n"
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.txt"):
         old.unlink()

@@ -71,11 +71,11 @@ echo "compliance_v = $&knee"
 * power-up
 tran 0.1u 60u
 let error = abs(v(vref2) - v(vref)) / v(vref)
-meas tran vref_up_v find v(vref2) at=60u
+meas tran vref_up find v(vref2) at=60u
 meas tran settle_time when error = 0.01 fall=last
 let settle = settle_time * 1e6
-let vref_up_err_pct = abs(vref_up_v / $vref_dc - 1) * 100
-echo "vref_up_v = $&vref_up_v"
+let vref_up_err_pct = abs(vref_up / $vref_dc - 1) * 100
+echo "vref_up_v = $&vref_up"
 echo "vref_up_err_pct = $&vref_up_err_pct"
 echo "settle_us = $&settle"
 .endc

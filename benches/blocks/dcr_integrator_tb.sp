@@ -123,12 +123,12 @@ let i_above    = i(vhold1)
 let gm_sweep   = ({$sweep_low}.i_below - i_above) / 2m
 let gout_sweep = -deriv(i_above)
 let gain_sweep = db(gm_sweep / gout_sweep)
-meas dc out_low_v  when gain_sweep=40 rise=1
-meas dc out_high_v when gain_sweep=40 fall=last
+meas dc out_low  when gain_sweep=40 rise=1
+meas dc out_high when gain_sweep=40 fall=last
 meas dc leak_a find vleak1#branch at=2.4
 let leak_pa = leak_a * 1e12
-echo "out_low_v = $&out_low_v"
-echo "out_high_v = $&out_high_v"
+echo "out_low_v = $&out_low"
+echo "out_high_v = $&out_high"
 echo "leak_pa = $&leak_pa"
 
 * ---------------------------------------------------------------- park
