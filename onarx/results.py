@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------------
-# results.py: typical-corner results table of the README
+# results.py: results table of the README
 # ----------------------------------------------------------------------------
-"""Write the tt results of a sign-off run into the README.
+"""Write the results of a sign-off run into the README.
 
     python3 -m onarx.results [VALUES_CSV] [README]
 
 The table goes between the README's 'results begin' and 'results end'
-markers.  Each row gives the worst value at tt against its limit, and the
-netlist that made it.
+markers.  Each row gives its worst value at tt and at any corner against
+its limit, where the latter was measured, and the netlist that made it.
 """
 import csv
 import sys
@@ -53,15 +53,16 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def printed_at_tt(spec_folder, figure):
-    """Values that the tt runs of a bench printed under a figure's name.
+def printed(spec_folder, figure, corner="*"):
+    """Values that the runs of a bench printed under a figure's name.
 
     signoff leaves a row out of values.csv when any of its runs failed, so
-    the tt values of such a row are read from the run folders.
+    the values of such a row are read from the run folders.  Each value
+    comes with the run folder's name, which starts with its corner.
     """
     bench, name = figure.split(".", 1)
     values = []
-    for run in sorted(Path(spec_folder, bench).glob("tt*")):
+    for run in sorted(Path(spec_folder, bench).glob(f"{corner}*")):
         for log in ("post.log", "command.log", "run.log"):
             path = run / log
             if not path.is_file():
@@ -70,46 +71,57 @@ def printed_at_tt(spec_folder, figure):
                 left, _, right = line.partition("=")
                 if left.strip() == name and right.strip():
                     try:
-                        values.append(float(right))
+                        values.append((float(right), run.name))
                     except ValueError:
                         raise ResultsError(f"{path}: {line!r}") from None
     return values
 
 
-def table(values_csv, config):
+def measured_values(values_csv):
+    """Values of every row in values.csv, each with where it was measured."""
     measured = {}
     netlists = {}
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
-            if record["where"].split()[0] != "tt":
-                continue
             try:
                 value = float(record["value"])
             except ValueError:
                 raise ResultsError(f"{values_csv}: value {record['value']!r}") from None
-            measured.setdefault(record["row"], []).append(value)
+            measured.setdefault(record["row"], []).append((value, record["where"]))
             netlists.setdefault(record["row"], set()).add(record["netlist"])
-    lines = ["| Row | Figure | Limit | Worst at tt | Unit | Status | Netlist |",
-             "|---|---|---|---|---|---|---|"]
+    return measured, netlists
+
+
+def table(values_csv, config):
+    measured, netlists = measured_values(values_csv)
+    lines = ["| Row | Figure | Limit | Worst at tt | Worst at any corner | Where | Unit | Status | Netlist |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for row in rows_of(config):
         name = row["name"]
-        if "tt" not in row.get("corners", ["tt"]):
-            continue
+        incomplete = False
         if name not in measured:
-            printed = printed_at_tt(Path(values_csv).parent, row["figure"])
-            if printed:
-                measured[name] = printed
+            found = printed(Path(values_csv).parent, row["figure"])
+            if found:
+                measured[name] = found
                 netlists[name] = {"schematic"}
+                incomplete = True
         if name not in measured:
-            lines.append(f"| {name} | {row['figure']} | {limit_text(row)} | not built | "
+            lines.append(f"| {name} | {row['figure']} | {limit_text(row)} | not built | | | "
                          f"{row.get('unit', '')} | pending | |")
             continue
-        value = worst(measured[name], row)
+        pairs = measured[name]
+        typical = [value for value, where in pairs if where.split()[0].split("_")[0] == "tt"]
+        value = worst([value for value, _ in pairs], row)
+        where = next(place for number, place in pairs if number == value)
         status = "met" if meets(value, row) else "missed"
+        if incomplete:
+            status = "some runs gave no value"
         if row.get("stretch"):
             status += " (stretch)"
-        lines.append(f"| {name} | {row['figure']} | {limit_text(row)} | {value:.4g} | "
-                     f"{row.get('unit', '')} | {status} | {', '.join(sorted(netlists[name]))} |")
+        typical_text = f"{worst(typical, row):.4g}" if typical else "not run"
+        lines.append(f"| {name} | {row['figure']} | {limit_text(row)} | {typical_text} | "
+                     f"{value:.4g} | {where} | {row.get('unit', '')} | {status} | "
+                     f"{', '.join(sorted(netlists[name]))} |")
     return "\n".join(lines)
 
 
