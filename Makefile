@@ -4,16 +4,28 @@
 PYTHON ?= python3
 CONFIG  = signoff/onarx.toml
 
-.PHONY: all build gmid plots stimulus test signoff sim crossings clean
+.PHONY: all build gmid gds layout-image plots stimulus test signoff sim crossings clean
 
 all: build test signoff
 
-build: gmid
+build: gmid gds
 
 gmid:
 	$(PYTHON) -m onarx.gmid --out build/gmid
 
+# drawn tia_half: kit PCells first, then placement and wiring
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+gds:
+	@test -n "$(PDK_ROOT)" || { echo "gds: PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/layout build/gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/devices.py -rd out=build/layout/devices.gds
+	$(PYTHON) layout/tia_half.py build/layout/devices.gds build/gds/tia_half.gds
+
 # generated files that are committed
+layout-image: gds
+	klayout -zz -r layout/image.py -rd gds=build/gds/tia_half.gds \
+	    -rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp -rd out=doc/tia_half_layout.png
+
 plots:
 	$(PYTHON) -m onarx.gmid --out build/gmid --plot doc/gmid.png
 

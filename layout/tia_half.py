@@ -16,11 +16,10 @@ top = gdstk.Cell("tia_half")
 library = gdstk.Library(unit=1e-6, precision=1e-9)
 
 # ---------------------------------------------------------------- layers
-ACTIV, POLY, CONT, NWELL, PSD, TGO = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0), (44, 0)
+POLY, CONT, NWELL, TGO = (5, 0), (6, 0), (31, 0), (44, 0)
 METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67, 6: 126}
 VIA = {1: 19, 2: 29, 3: 49, 4: 66, 5: 125}
 PAD = {1: 0.31, 2: 0.40, 3: 0.40, 4: 0.40, 5: 0.40}
-MIN_WIDTH = {1: 0.16, 2: 0.2, 3: 0.2, 4: 0.2, 5: 0.2, 6: 1.64}
 
 
 def rect(layer, x0, y0, x1, y1):
@@ -54,8 +53,8 @@ def stack(x, y, low, high):
         metal(6, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
 
-def place(name, x, y, rotation=0, x_reflection=False):
-    top.add(gdstk.Reference(cells[name], (x, y), rotation=rotation, x_reflection=x_reflection))
+def place(name, x, y):
+    top.add(gdstk.Reference(cells[name], (x, y)))
 
 
 def pin(level, name, x0, y0, x1, y1):
@@ -66,9 +65,10 @@ def pin(level, name, x0, y0, x1, y1):
 
 # ---------------------------------------------------------------- transistors
 def mos(name, x, y, length, fingers, width, columns, gate, straps):
-    """Place one kit transistor with its gate strap on top and metal-2 straps
-    across it, one for each net of its source and drain columns.
-    Returns the gate strap's ends and the straps' y."""
+    """Place one kit transistor with a gate strap on top and a metal-2 strap
+    across it for each net of its source and drain columns. The kit's PCell
+    draws no gate contact, so the strap is drawn here.
+    Returns the gate strap's ends and each strap's ends and y."""
     place(name, x, y)
     pitch = length + 0.38
     first, last = x + 0.34, x + 0.34 + (fingers - 1) * pitch
@@ -97,34 +97,34 @@ def bridge(x, y_column_top, y_strap):
 
 
 # ---------------------------------------------------------------- wells, oxide
-# layer   x0      y0      x1      y1
+# layer   x0       y0       x1       y1
 BOXES = [
-    (NWELL, 4.30,   4.80,  49.30,  39.00),   # bias row, vdd
-    (NWELL, 51.80,  7.30,  86.30,  29.30),   # input pair, tail
-    (NWELL, 17.30, 133.30,  62.60, 147.20),  # trim switches, vdd
-    (TGO,   4.00,   4.40,  49.80,  39.40),
-    (TGO,   51.40,  6.90,  86.70,  29.70),
-    (TGO,   87.70,  7.00, 104.50,  19.40),
-    (TGO,   18.80, 119.50,  63.20, 131.20),
-    (TGO,   16.90, 132.90,  63.00, 147.60),
-    (TGO,   99.00,  75.00, 103.60,  87.20),
+    (NWELL,   4.30,    4.80,   49.30,   39.00),   # bias row, vdd
+    (NWELL,  51.80,    7.30,   86.30,   29.30),   # input pair, tail
+    (NWELL,  17.30,  133.30,   62.60,  147.20),   # trim switches, vdd
+    (TGO,     4.00,    4.40,   49.80,   39.40),   # bias row
+    (TGO,    51.40,    6.90,   86.70,   29.70),   # input pair
+    (TGO,    87.70,    7.00,  104.50,   19.40),   # mirror, second stage
+    (TGO,    18.80,  119.50,   63.20,  131.20),   # NMOS switches
+    (TGO,    16.90,  132.90,   63.00,  147.60),   # PMOS switches
+    (TGO,    99.00,   75.00,  103.60,   87.20),   # sink
 ]
 for layer, x0, y0, x1, y1 in BOXES:
     rect(layer, x0, y0, x1, y1)
 
 # ---------------------------------------------------------------- taps
-# cell          x       y
+# cell            x        y
 TAPS = [
-    ("ntap",        5.00,  14.00),   # bias row well, vdd
-    ("ntap_row",    7.50,   5.50),
-    ("ntap_row",    7.50,  37.30),
-    ("ntap",       52.50,  14.00),   # input pair well, tail
-    ("ntap",       84.60,  14.00),
-    ("ntap",       18.00, 139.00),   # switch well, vdd
-    ("ptap_opamp", 87.00,   4.00),
-    ("ptap_switch", 17.00, 118.00),
-    ("ntap_row",   19.50, 134.00),   # switch well
-    ("ptap",      114.50,  74.00),   # sink
+    ("ntap",          5.00,   14.00),   # bias row well, vdd
+    ("ntap_row",      7.50,    5.50),
+    ("ntap_row",      7.50,   37.30),
+    ("ntap",         52.50,   14.00),   # input pair well, tail
+    ("ntap",         84.60,   14.00),
+    ("ntap",         18.00,  139.00),   # switch well, vdd
+    ("ntap_row",     19.50,  134.00),
+    ("ptap_opamp",   87.00,    4.00),   # substrate, vss
+    ("ptap_switch",  17.00,  118.00),
+    ("ptap",        114.50,   74.00),
 ]
 for name, x, y in TAPS:
     place(name, x, y)
@@ -132,8 +132,8 @@ for name, x, y in TAPS:
 # ---------------------------------------------------------------- rails
 # vdd and vss run up the left edge on metal 3, vss also along the bottom
 # and up the right edge.
-wire(3, 1.0, (1.1, 0.0), (1.1, 145.0))
-wire(3, 1.0, (2.9, 0.0), (2.9, 120.0))
+wire(3, 1.0, (1.1, 0.5), (1.1, 145.0))
+wire(3, 1.0, (2.9, 0.5), (2.9, 120.0))
 wire(2, 1.0, (2.9, 2.0), (147.0, 2.0))
 wire(3, 1.0, (147.0, 2.0), (147.0, 70.0))
 for x in (2.9, 147.0):
@@ -150,10 +150,12 @@ xm5_gate, xm5 = mos("pmos_bias_4", 12.5, BIAS_Y, 2.0, 4, 28.0,
                     ["vdd", "tail"] * 2 + ["vdd"], "ibias", {"vdd": 24.0, "tail": 4.0})
 xm7_gate, xm7 = mos("pmos_bias_10", 24.5, BIAS_Y, 2.0, 10, 28.0,
                     ["vdd", "out"] * 5 + ["vdd"], "ibias", {"vdd": 24.0, "out": 4.0})
+# ibias gate line, xm8 as diode
 wire(1, 0.26, (xm8_gate[0] - 0.13, xm8_gate[2]), (xm7_gate[1] + 0.13, xm7_gate[2]))
 bridge(xm8["ibias"][0], BIAS_Y + 28.0, xm8_gate[2])
 wire(1, 0.26, (xm8_gate[0], xm8_gate[2]), (xm8["ibias"][0], xm8_gate[2]))
 
+# vdd strap and well taps
 wire(2, 0.4, (1.1, 32.0), (xm7["vdd"][1], 32.0))
 stack(1.1, 32.0, 2, 3)
 stack(5.5, 17.5, 1, 2)
@@ -163,7 +165,7 @@ stack(7.9, 37.8, 1, 2)
 wire(2, 0.4, (7.9, 37.8), (7.9, 32.0))
 
 stack(xm8["ibias"][0], 12.0, 2, 3)
-wire(3, 0.4, (xm8["ibias"][0], 12.0), (xm8["ibias"][0], 0.0))
+wire(3, 0.4, (xm8["ibias"][0], 12.0), (xm8["ibias"][0], 0.2))
 pin(3, "ibias", xm8["ibias"][0] - 0.2, 0.0, xm8["ibias"][0] + 0.2, 1.0)
 
 # ---------------------------------------------------------------- input pair
@@ -190,23 +192,28 @@ for name, x, drain, gate in PAIR:
                           {"tail": 16.0, drain: DRAIN_ROW[drain]})
     pair.append((strap, rows))
 
+# tail strap and well taps
 wire(2, 0.4, (53.0, 24.0), (85.1, 24.0))
 for x in (53.0, 85.1):
     stack(x, 17.5, 1, 2)
     wire(2, 0.4, (x, 17.5), (x, 24.0))
+# d1 to the mirror
 wire(2, 0.4, (pair[1][1]["d1"][0], 10.0), (86.5, 10.0), (86.5, 8.5), (88.65, 8.5))
 
+# in gates (A units)
 a_gates = [(pair[index][0][0] + pair[index][0][1]) / 2 for index in (1, 4)]
 for x in a_gates:
     stack(x, pair[1][0][2], 1, 2)
     wire(2, 0.4, (x, pair[1][0][2]), (x, 30.5))
 wire(2, 0.4, (a_gates[0], 30.5), (86.0, 30.5))
 
+# vref gates (B units)
 wire(1, 0.26, (pair[2][0][0] - 0.13, pair[2][0][2]), (pair[3][0][1] + 0.13, pair[3][0][2]))
 stack(69.4, pair[2][0][2], 1, 3)
-wire(3, 0.4, (69.4, pair[2][0][2]), (69.4, 0.0))
+wire(3, 0.4, (69.4, pair[2][0][2]), (69.4, 0.2))
 pin(3, "vref", 69.2, 0.0, 69.6, 1.0)
 
+# tail from xm5
 stack(xm5["tail"][0] + 2.38, 12.0, 2, 4)
 wire(4, 0.4, (xm5["tail"][0] + 2.38, 12.0), (xm5["tail"][0] + 2.38, 24.0), (54.0, 24.0))
 stack(54.0, 24.0, 2, 4)
@@ -221,6 +228,7 @@ wire(1, 0.26, (88.57, mirror_gate[2]), (mirror_gate[0], mirror_gate[2]))
 xm6_gate, xm6 = mos("nmos_stage", 97.5, NMOS_Y, 1.0, 4, 10.0,
                     ["vss", "out"] * 2 + ["vss"], "d2", {"vss": 8.0, "out": 2.0})
 
+# d2 to the mirror, the xm6 gate and Rz
 wire(2, 0.4, (pair[2][1]["d2"][0], 14.0), (106.5, 14.0), (106.5, 7.72))
 stack(106.5, 7.72, 1, 2)
 stack(91.41, 14.0, 2, 3)
@@ -231,6 +239,7 @@ stack(96.0, 14.0, 2, 3)
 stack(96.0, xm6_gate[2], 1, 3)
 wire(3, 0.4, (96.0, 14.0), (96.0, xm6_gate[2]))
 
+# vss to the bottom rail
 stack(92.79, 11.5, 2, 3)
 wire(3, 0.4, (92.79, 11.5), (92.79, 2.0))
 stack(92.79, 2.0, 2, 3)
@@ -248,17 +257,19 @@ stack(100.41, 10.0, 2, 4)
 wire(4, 0.6, (100.41, 10.0), (100.41, 12.0))
 wire(4, 0.6, (36.55, 12.0), (113.0, 12.0))
 stack(85.5, 12.0, 3, 4)
-wire(3, 0.4, (85.5, 12.0), (85.5, 0.0))
+wire(3, 0.4, (85.5, 12.0), (85.5, 0.2))
 pin(3, "out", 85.3, 0.0, 85.7, 1.0)
 
 # ---------------------------------------------------------------- compensation
-# Rz in three series strips from d2 to cc, Cc from cc (top plate) to out
+# Rz is drawn as three 13 um strips in series from d2 to cc. A bent PCell
+# takes l for each leg, so it would not read as the schematic's 39 um.
 RZ = [106.0, 108.0, 110.0]
 for x in RZ:
     place("rppd_rz", x, 8.0)
 metal(1, 106.02, 21.03, 108.98, 21.33)
 metal(1, 108.02, 7.57, 110.98, 7.87)
 
+# Cc from cc (top plate) to out
 CC_X, CC_Y, CC_SIDE = 115.0, 6.0, 27.7
 CF_X, CF_Y, CF_SIDE = 118.0, 40.0, 23.0
 place("cmim_cc", CC_X, CC_Y)
@@ -343,7 +354,7 @@ stack(*head(3, 18, "bottom"), 1, 4)
 wire(4, 0.6, (59.0, 101.72), (86.0, 101.72), (86.0, 30.5))
 stack(86.0, 30.5, 2, 4)
 wire(4, 0.6, (86.0, 50.0), (116.0, 50.0))
-wire(4, 0.6, (86.0, 70.0), (150.0, 70.0))
+wire(4, 0.6, (86.0, 70.0), (149.7, 70.0))
 pin(4, "in", 149.0, 69.7, 150.0, 70.3)
 
 # ---------------------------------------------------------------- trim switches
@@ -365,14 +376,14 @@ for bit, x, a, b, tap in SWITCHES:
     wire(2, 0.4, (left, rows[a][2]), (rows[a][0], rows[a][2]))
     wire(2, 0.4, (rows[b][1], rows[b][2]), (right, rows[b][2]))
     stack(centre, gate[2], 1, 4)
-    wire(4, 0.4, (centre, gate[2]), (centre, 150.0))
+    wire(4, 0.4, (centre, gate[2]), (centre, 149.8))
     pin(4, f"tb{bit}", centre - 0.2, 149.0, centre + 0.2, 150.0)
 
     gate, rows = mos("pmos_switch", x + 1.66, SWITCH_PMOS_Y, 0.45, 2, 10.0, [a, b, a], f"t{bit}", {a: 7.0, b: 3.0})
     wire(2, 0.4, (left, rows[a][2]), (rows[a][0], rows[a][2]))
     wire(2, 0.4, (rows[b][1], rows[b][2]), (right, rows[b][2]))
     stack(centre, gate[2], 1, 3)
-    wire(3, 0.4, (centre, gate[2]), (centre, 150.0))
+    wire(3, 0.4, (centre, gate[2]), (centre, 149.8))
     pin(3, f"t{bit}", centre - 0.2, 149.0, centre + 0.2, 150.0)
 
     for riser, top_y in ((left, SWITCH_PMOS_Y + 7.0), (right, SWITCH_PMOS_Y + 3.0)):
@@ -381,16 +392,16 @@ for bit, x, a, b, tap in SWITCHES:
         wire(3, 0.4, (riser, TAP_Y), (riser, top_y))
     segments.setdefault(a, []).append(left)
     segments.setdefault(b, []).append(right)
-    if a != "in":
-        stack(tap, 115.18, 1, 2)
-        wire(2, 0.4, (tap, 115.18), (tap, TAP_Y))
-        segments[a].append(tap)
+    stack(tap, 115.18, 1, 2)
+    wire(2, 0.4, (tap, 115.18), (tap, TAP_Y))
+    segments[a].append(tap)
 wire(3, 0.4, (59.0, 101.72), (59.0, TAP_Y))
 stack(59.0, TAP_Y, 2, 3)
 segments["in"].append(59.0)
 for net, xs in segments.items():
     wire(2, 0.4, (min(xs), TAP_Y), (max(xs), TAP_Y))
 
+# switch substrate and well taps
 wire(1, 0.4, (2.9, 118.5), (17.2, 118.5))
 stack(2.9, 118.5, 1, 3)
 stack(18.5, 141.0, 1, 2)
@@ -399,6 +410,7 @@ stack(1.1, 141.0, 2, 3)
 wire(1, 0.4, (18.5, 139.3), (18.5, 134.5), (19.7, 134.5))
 
 # ---------------------------------------------------------------- ambient sink
+# xmk drain on in, gate pin on the right edge
 SINK_X, SINK_Y = 100.0, 76.0
 gate, rows = mos("nmos_sink", SINK_X, SINK_Y, 2.0, 1, 10.0, ["in", "ks"], "gate", {"in": 7.0, "ks": 3.0})
 wire(2, 0.4, (98.5, 83.0), (rows["in"][0], 83.0))
@@ -406,7 +418,7 @@ stack(98.5, 83.0, 2, 4)
 wire(4, 0.6, (98.5, 83.0), (98.5, 70.0))
 wire(1, 0.26, (gate[1], gate[2]), (103.5, gate[2]))
 stack(103.5, gate[2], 1, 2)
-wire(2, 0.4, (103.5, gate[2]), (150.0, gate[2]))
+wire(2, 0.4, (103.5, gate[2]), (149.8, gate[2]))
 pin(2, "gate", 149.0, gate[2] - 0.2, 150.0, gate[2] + 0.2)
 
 # Rs in four series strips from ks to vss
