@@ -7,7 +7,12 @@
 * ---------------------------------------------------------------- supplies
 vsupply vdd  0 {vdd}
 vlogic  vddd 0 {vddd}
-iref    vdd  iref 10u
+
+* ---------------------------------------------------------------- reference current
+* A tester's 10 uA source cannot drive its pin above its own supply. The
+* current falls away within 0.25 V of vdd, so the operating-point search
+* cannot push iref beyond the rails.
+biref vdd iref i = 10u * 0.5 * (1 + tanh((v(vdd) - v(iref) - 0.25) / 0.05))
 
 * ---------------------------------------------------------------- photodiodes
 * 5 pF to vdd and the ambient current, which flows into the pin. Both

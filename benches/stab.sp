@@ -24,9 +24,8 @@ xdut vdd vddd 0 ina inb outp outn iref
 + dac_code4 dac_code3 dac_code2 dac_code1 dac_code0 dac_sel test_en
 + vref vref_a vref_b gate_a gate_sink_a gate_b gate_sink_b onarx_core
 
-* starting guesses of the dark operating point: the DAC's bias nodes need
-* a push (see the failure notes)
-.nodeset v(xdut.xtia_a.ks)=0.025 v(xdut.xtia_b.ks)=0.025 v(xdut.ib_dac)={vdd-1} v(xdut.xdac.vcas)={vdd-1.8} v(gate_a)=0.64 v(gate_b)=0.64 v(xdut.vo_a)=1.3 v(xdut.vo_b)=1.3 v(ina)=1.2 v(inb)=1.2
+* starting guesses of the dark operating point
+.nodeset v(xdut.xtia_a.ks)=0.025 v(xdut.xtia_b.ks)=0.025 v(gate_a)=0.64 v(gate_b)=0.64 v(xdut.vo_a)=1.3 v(xdut.vo_b)=1.3 v(ina)=1.2 v(inb)=1.2
 
 .control
 * first pass: follow the ambient current up from the dark operating point

@@ -2,7 +2,7 @@
 * bias_mirror.sp: bias currents, vref string and sink replica
 * ----------------------------------------------------------------------------
 
-.subckt bias_mirror iref vref vref_dcr vrep ib_tia_a ib_tia_b ib_dcr_a ib_dcr_b ib_out ib_dac vdd vss
+.subckt bias_mirror iref vref vref_dcr vrep ib_tia_a ib_tia_b ib_dcr_a ib_dcr_b ib_out ib_dac ib_dac_cas vdd vss
 
 * ============================================================================
 * NMOS reference, 0.2 uA units
@@ -58,6 +58,13 @@ xrdcr2   sdcr2     vss    vss    rppd         w=1u   l=1362u        ; 350 kOhm
 xmcdac   ib_dac    iref   cdac   vss  sg13_hv_nmos  w=4u   l=2u  m=4    ; reference cascode density
 xmdac    cdac      gn     sdac   vss  sg13_hv_nmos  w=12u  l=8u  m=4    ; 4 units
 xrdac    sdac      vss    vss    rppd         w=1u   l=1703u        ; 437.5 kOhm
+
+* ib_dac_cas, 1 uA
+* Sets the test DAC's cascode bias. Fed from gn, it cannot rest at zero
+* current while iref flows.
+xmcdcas  ib_dac_cas iref  cdcas  vss  sg13_hv_nmos  w=4u   l=2u  m=5    ; reference cascode density
+xmdcas   cdcas     gn     sdcas  vss  sg13_hv_nmos  w=12u  l=8u  m=5    ; 5 units
+xrdcas   sdcas     vss    vss    rppd         w=1u   l=1362u        ; 350 kOhm
 
 * PMOS mirror feed, 2 uA
 xmcfeed  pgate     iref   cfeed  vss  sg13_hv_nmos  w=4u   l=2u  m=10   ; reference cascode density

@@ -20,7 +20,7 @@ xcore vdd vddd vss ina inb outp outn iref
 + vref vref_a vref_b gate_a gate_sink_a gate_b gate_sink_b
 
 * ---------------------------------------------------------------- bias
-xbias iref vref vref_dcr vrep ib_tia_a ib_tia_b ib_dcr_a ib_dcr_b ib_out ib_dac vdd vss bias_mirror
+xbias iref vref vref_dcr vrep ib_tia_a ib_tia_b ib_dcr_a ib_dcr_b ib_out ib_dac ib_dac_cas vdd vss bias_mirror
 
 * ---------------------------------------------------------------- half A
 xtia_a ina vo_a vref_a gate_sink_a ta3 ta2 ta1 ta0 tab3 tab2 tab1 tab0 ib_tia_a vdd vss tia_half
@@ -35,7 +35,7 @@ xout vo_a vo_b outp outn ib_out vdd vss output_stage
 
 * ---------------------------------------------------------------- test DAC
 xdac code4 code3 code2 code1 code0 codeb4 codeb3 codeb2 codeb1 codeb0 sel selb park parkb
-+ ina inb ib_dac vdd vss test_dac
++ ina inb ib_dac ib_dac_cas vdd vss test_dac
 
 * ---------------------------------------------------------------- level shifters
 xls_ta3 trim_a3 ta3 tab3 vddd vdd vss level_shifter
@@ -74,6 +74,7 @@ xw_ibda   ib_dcr_a  vss cparasitic c=20f
 xw_ibdb   ib_dcr_b  vss cparasitic c=20f
 xw_ibo    ib_out    vss cparasitic c=20f
 xw_ibdac  ib_dac    vss cparasitic c=20f
+xw_ibdcas ib_dac_cas vss cparasitic c=20f
 xw_park   park      vss cparasitic c=30f
 xw_parkb  parkb     vss cparasitic c=30f
 xw_ta3    ta3       vss cparasitic c=10f

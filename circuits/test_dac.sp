@@ -2,21 +2,19 @@
 * test_dac.sp: 5-bit current-steering DAC for the test inputs
 * ----------------------------------------------------------------------------
 .subckt test_dac code4 code3 code2 code1 code0 codeb4 codeb3 codeb2 codeb1 codeb0
-+ sel selb en enb outa outb ib vdd vss
++ sel selb en enb outa outb ib vcas vdd vss
 
 * ---------------------------------------------------------------- reference
 xmr   xr   ib   vdd vdd sg13_hv_pmos w=50u l=100u ng=50 ; 50 unit fingers share the 0.8 uA of ib_dac, 16 nA each
 xcr   ib   vcas xr  vdd sg13_hv_pmos w=50u l=4u ng=50   ; 50 unit cascodes, so xr matches the unit source nodes
 
 * ---------------------------------------------------------------- cascode bias
-* vcas sits one Vsg of xmc1 plus one cascode Vsg below vdd, so the reference
-* and every unit source device work at Vsd = Vsg(xmc1), 0.66 to 0.84 V over
-* corners against a Vdsat of 0.21 to 0.30 V.
-xmb   nb   ib   vdd vdd sg13_hv_pmos w=1u l=100u        ; one unit, 16 nA
-xnb1  nb   nb   vss vss sg13_hv_nmos w=1u l=4u          ; gm/ID 23, ID/W 0.016 uA/um from the L = 4 um table
-xnb2  vcas nb   vss vss sg13_hv_nmos w=1u l=4u          ; 16 nA sink for the stack below
-xmc1  c1   c1   vdd vdd sg13_hv_pmos w=1u l=10u         ; gm/ID 14, Vsg 0.73 V, ID/W 0.02 uA/um from the L = 8 um table scaled to L = 10 um
-xmc2  vcas vcas c1  vdd sg13_hv_pmos w=1u l=4u          ; copy of the unit cascode at the unit current
+* bias_mirror sinks 1 uA out of vcas through this stack, so vcas sits one Vsg
+* of xmc1 plus one cascode Vsg below vdd. The reference and every unit source
+* device then work at Vsd = Vsg(xmc1), 0.66 to 0.84 V over corners against a
+* Vdsat of 0.21 to 0.30 V. The stack runs at the unit current density.
+xmc1  c1   c1   vdd vdd sg13_hv_pmos w=1u l=10u m=62    ; gm/ID 14, Vsg 0.73 V, ID/W 0.02 uA/um from the L = 8 um table scaled to L = 10 um
+xmc2  vcas vcas c1  vdd sg13_hv_pmos w=1u l=4u m=62     ; 62 copies of the unit cascode at the unit density
 
 * ---------------------------------------------------------------- unit sources
 * bit 4, 16 units
