@@ -15,18 +15,24 @@ dac: test DAC codes on both outputs and the leak with en = 0
 * ---------------------------------------------------------------- supplies and bias
 vsupply vdd  0 {vdd}
 vlogic  vddd 0 {vddd}
-iref    vdd  iref 10u
-vhold   hold 0 {vdd - 1}
 
-* ib_dac drives the DAC, the other bias outputs sink from a hold 1 V below vdd
-xbias iref vref vref_dcr vrep hold hold hold hold hold ib_dac vdd 0 bias_mirror
+* ---------------------------------------------------------------- reference current
+* A tester's 10 uA source cannot drive its pin above its own supply. The
+* current falls away within 0.25 V of vdd.
+biref   vdd  iref i = 10u * 0.5 * (1 + tanh((v(vdd) - v(iref) - 0.25) / 0.05))
+
+* ---------------------------------------------------------------- bias
+* ib_dac and ib_dac_cas drive the DAC, the other bias outputs sink from a
+* hold 1 V below vdd
+vhold   hold 0 {vdd - 1}
+xbias iref vref vref_dcr vrep hold hold hold hold hold ib_dac ib_dac_cas vdd 0 bias_mirror
 
 * ---------------------------------------------------------------- outputs held at vref
 vouta outa 0 1.2
 voutb outb 0 1.2
 
 xdac code4 code3 code2 code1 code0 codeb4 codeb3 codeb2 codeb1 codeb0
-+ sel selb en enb outa outb ib_dac vdd 0 test_dac
++ sel selb en enb outa outb ib_dac ib_dac_cas vdd 0 test_dac
 
 * ---------------------------------------------------------------- logic at vddd, through 1 kOhm
 vc4  sc4  0 pulse({vddd} 0 {16*tstep} 1n 1n {16*tstep - 1n} {32*tstep})
@@ -54,11 +60,6 @@ xls_sel a_sel sel   selb   vddd vdd 0 level_shifter
 xls_en  a_en  en    enb    vddd vdd 0 level_shifter
 
 .option method=gear reltol=1e-4
-
-* Start the operating point near the bias. Without these some mismatch
-* samples miss it, and ib_dac, with 30 pF of unit gates on it, then drifts for
-* milliseconds through the whole sweep.
-.nodeset v(ib_dac)={vdd - 1} v(xdac.vcas)={vdd - 1.8}
 
 .control
 save i(vouta) i(voutb)

@@ -4,7 +4,10 @@ startup: bias currents after a power-up ramp from 0 V
 * ----------------------------------------------------------------------------
 .include benches/cells.inc
 
-.param ramp=10u
+* The sink pedestals settle through the slow restore loops. At ss_hot they
+* are within 1 % after 4 ms, so the run holds 6 ms.
+.param ramp=10u stop=6m
+.csparam stop={stop}
 
 * ---------------------------------------------------------------- supplies
 * Each source holds its full value as DC for the operating point and ramps
@@ -63,7 +66,7 @@ save v(xdut.xcore.xbias.sref) v(xdut.xcore.xbias.stia1) v(xdut.xcore.xbias.stia2
 + v(xdut.xcore.xbias.sdac) v(xdut.xcore.xbias.sdcas) v(xdut.xcore.xbias.sfeed)
 + v(xdut.vref) v(xdut.xcore.xbias.srep) v(xdut.xcore.xtia_a.ks) v(xdut.xcore.xtia_b.ks)
 + v(xdut.xcore.vo_a) v(xdut.xcore.vo_b) v(xdut.xcore.vref_dcr)
-tran 1u 4m 0 20u
+tran 1u $&stop 0 20u
 let last = length(time) - 1
 let final = vector(13)
 let final[0]  = v(xdut.xcore.xbias.sref)[last]
@@ -80,6 +83,7 @@ let final[10] = v(xdut.xcore.xbias.srep)[last]
 let final[11] = v(xdut.xcore.xtia_a.ks)[last]
 let final[12] = v(xdut.xcore.xtia_b.ks)[last]
 let end_us = time[last] * 1e6
+let shortfall_us = (stop - time[last]) * 1e6
 echo "end_us = $&end_us"
 
 * drift over the last fifth of the run, to show that it has settled

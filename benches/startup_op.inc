@@ -40,7 +40,8 @@ end
 
 * the power-up must have run to its end
 let end_us = {$upplot}.end_us
-if end_us < 3999
+let shortfall_us = {$upplot}.shortfall_us
+if shortfall_us > 0.001
   set closed = 0
   echo "the power-up stopped at $&end_us us"
 end

@@ -18,8 +18,9 @@ vdcra   hold  ib_dcr_a  0
 vdcrb   hold  ib_dcr_b  0
 vout    hold  ib_out    0
 vdac    hold  ib_dac    0
+vdcas   hold  ib_dac_cas 0
 
-xdut iref vref vref_dcr vrep ib_tia_a ib_tia_b ib_dcr_a ib_dcr_b ib_out ib_dac vdd 0 bias_mirror
+xdut iref vref vref_dcr vrep ib_tia_a ib_tia_b ib_dcr_a ib_dcr_b ib_out ib_dac ib_dac_cas vdd 0 bias_mirror
 
 * ============================================================================
 * Power-up copy, supply and reference ramp together in 10 us
@@ -29,7 +30,7 @@ vsup2   vdd2  0     pwl(0 0 10u {vdd})
 iiref2  vdd2  iref2 pwl(0 0 10u 10u)
 vhold2  hold2 0     pwl(0 0 10u {vdd - 1})
 
-xup iref2 vref2 vref_dcr2 vrep2 hold2 hold2 hold2 hold2 hold2 hold2 vdd2 0 bias_mirror
+xup iref2 vref2 vref_dcr2 vrep2 hold2 hold2 hold2 hold2 hold2 hold2 hold2 vdd2 0 bias_mirror
 
 .option method=gear reltol=1e-4
 
@@ -44,6 +45,7 @@ let dcra = i(vdcra) * 1e6
 let dcrb = i(vdcrb) * 1e6
 let outc = i(vout) * 1e6
 let dacc = i(vdac) * 1e6
+let dcasc = i(vdcas) * 1e6
 let supply = -i(vsup) * 1e6
 echo "ib_tia_a_ua = $&tiaa"
 echo "ib_tia_b_ua = $&tiab"
@@ -51,6 +53,7 @@ echo "ib_dcr_a_ua = $&dcra"
 echo "ib_dcr_b_ua = $&dcrb"
 echo "ib_out_ua = $&outc"
 echo "ib_dac_ua = $&dacc"
+echo "ib_dac_cas_ua = $&dcasc"
 echo "i_vdd_ua = $&supply"
 
 * compliance: lowest pin voltage with ib_out and ib_dac within 1 %
