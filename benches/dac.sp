@@ -59,7 +59,9 @@ xls_c0  a_c0  code0 codeb0 vddd vdd 0 level_shifter
 xls_sel a_sel sel   selb   vddd vdd 0 level_shifter
 xls_en  a_en  en    enb    vddd vdd 0 level_shifter
 
-.option method=gear reltol=1e-4
+* trtol=1 carries the code edges through at ff_cold, where the default
+* truncation tolerance stalled some samples at the iref node
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 save i(vouta) i(voutb)
