@@ -16,7 +16,7 @@ iref    vdd  iref 10u
 vhold   hold 0 {vdd - 1}
 
 * ib_dac drives the DAC, the other bias outputs sink from a hold 1 V below vdd
-xbias iref vref vref_dcr vrep hold hold hold hold hold ib_dac vdd 0 bias_mirror
+xbias iref vref vref_dcr vrep hold hold hold hold hold ib_dac vcas vdd 0 bias_mirror
 
 * ---------------------------------------------------------------- code, sel = 0, en = 1, at vdd level
 vc4  code4  0 {b4*vdd}
@@ -39,7 +39,7 @@ vouta outa 0 1.2
 voutb outb 0 1.2
 
 xdac code4 code3 code2 code1 code0 codeb4 codeb3 codeb2 codeb1 codeb0
-+ sel selb en enb outa outb ib_dac vdd 0 test_dac
++ sel selb en enb outa outb ib_dac vcas vdd 0 test_dac
 
 .control
 * every code from its own operating point, with no node sets
