@@ -373,79 +373,50 @@ crossing. The specification's own limit is 50 deg.
      - Budget
    * - ss_cold
      - 124.2
-     - 2.05
+     - 1.86
      - 0.00
-     - 68.9
-     - 73.8
+     - 93.6
+     - 98.7
      - met
    * - ff_hot_low
      - 104.7
-     - 3.00
-     - 0.36
-     - 53.1
-     - 59.0
-     - missed (60 deg)
+     - 2.85
+     - 0.03
+     - 67.7
+     - 73.8
+     - met
    * - ss_hot_bcs
      - 104.7
-     - 2.98
-     - 0.43
-     - 52.7
-     - 58.2
-     - missed (60 deg)
+     - 2.84
+     - 0.06
+     - 67.1
+     - 72.7
+     - met
    * - ff_cold_wcs
      - 124.2
-     - 2.03
+     - 1.85
      - 0.00
-     - 69.7
-     - 74.7
+     - 95.1
+     - 100.6
      - met
    * - sf_cold_high
      - 124.2
-     - 2.04
+     - 1.86
      - 0.00
-     - 69.5
-     - 74.4
+     - 94.7
+     - 100.0
      - met
 
-For comparison, the same bench reads 62.1, 61.3 and 61.1 deg at code 0 at
-tt, ss_hot and ff_cold (``python3 -m onarx.bench
-benches/blocks/tia_half_tb.sp --corner NAME``). The low margin comes with
-bcs passives at 125 C, with slow and with fast transistors alike. No
-sign-off corner has both, because ss_hot has wcs passives and ff_cold is
-at -40 C. The whole front end agrees. The stab bench, run as
-``ROOT=$PWD python3 -m onarx.bench benches/stab.sp --corner NAME --param
-iamb=VALUE`` followed by ``python3 -m onarx.post stab
-build/blocks/stab/NAME``, reads the TIA and DC-restore margins listed
-below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Ambient (uA)
-     - TIA PM code 0 (deg)
-     - TIA PM code 15 (deg)
-     - DC-restore PM (deg)
-   * - ss_hot_bcs
-     - 0
-     - 52.5
-     - 57.8
-     - 89.6
-   * - ss_hot_bcs
-     - 20
-     - 52.6
-     - 57.9
-     - 88.7
-   * - ff_hot_low
-     - 0
-     - 52.9
-     - 58.5
-     - 89.6
-   * - ff_hot_low
-     - 20
-     - 53.0
-     - 58.6
-     - 88.6
+The first run of this table, on the half with a 2 kOhm nulling resistor
+and a 1.45 pF Miller capacitor, read 52.7 deg at ss_hot_bcs and 53.1 deg
+at ff_hot_low (code 0). The margin is lowest with bcs passives at 125 C,
+where Rf and Cf are small, so the feedback zero sits high, and the hot
+input pair gives the least GBW. No sign-off corner has both. The nulling
+resistor was raised to 10 kOhm, which puts a left-half-plane zero near
+15 MHz and adds phase at the loop crossing, and Cc went down to 1.15 pF.
+The table above is from that circuit. The whole-front-end bandwidth at
+ss_hot and code 15 (row bandwidth) went from 2.03 to 1.87 MHz on the
+schematic (``signoff sim signoff/onarx.toml ac --corner ss_hot``).
 
 4. Trim with slow transistors and bcs passives
 ----------------------------------------------
@@ -467,13 +438,13 @@ the run has no mismatch.
    * - 27
      - 182.2
      - 14
-     - 200.9
+     - 200.8
      - 196 to 204
      - met
    * - 125
      - 182.2
      - 14
-     - 198.9
+     - 198.8
      - 192 to 208
      - met
    * - -40
@@ -492,7 +463,7 @@ points in the pending list.
 5. Open items
 -------------
 
-The following cases miss a budget or do not run.
+The following case does not run.
 
 .. list-table::
    :header-rows: 1
@@ -500,10 +471,6 @@ The following cases miss a budget or do not run.
    * - Case
      - Figure
      - Status
-   * - tia_half at ss_hot_bcs and ff_hot_low
-     - phase margin 52.7 to 53.1 deg at code 0
-     - above the specification's 50 deg, under the 60 deg target of R12
-       before any layout capacitance is added
    * - trim at ss_hot_bcs and -40 C
      - no value
      - operating point at the start of the normal-mode transient fails
