@@ -35,7 +35,9 @@ stimulus:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, whole
 signoff:
+	signoff run signoff/tia_half.toml
 	signoff run $(CONFIG)
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=tt

@@ -57,6 +57,9 @@ xls_en  test_en park parkb vddd vdd vss level_shifter
 * ---------------------------------------------------------------- wire loads
 * Estimated from a floorplan with the two halves side by side and the
 * output stage between them, 0.1 fF/um for minimum metal over field.
+* Each estimate stands for a route between blocks, outside the drawn
+* tia_half, whose own wiring ends at its pins on the cell edge, so all of
+* them remain with the extracted half.
 xw_ina    ina       vss cparasitic c=40f
 xw_inb    inb       vss cparasitic c=40f
 xw_voa    vo_a      vss cparasitic c=30f

@@ -133,3 +133,132 @@ a few mV across the fit window, and a straight drift projects onto the sine
 of a four-period window. The fit now carries an offset and a linear drift
 term beside the sine (onarx.measure.sine_phasor), with a test of a sine on
 a ramp.
+
+13. TIA phase margin low with bcs passives at 125 C
+---------------------------------------------------
+
+The first crossing runs read 52.7 deg at ss_hot_bcs and 53.1 deg at
+ff_hot_low (code 0), against 60 deg asked of the schematic before layout.
+With bcs passives Rf and Cf are small, so the feedback zero 1/(2 pi Rf Cf)
+sits high, and at 125 C the input pair gives the least GBW, so the loop
+crosses before the zero has returned much phase. More Cf would cost the
+bandwidth at ss_hot and code 15. The nulling resistor went from 2 kOhm to
+10 kOhm, which puts a left-half-plane zero near 15 MHz, and Cc from
+1.45 pF to 1.15 pF. The worst crossing now reads 67.1 deg and the
+bandwidth at ss_hot and code 15 fell from 2.03 to 1.87 MHz.
+
+14. A restore loop of the wrong sign read 269 deg of margin
+-----------------------------------------------------------
+
+measure.phase_margin aligned the unwrapped phase to its value at the
+first frequency, so a loop gain of -K/s read +90 deg there and
+180 + 89 deg at its crossing. The crossing phase is now taken in
+(-360, 0] deg, that of negative feedback, and such a loop reads about
+-91 deg. A known-answer test of T = -K/(s(1 + s/p)) covers it.
+
+15. Swapped integrator inputs leave stab nothing to measure
+-----------------------------------------------------------
+
+With the integrator inputs swapped, the dark operating point settles with
+each sink gate at the upper rail (2.66 V above vrep at tt), so the loop
+gain never reaches unity and the stab post fails the whole run, which
+signoff counts as a crash rather than a caught fault. The gate against
+vrep is therefore read in a bench of its own (restore), which needs no
+loop-gain figure, and the row sink_gate_vrep fails with a value.
+
+16. Extracted half made every bench five times slower
+-----------------------------------------------------
+
+With the drawn half in the benches, the ac run at tt went from 6 s to
+30 s and the func run from 37 s to 84 s. Magic leaves the body of every
+rppd strip (80 in the cell) as a net of its own, joined to the rest only
+by coupling capacitance, and the extracted netlist ties each such net to
+ground through 1e15 Ohm. Those nearly floating nodes slow every Newton
+solve. A shunt of 1e12 Ohm on every node (ngspice option rshunt) brings
+the DC sweep of the ac bench back from 24 s to 4 s. It draws at most
+3.6 pA from any node, which is 0.02% of the DAC's LSB and under 0.1% of
+the integrator's output current at its least.
+
+17. Drawing the half
+--------------------
+
+- LVS first found out short of one drain of xm6, because the via stack
+  on the drain strap and the out line on metal 4 were 2 um apart. A
+  metal-4 jog joins them.
+- DRC LU.a failed where p+ active lay more than 20 um from an n-well
+  tap, at the right end of the input pair and at the top of xm7. A second
+  tail tap and n-tap rows above and below the bias row were added.
+- DRC NW.e1 asks 0.62 um of n-well around a tap in thick gate oxide and
+  the wells gave 0.60 um. The well boxes were widened.
+- The kit's bent rppd PCell applies l to each leg, so one with a bend
+  draws twice the length. Rz and Rs are straight strips in series, which
+  LVS merges.
+- The kit's MOS PCells draw no gate contacts. The script draws a poly
+  strap with contacts and a metal-1 strap on each device.
+- `raise SystemExit("message")` in a `klayout -zz` script exits 0 and
+  prints nothing, so the device script raises RuntimeError instead.
+
+18. The test DAC's unit nodes run away at power-up
+--------------------------------------------------
+
+The node between each unit source and its cascode floats while ib_dac,
+with about 40 pF of unit gates on it, comes down after the supply ramp.
+At ff_cold the long unit sources drag those nodes to -2.4 V between 18
+and 22 us, and at 24.5 us they snap back as the units turn on, which is
+the stall at node iref of note 9. A lone unit with its cascode shows the
+same, and a DC sweep shows no such state. The self-biased cascode bias of
+note 10 was replaced by a cascoded output of bias_mirror (ib_dac_cas), and
+the bench's 10 uA source got a compliance bounded by the supply, because
+with either change alone the ff_cold point still failed. The power-up and
+the DAC code steps pass at ff_cold with a truncation tolerance of 1
+(trtol=1), which is a simulator setting and leaves the circuit as it is.
+
+19. Start-up reference point
+----------------------------
+
+A reference current whose ramp was written as a factor on a node made
+the ff_cold operating point fail, and the transient fall-back ended at
+the sources' values at t = 0 with vdd at 0 V, which a check on the loops
+alone passed because vo and vref_dcr were both 0 V. The startup bench
+now also requires vdd above 2.9 V. The sink pedestals settle slowest at
+ss_hot, still 0.53% off after 4 ms, so the bench holds 6 ms.
+
+20. Block bench slips
+---------------------
+
+tia_half_tb printed Ohm under zt_kohm and Hz under bw_mhz. The --param
+option of onarx.bench put its lines ahead of the deck, where the deck's
+own .param won, so a long acquisition run went ahead when a short one
+was asked for. A relative SIGNOFF_HEADER was not found from the run
+folder. Each is mended.
+
+21. Dark point at ff_cold still fails in most benches
+-----------------------------------------------------
+
+With notes 16 and 18 in, the startup bench powers up at ff_cold to 6 ms
+and its DAC bench passes in all 16 samples, but the dark operating point
+by gmin and source stepping still fails at ff_cold in the stab, ac,
+restore, ambient, func and startup reference decks, with 'trouble with
+node iref'. Three further attempts were made in a copy of the ff_cold
+stab deck. Longer gmin and source stepping (itl1 2000, 200 steps each)
+and a gmin of 1e-10 did not converge. A transient operating point of
+100 us converged to a false point (vref 0.885 V, both sink gates near
+0 V), because the restore loops had not settled, and one of 6 ms with
+1 us steps stopped with 'timestep too small', with or without a supply
+ramp. A power-up transient as the first pass, as in the startup bench,
+stalled at 20.7 us at node iref in the stab deck. The runs that fail
+stand in the pending list.
+
+22. Power-up stalls again with the extracted half
+-------------------------------------------------
+
+On the schematic of every block the startup bench ran to 6 ms at every
+corner. With the drawn half extracted, the power-up at tt and ss_cold
+stops at 21 to 23 us with 'timestep too small' at node iref, at the
+moment the test DAC's units turn on (note 18). The same happened at tt
+on the schematic once the 16 estimated trim-line loads of 10 fF were
+taken out of the top level, so the run sits at the edge of what the
+integrator can carry. A truncation tolerance of 7, a gmin of 1e-10, and
+maxord 2 with reltol 1e-3 were tried at ss_cold and all stopped at the
+same point. The cause is in the DAC, whose unit nodes float while
+ib_dac comes down, and it is not mended yet.

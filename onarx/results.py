@@ -94,16 +94,22 @@ def measured_values(values_csv):
 
 def table(values_csv, config):
     measured, netlists = measured_values(values_csv)
+    rows = rows_of(config)
+    bench_netlists = {}
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        bench_netlists.setdefault(bench, set()).update(netlists.get(row["name"], set()))
     lines = ["| Row | Figure | Limit | Worst at tt | Worst at any corner | Where | Unit | Status | Netlist |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for row in rows_of(config):
+    for row in rows:
         name = row["name"]
         incomplete = False
         if name not in measured:
             found = printed(Path(values_csv).parent, row["figure"])
             if found:
                 measured[name] = found
-                netlists[name] = {"schematic"}
+                # the netlist of a row left out of values.csv is that of its bench's other rows
+                netlists[name] = bench_netlists.get(row["figure"].split(".")[0]) or {"not recorded"}
                 incomplete = True
         if name not in measured:
             lines.append(f"| {name} | {row['figure']} | {limit_text(row)} | not built | | | "
