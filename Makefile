@@ -37,8 +37,8 @@ test:
 
 # every configuration in signoff/, whole
 signoff:
-	signoff run signoff/tia_half.toml
-	signoff run $(CONFIG)
+	status=0; signoff run signoff/tia_half.toml || status=1; \
+	signoff run $(CONFIG) || status=1; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=tt
 BENCH  ?= ac

@@ -29,7 +29,7 @@ gamb   vdd in scale 0 {iamb}
 
 * ---------------------------------------------------------------- bias
 * Outputs that serve the other half sink their current from vdd.
-xbias iref vref vref_dcr vrep ib_tia vdd ib_dcr vdd ib_out vdd vdd 0 bias_mirror
+xbias iref vref vref_dcr vrep ib_tia vdd ib_dcr vdd ib_out vdd vdd vdd 0 bias_mirror
 
 * ---------------------------------------------------------------- half under test
 vinj  vref_op vref dc 0 ac 1

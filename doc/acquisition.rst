@@ -8,7 +8,12 @@ few nA and the gate slews on C_int. The output passes no signal while the
 gate is on its way. This page gives the time the output is lost after a
 step of 20 uA on both inputs and after the step back, at tt and ss_hot.
 All figures come from the schematic (transistors with the top level's
-estimated wire loads, no extracted layout).
+estimated wire loads, no extracted layout). They were run before the TIA's
+nulling resistor and Miller capacitor were changed for phase margin
+(failure note 13) and before the test DAC's cascode bias moved to
+bias_mirror (failure note 18). The time lost is set by the integrator's
+slew on C_int, which neither change touches, and the run has not been
+repeated on the present circuit.
 
 1. Bench
 --------

@@ -33,21 +33,9 @@ RAIL_MARGIN = 0.3
 STEP_AMPS = 20e-6
 
 
-def _wave(time, values):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or len(time) < 4:
-        raise MeasurementError("time and waveform must be equal 1-D vectors")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasurementError("waveform has values that are not finite")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError("time must not fall")
-    return time, values
-
-
 def step_edges(time, ambient):
     """Times where the ambient current crosses half its step, rising and falling."""
-    time, ambient = _wave(time, ambient)
+    time, ambient = measure.check_wave(time, ambient)
     half = STEP_AMPS / 2
     above = ambient > half
     edges = {"rise": [], "fall": []}
@@ -66,9 +54,9 @@ def lost_time(time, vod, vo_a, vo_b, vdd, step, end, frequency=SIGNAL_HZ):
     window fails when its amplitude is more than 1 dB from the settled
     one or a TIA output comes within RAIL_MARGIN of vss or vdd.
     """
-    time, vod = _wave(time, vod)
-    _, vo_a = _wave(time, vo_a)
-    _, vo_b = _wave(time, vo_b)
+    time, vod = measure.check_wave(time, vod)
+    _, vo_a = measure.check_wave(time, vo_a)
+    _, vo_b = measure.check_wave(time, vo_b)
     period = 1 / frequency
     window = WINDOW_PERIODS * period
     if not time[0] <= step < end - (SETTLED_PERIODS + WINDOW_PERIODS) * period or end > time[-1]:

@@ -189,7 +189,7 @@ def integrated_noise(freq, density, low, high):
 
 
 # ---------------------------------------------------------------- transient
-def _check_wave(time, values):
+def check_wave(time, values):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or len(time) < 4:
@@ -208,7 +208,7 @@ def sine_phasor(time, values, frequency, start, stop):
     A exp(j phi).  An offset and a linear drift are fitted alongside, so a
     restore loop still settling does not leak into the amplitude.
     """
-    time, values = _check_wave(time, values)
+    time, values = check_wave(time, values)
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasurementError("fit window outside the waveform")
     grid = np.linspace(start, stop, 4000)
@@ -232,7 +232,7 @@ def average_power(time, currents_and_volts, start, stop):
     """
     total = 0.0
     for current, volts in currents_and_volts:
-        time, current = _check_wave(time, current)
+        time, current = check_wave(time, current)
         if start < time[0] or stop > time[-1] or stop <= start:
             raise MeasurementError("power window outside the waveform")
         keep = (time >= start) & (time <= stop)
@@ -270,7 +270,7 @@ def eye_height(time, values, chips, chip_time, start, skip=8, phases=41):
     the high chips minus the highest sample of the low chips, at the
     sampling phase that gives the widest opening; negative when closed.
     """
-    time, values = _check_wave(time, values)
+    time, values = check_wave(time, values)
     chips = np.asarray(chips)
     if chips.ndim != 1 or len(chips) <= skip + 2 or not set(np.unique(chips)) <= {0, 1}:
         raise MeasurementError("chips must be a 0/1 sequence longer than the skip")
