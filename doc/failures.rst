@@ -238,8 +238,8 @@ folder. Each is mended.
 With notes 16 and 18 in, the startup bench powers up at ff_cold to 6 ms
 and its DAC bench passes in all 16 samples, but the dark operating point
 by gmin and source stepping still fails at ff_cold in the stab, ac,
-restore, ambient, func and startup reference decks, with 'trouble with
-node iref'. Three further attempts were made in a copy of the ff_cold
+noise, ambient, func and startup reference decks, with 'trouble with
+node iref'. The restore deck, which has no probe sources, converges there. Three further attempts were made in a copy of the ff_cold
 stab deck. Longer gmin and source stepping (itl1 2000, 200 steps each)
 and a gmin of 1e-10 did not converge. A transient operating point of
 100 us converged to a false point (vref 0.885 V, both sink gates near
