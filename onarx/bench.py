@@ -23,7 +23,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from onarx import measure, spice
+from onarx import measure, post, spice
 from onarx.corners import CROSSING_RUNS, CornerError, all_corners, corner
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,13 +68,8 @@ def parse_figures(log):
 
 def tia_loop_figures(folder):
     """Phase margin of the TIA loop at codes 0 and 15, from tia_half_tb."""
-    figures = {}
-    for code in (0, 15):
-        freq, (vin_re, vin_im, vref_re, vref_im) = measure.read_wrdata(
-            Path(folder) / f"tia_loop_{code}.txt", 4)
-        loop = measure.input_loop_gain(vin_re + 1j * vin_im, vref_re + 1j * vref_im)
-        figures[f"pm_code{code}_deg"] = [measure.phase_margin(freq, loop)]
-    return figures
+    return {f"pm_code{code}_deg": [post.input_loop_margin(Path(folder) / f"tia_loop_{code}.txt")]
+            for code in (0, 15)}
 
 
 # figures computed from the files that a deck writes, by deck name

@@ -42,15 +42,22 @@ def noise(folder):
             "in_rms_na": measure.integrated_noise(freq, density, 1e3, 2e6) * 1e9}
 
 
+def input_loop_margin(path):
+    """Phase margin of an op-amp loop from a run that drives its reference pin.
+
+    The file holds V(in) and V(vref) as real and imaginary parts.
+    """
+    freq, (vin_re, vin_im, vref_re, vref_im) = measure.read_wrdata(path, 4)
+    loop = measure.input_loop_gain(vin_re + 1j * vin_im, vref_re + 1j * vref_im)
+    return measure.phase_margin(freq, loop)
+
+
 def stab(folder):
     figures = {"tia_pm_deg": [], "dcr_pm_deg": []}
     for half in ("a", "b"):
         for code in (0, 15):
             name = f"{half}{code}"
-            freq, (vin_re, vin_im, vref_re, vref_im) = measure.read_wrdata(
-                folder / f"tia_{name}.txt", 4)
-            loop = measure.input_loop_gain(vin_re + 1j * vin_im, vref_re + 1j * vref_im)
-            figures["tia_pm_deg"].append(measure.phase_margin(freq, loop))
+            figures["tia_pm_deg"].append(input_loop_margin(folder / f"tia_{name}.txt"))
             freq, (vx_re, vx_im, vy_re, vy_im) = measure.read_wrdata(folder / f"dcrv_{name}.txt", 4)
             freq_i, (i_re, i_im) = measure.read_wrdata(folder / f"dcri_{name}.txt", 2)
             if not np.array_equal(freq, freq_i):
@@ -62,12 +69,7 @@ def stab(folder):
 
 
 def tia(folder):
-    margins = []
-    for code in (0, 15):
-        freq, (vin_re, vin_im, vref_re, vref_im) = measure.read_wrdata(folder / f"tia_{code}.txt", 4)
-        loop = measure.input_loop_gain(vin_re + 1j * vin_im, vref_re + 1j * vref_im)
-        margins.append(measure.phase_margin(freq, loop))
-    return {"pm_deg": margins}
+    return {"pm_deg": [input_loop_margin(folder / f"tia_{code}.txt") for code in (0, 15)]}
 
 
 def ambient(folder):
