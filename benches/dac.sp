@@ -59,17 +59,17 @@ xls_c0  a_c0  code0 codeb0 vddd vdd 0 level_shifter
 xls_sel a_sel sel   selb   vddd vdd 0 level_shifter
 xls_en  a_en  en    enb    vddd vdd 0 level_shifter
 
-* trtol=1 carries the code edges through at ff_cold, where the default
-* truncation tolerance stalled some samples at the iref node
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4
 
 .control
 save i(vouta) i(voutb)
 let stop = 65 * tstep
 let tprint = tstep / 20
-let tlimit = tstep / 100
-* a 20 ns step limit carries the code edges through at ss_cold, where the
-* default limit stalled some samples at the iref node
+let tlimit = tstep / 133
+* Gear with a step limit of 15 ns. Each code edge carries a small chance of
+* a 'timestep too small' stop that no tolerance moves: a limit of 20 ns or
+* 10 ns stopped one ff_cold sample at a bit-0 edge, and a truncation
+* tolerance of 1 two ss_cold samples (failure note 25).
 tran $&tprint $&stop 0 $&tlimit
 linearize i(vouta) i(voutb)
 
