@@ -14,16 +14,31 @@ isignal vdd ina dc 0 sin(0 100n 100k)
 
 
 .control
+* first pass: the dark point as a tester reaches it. The run starts from the
+* operating point with test_en high, where each restore loop is parked and
+* its sink gate tied to the replica, releases test_en at 1 us and lets the
+* loops settle; its last point starts the next pass (failure note 24)
+alterparam test=1
+alterparam test_end=1u
+reset
+alter vscale dc=0
+tran 5u 50u 0 0.5u
+set filetype=ascii
+write release.raw all
+shell python3 $ROOT/onarx/continuation.py run.sp release.raw release
+source dark_pass.sp
+quit
+echo dark pass
 option method=gear reltol=1e-4
 
-* dark run from its own operating point
+* dark run from the released operating point
 alter vscale dc=0
 save outp outn
 tran 10n 60u 0 20n
 let vod = v(outp) - v(outn)
 wrdata ambient_0.txt vod
 
-* first pass: follow the ambient current up from the dark operating point
+* ambient pass: follow the ambient current up from the dark operating point
 alter vscale dc=1
 save all
 dc vscale 0 1 0.05

@@ -9,11 +9,15 @@ startup: bias currents after a power-up ramp from 0 V
 .param ramp=10u stop=6m
 .csparam stop={stop}
 
+* powerup=1 ramps the supplies from 0 V; the reference point sets it to 0.
+* test=1 holds test_en high until test_end; the power-up keeps it at 0.
+.param powerup=1 test=0 test_end=1
+
 * ---------------------------------------------------------------- supplies
 * Each source holds its full value as DC for the operating point and ramps
 * from 0 V in the transient.
-vsupply vdd   0 dc {vdd}  pwl(0 0 {ramp} {vdd})
-vlogic  vddd  0 dc {vddd} pwl(0 0 {ramp} {vddd})
+vsupply vdd   0 dc {vdd}  pwl(0 {vdd*(1-powerup)}  {ramp} {vdd})
+vlogic  vddd  0 dc {vddd} pwl(0 {vddd*(1-powerup)} {ramp} {vddd})
 
 * ---------------------------------------------------------------- reference current
 * A tester's 10 uA source whose compliance rail is the ramping supply, as in
@@ -30,6 +34,7 @@ cload_p outp 0 0.5p
 cload_n outn 0 0.5p
 
 * ---------------------------------------------------------------- logic low through 1 kOhm
+* test_en is driven by a source that stays at 0 V in the power-up.
 rta3  0 trim_a3   1k
 rta2  0 trim_a2   1k
 rta1  0 trim_a1   1k
@@ -44,15 +49,17 @@ rd2   0 dac_code2 1k
 rd1   0 dac_code1 1k
 rd0   0 dac_code0 1k
 rsel  0 dac_sel   1k
-rtest 0 test_en   1k
+vtest stest 0 pwl(0 {test*vddd} {test_end} {test*vddd} {test_end+1n} 0)
+rtest stest test_en 1k
 
 xdut vdd vddd 0 ina inb outp outn iref
 + trim_a3 trim_a2 trim_a1 trim_a0 trim_b3 trim_b2 trim_b1 trim_b0
 + dac_code4 dac_code3 dac_code2 dac_code1 dac_code0 dac_sel test_en onarx
 
-* The unit sources of the test DAC float while ib_dac comes down after the
-* ramp, and the default truncation tolerance then stalls the run near 25 us
-* at ff_cold. trtol=1 carries it through.
+* Gear integration with a truncation tolerance of 1. It first carried the
+* run past the test DAC's floating unit nodes (failure note 18), which the
+* unit clamps now hold; with the default tolerance the ss_cold run still
+* stops in the ramp, at 5.6 us at node iref (failure note 23).
 .option method=gear trtol=1
 
 .control
@@ -111,9 +118,9 @@ echo "settle_drift_pct = $&settle_drift_pct"
 set upplot = $curplot
 
 * ---------------------------------------------------------------- operating point
-* The reference point is solved in a second load of this netlist with the
-* dark starting guesses of the other benches, so that no node set reaches
-* the power-up above.
+* The reference point is solved in further loads of this netlist, from the
+* parked restore loops with the supplies held at full value (startup_op.inc),
+* so that nothing of the power-up above reaches it.
 shell sh $ROOT/benches/startup_reference.sh run.sp $ROOT/benches/startup_op.inc reference.sp
 source reference.sp
 .endc

@@ -6,4 +6,6 @@
 set -eu
 grep -q '^\.control' "$1"
 sed '/^\.control/Q' "$1" > "$3"
-cat "$2" >> "$3"
+# the tail names the project's root as $ROOT, as the benches do
+root=$(cd "$(dirname "$2")/.." && pwd)
+sed "s|\$ROOT|$root|g" "$2" >> "$3"

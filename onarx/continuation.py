@@ -1,27 +1,43 @@
 # ----------------------------------------------------------------------------
-# continuation.py: second pass of a bench from an ambient sweep
+# continuation.py: next pass of a bench from the last point of a run
 # ----------------------------------------------------------------------------
-"""Turn the last point of a DC sweep into node sets for a second pass.
+"""Turn the last point of a run into node sets for the next pass.
 
-With 20 uA of ambient light the front end's operating point defeats
-ngspice's gmin and source stepping, whose paths jump where the slow
-DC-restore loop closes.  A DC sweep of the ambient from zero follows the
-solution in small steps instead.  This script, run from the bench by
-`shell`, reads that sweep and writes:
+The dark operating point defeats ngspice's gmin and source stepping at
+some corners: each sink gate is the output of an integrator, bound only
+by the balance of two nA currents, so Newton steps from far away throw
+the loop out of range.  The benches therefore reach it as a tester does.
+Their first pass starts from the operating point with test_en high,
+where each restore loop is parked and its gate tied to the replica,
+releases test_en and lets the loops settle in a short transient (stage
+'release').  A bench with ambient light then follows the ambient
+current up from that dark point in small DC steps (stage 'ambient'),
+because with 20 uA the stepping paths jump where the slow loop closes.
+This script, run from the bench by `shell`, reads the last run and
+writes, for the stage named:
 
-  continuation.nodeset  a .nodeset line for every circuit node at the
-                        sweep's last point;
-  pass2.sp              the bench itself with those node sets in place of
-                        its own and its first pass (the control lines up to
-                        the line "echo second pass") removed, for the bench
-                        to source.
+  release:  release.nodeset and dark_pass.sp, the bench from the line
+            "echo dark pass" on;
+  ambient:  continuation.nodeset and pass2.sp, the bench from the line
+            "echo second pass" on (the default).
 
-    python3 continuation.py RUN_DECK SWEEP_RAW
+Each written deck is the bench's netlist with a .nodeset line for every
+circuit node at the run's last point in place of its own node sets,
+and with the control lines up to the stage's marker removed, for the
+bench to source.
+
+    python3 continuation.py RUN_DECK SWEEP_RAW [release|ambient]
 """
 import sys
 from pathlib import Path
 
 MARKER = "echo second pass"
+
+# stage: (marker of the next pass, node-set file, deck of the next pass)
+STAGES = {
+    "release": ("echo dark pass", "release.nodeset", "dark_pass.sp"),
+    "ambient": (MARKER, "continuation.nodeset", "pass2.sp"),
+}
 
 
 class ContinuationError(RuntimeError):
@@ -60,15 +76,15 @@ def node_sets(names, values):
     return "\n".join(lines) + "\n"
 
 
-def second_pass(deck_text, include):
+def second_pass(deck_text, include, marker_text=MARKER):
     lines = deck_text.splitlines()
     try:
         begin = next(k for k, l in enumerate(lines) if l.strip().lower() == ".control")
-        marker = next(k for k, l in enumerate(lines) if l.strip() == MARKER)
+        marker = next(k for k, l in enumerate(lines) if l.strip() == marker_text)
     except StopIteration:
-        raise ContinuationError(f"the deck needs a .control section and a '{MARKER}' line") from None
+        raise ContinuationError(f"the deck needs a .control section and a '{marker_text}' line") from None
     if marker < begin:
-        raise ContinuationError(f"'{MARKER}' must stand inside the control section")
+        raise ContinuationError(f"'{marker_text}' must stand inside the control section")
     # the bench's own starting guesses give way to the swept point
     netlist = [l for l in lines[:begin] if not l.lower().startswith(".nodeset")]
     return "\n".join(netlist + [f".include {include}", ".control"]
@@ -76,14 +92,15 @@ def second_pass(deck_text, include):
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] not in STAGES):
         print(__doc__, file=sys.stderr)
         return 2
-    deck, raw = (Path(a) for a in argv)
+    deck, raw = (Path(a) for a in argv[:2])
+    marker, nodeset, next_deck = STAGES[argv[2] if len(argv) == 3 else "ambient"]
     try:
         names, values = read_ascii_raw(raw)
-        Path("continuation.nodeset").write_text(node_sets(names, values))
-        Path("pass2.sp").write_text(second_pass(deck.read_text(), "continuation.nodeset"))
+        Path(nodeset).write_text(node_sets(names, values))
+        Path(next_deck).write_text(second_pass(deck.read_text(), nodeset, marker))
     except (ContinuationError, OSError) as error:
         print(f"continuation: {error}", file=sys.stderr)
         return 1

@@ -84,3 +84,54 @@ def test_missing_raw_exits_non_zero(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert not (tmp_path / "pass2.sp").exists()
+
+
+RELEASE_DECK = """bench
+.nodeset v(gate)=0.64
+r1 a 0 1k
+.control
+tran 5u 50u 0 0.5u
+source dark_pass.sp
+quit
+echo dark pass
+dc vscale 0 1 0.05
+source pass2.sp
+quit
+echo second pass
+ac dec 10 1 1meg
+.endc
+.end
+"""
+
+
+def test_release_stage_keeps_the_ambient_pass(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(RELEASE_DECK)
+    raw = tmp_path / "release.raw"
+    raw.write_text(RAW)
+    result = subprocess.run([sys.executable, continuation.__file__, str(deck), str(raw),
+                             "release"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "release.nodeset").read_text() == ".nodeset v(gate)=1.6833\n"
+    text = (tmp_path / "dark_pass.sp").read_text()
+    assert ".include release.nodeset" in text and "v(gate)=0.64" not in text
+    assert "tran 5u" not in text
+    # the ambient pass and the bench after it are both kept, in order
+    assert text.index("dc vscale 0 1 0.05") < text.index("echo second pass") < text.index("ac dec")
+    assert not (tmp_path / "pass2.sp").exists()
+
+
+def test_release_stage_needs_its_marker(tmp_path):
+    with pytest.raises(ContinuationError):
+        continuation.second_pass(DECK, "release.nodeset", "echo dark pass")
+
+
+def test_unknown_stage_is_refused(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(RELEASE_DECK)
+    raw = tmp_path / "release.raw"
+    raw.write_text(RAW)
+    result = subprocess.run([sys.executable, continuation.__file__, str(deck), str(raw),
+                             "backwards"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert not (tmp_path / "dark_pass.sp").exists()
