@@ -8,12 +8,12 @@ few nA and the gate slews on C_int. The output passes no signal while the
 gate is on its way. This page gives the time the output is lost after a
 step of 20 uA on both inputs and after the step back, at tt and ss_hot.
 All figures come from the schematic (transistors with the top level's
-estimated wire loads, no extracted layout). They were run before the TIA's
-nulling resistor and Miller capacitor were changed for phase margin
-(failure note 13) and before the test DAC's cascode bias moved to
-bias_mirror (failure note 18). The time lost is set by the integrator's
-slew on C_int, which neither change touches, and the run has not been
-repeated on the present circuit.
+estimated wire loads, no extracted layout), run on the circuit of this commit,
+with the TIA's nulling resistor and Miller capacitor of failure note 13,
+the test DAC's cascode bias from bias_mirror and its unit clamps (failure
+notes 18 and 23). The lost times are the same to the digits given as in
+the run before those changes, because they are set by the integrator's
+slew on C_int, which none of them touches.
 
 1. Bench
 --------
@@ -80,17 +80,18 @@ results are listed in the following table.
      - 1.80
      - 0.97
      - 20.49
-     - 20.57
+     - 20.56
      - 20.49
    * - ss_hot
      - 2.54
      - 2.09
-     - 22.60
-     - 22.65
-     - 22.60
+     - 22.59
+     - 22.64
+     - 22.59
 
 On the step up the TIA outputs fall to 11 mV (tt) and 16 mV (ss_hot) and
-stay under 0.3 V for 1.5 ms and 1.9 ms while the gates slew upward. The gates move at 0.35 V/ms at tt and 0.31 V/ms at
+stay under 0.3 V for 1.5 ms and 1.9 ms while the gates slew upward, as
+read from the waveforms that the run writes. The gates move at 0.35 V/ms at tt and 0.31 V/ms at
 ss_hot, which is the integrator's largest output current (6 to 7 nA) on
 C_int. A gate needs 2.7 ms (tt) and 3.5 ms (ss_hot) to come within 10 mV
 of its final value, from 0.64 V to 1.56 V at tt and from 0.59 V to

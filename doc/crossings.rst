@@ -311,7 +311,9 @@ against the plan's 200 uA. Power stays far under its limit.
 
 The budget is the specification's 1% on full scale and the plan's 0.5% on
 the step from code 4 to code 28. Every code reached its operating point
-without node sets.
+without node sets. The figures come from the run with the unit clamps in
+place (failure note 23); before them the full-scale error at ss_hot_bcs
+read 0.039%.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +339,7 @@ without node sets.
    * - ss_hot_bcs
      - 16.0
      - 496.2
-     - 0.039
+     - 0.038
      - 0.003
      - met
    * - ff_cold_wcs
@@ -455,10 +457,13 @@ the run has no mismatch.
      - failed
 
 At 27 C the trim picks code 14, so one code of range is left above this
-crossing. At -40 C the test-mode points at 27 C converge, but the transient
-that leaves test mode at -40 C stops at its initial point with 'timestep
-too small, trouble with node iref', the same failure as the ff_cold dark
-points in the pending list.
+crossing. At -40 C the test-mode points at 27 C converge, but the
+test-mode operating point at -40 C, from which the transient that leaves
+test mode starts, fails gmin and source stepping, and the trim procedure
+refuses the transient fall-back. The sign-off benches reach their dark
+points from a converged test-mode point (failure note 24), which does not
+help here, where the test-mode point is the one that fails. The trim
+through the sequencer is to give each temperature a point of its own.
 
 5. Open items
 -------------
@@ -473,5 +478,5 @@ The following case does not run.
      - Status
    * - trim at ss_hot_bcs and -40 C
      - no value
-     - operating point at the start of the normal-mode transient fails
-       at node iref
+     - test-mode operating point at -40 C fails gmin and source
+       stepping

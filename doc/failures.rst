@@ -239,15 +239,16 @@ With notes 16 and 18 in, the startup bench powers up at ff_cold to 6 ms
 and its DAC bench passes in all 16 samples, but the dark operating point
 by gmin and source stepping still fails at ff_cold in the stab, ac,
 noise, ambient, func and startup reference decks, with 'trouble with
-node iref'. The restore deck, which has no probe sources, converges there. Three further attempts were made in a copy of the ff_cold
+node iref'. The restore deck, which has no probe sources, converges
+there. Three further attempts were made in a copy of the ff_cold
 stab deck. Longer gmin and source stepping (itl1 2000, 200 steps each)
 and a gmin of 1e-10 did not converge. A transient operating point of
 100 us converged to a false point (vref 0.885 V, both sink gates near
 0 V), because the restore loops had not settled, and one of 6 ms with
 1 us steps stopped with 'timestep too small', with or without a supply
 ramp. A power-up transient as the first pass, as in the startup bench,
-stalled at 20.7 us at node iref in the stab deck. The runs that fail
-stand in the pending list.
+stalled at 20.7 us at node iref in the stab deck. The runs that failed
+stood in the pending list until note 24 mended them.
 
 22. Power-up stalls again with the extracted half
 -------------------------------------------------
@@ -261,4 +262,92 @@ taken out of the top level, so the run sits at the edge of what the
 integrator can carry. A truncation tolerance of 7, a gmin of 1e-10, and
 maxord 2 with reltol 1e-3 were tried at ss_cold and all stopped at the
 same point. The cause is in the DAC, whose unit nodes float while
-ib_dac comes down, and it is not mended yet.
+ib_dac comes down; note 23 mends it.
+
+23. The test DAC's unit node falls below ground at power-up
+----------------------------------------------------------
+
+Note 18 left the node between each unit source and its cascode
+floating while ib_dac comes down after the supply ramp. The cause is the
+charge that the 100 um long unit source takes as its channel forms: in
+the kit's charge model part of it is drawn from the drain, which is that
+node, while the unit source is barely on and the cascode is off, so the
+node fell to -2.6 V at tt between 16 and 20 us and snapped back as the
+units turned on. Each unit now has a clamp, an NMOS from vdd to that
+node with its gate on vcas, which holds the node within one threshold
+of vcas and sees a Vgs of minus one cascode Vsg in operation (-1.0 V at
+ff_cold, 3.6 V). With the clamps the node stays above 0 V through the
+power-up, and the startup bench runs to 6 ms at tt and ss_cold on the
+extracted half, where it stopped at 21 to 23 us before (note 22). The
+truncation tolerance of 1 stays in the startup bench: without it the
+ss_cold run stops at 5.6 us in the supply ramp, at node iref. The 31
+clamps add devices to the mismatch draw, so each DAC sample is a new
+draw; the worst step error at ff_cold moved from 0.273 % to 0.357 %
+(limit 0.5 %).
+
+24. Dark point reached as a tester reaches it
+---------------------------------------------
+
+Note 21 left the dark point failing at ff_cold. Two facts located the
+cause. First, gmin and source stepping fail there with every node of the
+last iterate at NaN, after the kit's resistor model has warned that
+Rf strips sit far beyond their rated voltage; the same happened at tt
+with 3.6 V, where the transient fall-back then ended at a point with
+both sink gates near 0 V, which is no operating point (the 20 pF
+integrating capacitors still carried 0.7 nA each). Second, the outcome
+turned on details that do not change the DC equations at all: the
+restore deck at code 0 converged, the same circuit with the ac bench's
+signal source of 0 A added did not, and taking out either the DAC or the
+output stage made the ac deck converge. Each sink gate is the output of an integrator whose
+only DC bound is the balance of two 3 nA currents, so a Newton step from
+far away moves the gate by volts, the sink by mA and the TIA nodes out
+of range. With test_en high the gate is parked at the replica and the
+loop is open, and that point converges at once at ff_cold. A DC sweep of
+test_en from high to low then failed at code 0 where the level shifter
+flips, because the integrator output jumps from its rail. The benches
+therefore start as a tester does: the operating point with test_en
+high, a 50 us transient in which test_en falls at 1 us and the loops
+settle, and its last point as starting guesses for the dark operating
+point, which Newton then solves from there without stepping. At code 0
+and ff_cold 30 us and 100 us of release reach the same point (sink gate
+655.81 mV, TIA output 1162.79 mV). The final point is a DC solution of
+the bench's own circuit with test_en low; the parked point is only its
+start. The stab, ac, noise, ambient, func and restore decks and the
+startup reference point all start this way, and all give a value at
+ff_cold.
+
+25. Test DAC samples stop at a code edge
+----------------------------------------
+
+The clamps of note 23 add 31 devices, so every mismatch sample of the
+DAC bench became a new draw. With Gear, a truncation tolerance of 1 and
+a 20 ns step limit, ss_cold samples 7 and 8 then stopped at 126 us with
+'timestep too small' at node a_c0, on a falling edge of bit 0. With the
+default tolerance those two ran, as did all of tt and ss_hot, but ff_cold
+sample 16 stopped the same way at 42.0003 us, 0.3 ns into a bit-0 edge,
+at node iref. In a copy of that sample the stop held with itl4 50,
+abstol 1e-13, vntol 1e-7, maxord 2, an ideal 10 uA reference and a
+10 pF pin capacitance, so no tolerance or reference node moves it, and
+it held with step limits of 20 and 10 ns but not 15 or 5 ns. Trapezoidal
+integration ran every sample but rang on the 1 ns edges, so that half of
+the samples read full-scale errors of up to 49 %. Without the clamps the
+same seed ran, but that is a different draw of every device. The bench
+keeps Gear and the default tolerance and uses a step limit of 15 ns. The
+stops look like a small chance at each of the 64 code edges of a run
+rather than a state of the circuit, so a later change to the DAC can
+bring one back.
+
+26. The swapped-integrator fault kept the eye open
+--------------------------------------------------
+
+With the dark point of note 24, the benches solve the faulted circuit
+from the parked loops, and Newton finds the restore loop's unstable
+equilibrium, which is as much a DC solution as the stable one of the
+sound circuit. The func bench then starts there and passes signal for
+its 138 us (eye 40.9 mV at tt against at least 20 mV), so the fault was
+no longer caught by function_typical. The stab bench reads the loop gain
+at that point, and with the margin taken against negative feedback
+(review finding R15) dcr_pm_deg reads -90.3 to -91.3 deg at every
+corner under the fault. The fault is now aimed at the project's row
+dcr_loop_sign_typical, the typical corner of dcr_phase_margin, so that
+its check runs two stab points.

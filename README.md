@@ -70,30 +70,31 @@ signoff/pending lists every item that is not met yet with its reason.
 |---|---|---|---|---|---|---|---|---|
 | zt_trimmed_27c | trim.zt_kohm | at least 196, at most 204 | 201.6 | 201.6 | tt temp=27 | kOhm | met | schematic |
 | zt_trimmed_temperature | trim.zt_kohm | at least 192, at most 208 | 203.3 | 203.5 | ff_cold temp=-40 | kOhm | met | schematic |
-| zt_trimmed_27c_mismatch | trim.zt_kohm | at least 196, at most 204 | 201.9 | 201.9 | tt temp=27 sample 1 | kOhm | met | schematic |
-| bandwidth | ac.bw_mhz | at least 1.5 | 2.307 | 1.851 | ss_cold_iamb_2e-05 | MHz | some runs gave no value | not recorded |
-| highpass_corner | ac.hp_khz | at most 5 | 1.971 | 2.267 | ss_cold_iamb_2e-05 | kHz | some runs gave no value | not recorded |
-| noise | noise.in_rms_na | at most 6 | 1.919 | 2.331 | ss_hot | nA | some runs gave no value | not recorded |
-| noise_stretch | noise.in_rms_na | at most 4 | 1.919 | 2.331 | ss_hot | nA | some runs gave no value (stretch) | not recorded |
-| ambient_rejection | ambient.dev_db | at most 1 | 0.03147 | 0.03499 | ss_cold | dB | some runs gave no value | not recorded |
-| dac_dnl | dac.dnl_lsb | at most 0.5 | 0.04182 | 0.04713 | ff_cold sample 8 | LSB | met | schematic |
-| dac_full_scale | dac.fs_err_pct | at most 1 | 0.3187 | 0.3661 | ff_cold sample 3 | % | met | schematic |
-| tia_phase_margin | stab.tia_pm_deg | at least 50 | 81.13 | 79.45 | ss_hot_iamb_0.0 | deg | some runs gave no value | not recorded |
-| dcr_phase_margin | stab.dcr_pm_deg | at least 50 | 88.81 | 88.81 | tt_iamb_2e-05 | deg | some runs gave no value | not recorded |
-| startup | startup.bias_error_pct | at most 5 | not run | 0.001865 | ss_hot | % | some runs gave no value | not recorded |
+| zt_trimmed_27c_mismatch | trim.zt_kohm | at least 196, at most 204 | 201.9 | 201.9 | tt temp=27 sample 4 | kOhm | met | schematic |
+| bandwidth | ac.bw_mhz | at least 1.5 | 2.307 | 1.851 | ss_cold iamb=2e-05 | MHz | met | schematic |
+| highpass_corner | ac.hp_khz | at most 5 | 1.971 | 2.881 | ff_cold iamb=2e-05 | kHz | met | schematic |
+| noise | noise.in_rms_na | at most 6 | 1.919 | 2.331 | ss_hot | nA | met | schematic |
+| noise_stretch | noise.in_rms_na | at most 4 | 1.919 | 2.331 | ss_hot | nA | met (stretch) | schematic |
+| ambient_rejection | ambient.dev_db | at most 1 | 0.03147 | 0.04596 | ff_cold | dB | met | schematic |
+| dac_dnl | dac.dnl_lsb | at most 0.5 | 0.04427 | 0.04828 | ss_hot sample 4 | LSB | met | schematic |
+| dac_full_scale | dac.fs_err_pct | at most 1 | 0.272 | 0.3208 | ff_cold sample 3 | % | met | schematic |
+| tia_phase_margin | stab.tia_pm_deg | at least 50 | 81.13 | 79.45 | ss_hot iamb=0.0 | deg | met | schematic |
+| dcr_phase_margin | stab.dcr_pm_deg | at least 50 | 88.81 | 88.66 | ff_cold iamb=2e-05 | deg | met | schematic |
+| startup | startup.bias_error_pct | at most 5 | 3.946e-05 | 0.00188 | ss_hot | % | met | schematic |
 | power | power.power_mw | at most 5 | 1.813 | 1.813 | tt | mW | met | schematic |
 | function_typical | func.eye_mv | at least 20 | 40.92 | 40.92 | tt | mV | met | schematic |
-| function | func.eye_mv | at least 20 | 40.92 | 40.92 | tt | mV | some runs gave no value | schematic |
+| function | func.eye_mv | at least 20 | 40.92 | 36.86 | ff_cold | mV | met | schematic |
 | model_agreement | model.zt_err_pct | at most 3 | not built | | | % | pending | |
 | sequencer_bench | seq.failures | at most 0 | not built | | |  | pending | |
 | sequencer_reset | seq.unknown_outputs | at most 0 | not built | | |  | pending | |
 | sequencer_setup_slack | flow.setup_slack_ns | at least 0 | not built | | | ns | pending | |
 | sequencer_hold_slack | flow.hold_slack_ns | at least 0 | not built | | | ns | pending | |
 | sequencer_routing | flow.route_violations | at most 0 | not built | | |  | pending | |
-| cmrr_stretch | trim.cmrr_db | at least 40 | 36.2 | 36.2 | tt temp=27 sample 4 | dB | missed (stretch) | schematic |
-| dac_step | dac.step_err_pct | at most 0.5 | 0.2334 | 0.2732 | ff_cold sample 3 | % | met | schematic |
+| cmrr_stretch | trim.cmrr_db | at least 40 | 58.61 | 58.61 | tt temp=27 sample 4 | dB | met (stretch) | schematic |
+| dac_step | dac.step_err_pct | at most 0.5 | 0.3112 | 0.3575 | ff_cold sample 3 | % | met | schematic |
 | shifter_high_vdd | shifter.shift_delay_ns | at most 20 | 2.303 | 3.125 | ss_hot | ns | met | schematic |
 | sink_gate_vrep | restore.gate_vrep_mv | at least -100, at most 1500 | 9.905 | 8.764 | ff_cold iamb=0.0 | mV | met | schematic |
+| dcr_loop_sign_typical | stab.dcr_pm_deg | at least 50 | 88.81 | 88.81 | tt iamb=2e-05 | deg | met | schematic |
 <!-- results end -->
 
 The drawn tia_half measures 149.4 um by 150 um (tia_half.area_um2 =
@@ -107,8 +108,7 @@ The following notes apply to the benches.
 - The kit's rppd makes thermal noise in ngspice's .noise: the noise bench
   runs a lone rppd beside an ideal resistor, and the product of output and
   input noise densities, which is 4kT for any thermal resistor, agrees
-  (rppd_noise_ratio = 1.00 at tt, ss_hot and ss_cold; the ff_cold run
-  finds no operating point).
+  (rppd_noise_ratio = 1.00 at every corner).
 - The TIA loop gain is taken by driving each op-amp's reference pin, where
   V(in)/V(vref) is T/(1 + T). Its error is the op-amp's common-mode gain
   over its differential gain. The DC-restore loop is opened at the sink
@@ -124,18 +124,26 @@ The following notes apply to the benches.
   string, vrep and both sink pedestals) with the operating point.
 - The bench's 10 uA reference is a source whose compliance is bounded by
   the supply, as a tester's is.
-- With 20 uA of ambient the operating point is reached by a DC sweep of
-  the ambient current from the dark point, and every node voltage of its
-  last point is handed to the analyses as a node set (onarx.continuation).
+- Every bench reaches the dark operating point as a tester does. It
+  starts from the operating point with test_en high, where both restore
+  loops are parked with each sink gate tied to vrep, runs 50 us in which
+  test_en falls at 1 us, and hands every node voltage of the last point
+  to the dark operating point as a starting guess, which Newton then
+  solves with test_en low (onarx.continuation, failure note 24). gmin and
+  source stepping from scratch fail at ff_cold, because each sink gate is
+  an integrator output.
+- With 20 uA of ambient the operating point is then reached by a DC sweep
+  of the ambient current from the dark point, and every node voltage of
+  its last point is handed to the analyses as a node set.
 - Zt after trim is read in a transient that leaves test mode, with a
   100 kHz sine on one input, so the restore loop starts from its dark
   state instead of a fresh operating point.
 - Every simulation carries a 1 TOhm shunt on each node (rshunt), because
   the extracted rppd bodies are otherwise tied to ground only through
   1e15 Ohm, which slows every solve about fivefold (failure note 16).
-- At ff_cold the dark operating point still fails in the whole-front-end
-  benches with 'trouble with node iref' (failure note 21). Those runs are
-  listed in signoff/pending.
+- The DAC bench integrates with Gear and a 15 ns step limit. At 20 ns
+  and at 10 ns one ff_cold sample stopped at a code edge with 'timestep
+  too small' (failure note 25).
 
 ## 4 Use
 
