@@ -92,11 +92,12 @@ def second_pass(deck_text, include, marker_text=MARKER):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] not in STAGES):
+    stage = argv[2] if len(argv) == 3 else "ambient"
+    if len(argv) not in (2, 3) or stage not in STAGES:
         print(__doc__, file=sys.stderr)
         return 2
     deck, raw = (Path(a) for a in argv[:2])
-    marker, nodeset, next_deck = STAGES[argv[2] if len(argv) == 3 else "ambient"]
+    marker, nodeset, next_deck = STAGES[stage]
     try:
         names, values = read_ascii_raw(raw)
         Path(nodeset).write_text(node_sets(names, values))

@@ -76,12 +76,19 @@ def test_garbled_raw_fails(tmp_path):
         continuation.read_ascii_raw(raw)
 
 
-def test_missing_raw_exits_non_zero(tmp_path):
+def run_script(tmp_path, deck_text, raw_text, *stage):
+    """The script as a bench's shell line runs it, from tmp_path; no raw if raw_text is None."""
     deck = tmp_path / "run.sp"
-    deck.write_text(DECK)
-    result = subprocess.run([sys.executable, continuation.__file__, str(deck),
-                             str(tmp_path / "none.raw")], cwd=tmp_path,
-                            capture_output=True, text=True)
+    deck.write_text(deck_text)
+    raw = tmp_path / "sweep.raw"
+    if raw_text is not None:
+        raw.write_text(raw_text)
+    return subprocess.run([sys.executable, continuation.__file__, str(deck), str(raw), *stage],
+                          cwd=tmp_path, capture_output=True, text=True)
+
+
+def test_missing_raw_exits_non_zero(tmp_path):
+    result = run_script(tmp_path, DECK, None)
     assert result.returncode == 1
     assert not (tmp_path / "pass2.sp").exists()
 
@@ -105,12 +112,7 @@ ac dec 10 1 1meg
 
 
 def test_release_stage_keeps_the_ambient_pass(tmp_path):
-    deck = tmp_path / "run.sp"
-    deck.write_text(RELEASE_DECK)
-    raw = tmp_path / "release.raw"
-    raw.write_text(RAW)
-    result = subprocess.run([sys.executable, continuation.__file__, str(deck), str(raw),
-                             "release"], cwd=tmp_path, capture_output=True, text=True)
+    result = run_script(tmp_path, RELEASE_DECK, RAW, "release")
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "release.nodeset").read_text() == ".nodeset v(gate)=1.6833\n"
     text = (tmp_path / "dark_pass.sp").read_text()
@@ -127,11 +129,6 @@ def test_release_stage_needs_its_marker(tmp_path):
 
 
 def test_unknown_stage_is_refused(tmp_path):
-    deck = tmp_path / "run.sp"
-    deck.write_text(RELEASE_DECK)
-    raw = tmp_path / "release.raw"
-    raw.write_text(RAW)
-    result = subprocess.run([sys.executable, continuation.__file__, str(deck), str(raw),
-                             "backwards"], cwd=tmp_path, capture_output=True, text=True)
+    result = run_script(tmp_path, RELEASE_DECK, RAW, "backwards")
     assert result.returncode == 2
     assert not (tmp_path / "dark_pass.sp").exists()
