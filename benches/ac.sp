@@ -7,6 +7,8 @@ ac: differential transimpedance of the front end, trim code 15
 .param code_a=15 code_b=15 dac=0 sel=0 test=0 test_end=1
 .param iamb_a={iamb} iamb_b={iamb}
 .include benches/frontend.inc
+.include benches/trim_pins.inc
+.include benches/test_pins.inc
 
 isignal vdd ina dc 0 ac 1
 

@@ -9,6 +9,8 @@ acquisition: output lost after an ambient step of 20 uA and back
 .param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1
 .param iamb=0 iamb_a=0 iamb_b=0
 .include benches/frontend.inc
+.include benches/trim_pins.inc
+.include benches/test_pins.inc
 
 * ---------------------------------------------------------------- timing
 .param t_up=0.2m t_hold=8m t_rise=1u

@@ -9,6 +9,8 @@ func: Manchester data over 20 uA of ambient light on both inputs
 .param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1
 .param iamb=20u iamb_a=20u iamb_b=20u
 .include benches/frontend.inc
+.include benches/trim_pins.inc
+.include benches/test_pins.inc
 .include benches/data/manchester_prbs7.inc
 
 .include benches/onarx_dut.inc

@@ -11,6 +11,8 @@ noise: input-referred noise of the front end, no ambient
 .param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1
 .param iamb=0 iamb_a=0 iamb_b=0
 .include benches/frontend.inc
+.include benches/trim_pins.inc
+.include benches/test_pins.inc
 
 isignal vdd ina dc 0 ac 1
 

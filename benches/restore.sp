@@ -9,6 +9,8 @@ restore: each sink gate against the replica gate in normal mode
 .param code_a=0 code_b=0 dac=0 sel=0 test=0 test_end=1
 .param iamb_a={iamb} iamb_b={iamb}
 .include benches/frontend.inc
+.include benches/trim_pins.inc
+.include benches/test_pins.inc
 
 .include benches/onarx_dut.inc
 

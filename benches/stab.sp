@@ -10,6 +10,8 @@ stab: loop gain of each transimpedance and DC-restore loop
 .param code_a=0 code_b=0 dac=0 sel=0 test=0 test_end=1
 .param iamb_a={iamb} iamb_b={iamb}
 .include benches/frontend.inc
+.include benches/trim_pins.inc
+.include benches/test_pins.inc
 
 * ---------------------------------------------------------------- probes
 vinj_a   vref_a vref        dc 0 ac 0

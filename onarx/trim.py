@@ -3,11 +3,16 @@
 # ----------------------------------------------------------------------------
 """Trim procedure of the front end, run as the trim bench.
 
-In test mode at 27 C the DAC steps each input from code 4 to code 28
-(24 LSB, 384 nA) and Vod is read at both codes.  Each half's code is then
-picked from the nominal segment table, test_en is driven low, and Zt of
-each half is measured at 100 kHz in normal mode at the run's temperature.  Everything runs in one
-ngspice session, so a mismatch sample is the same throughout.
+The test-mode sequencer (logic/onarx_sequencer.sv) runs inside ngspice
+through d_cosim and drives the DAC and test pins: at 27 C it steps input
+A and then input B from DAC code 4 to code 28 (24 LSB, 384 nA), and Vod is
+read at each sample strobe.  Each half's code is picked from the nominal
+segment table.  A second run at the run's temperature, with those codes,
+goes through the sequence again and leaves test mode when it ends, and
+Zt of each half is then measured at 100 kHz in normal mode.  Each run is
+its own ngspice process, because an Icarus simulation inside d_cosim
+serves one analysis only.  Both runs parse the same netlist with the same
+seed, so a mismatch sample is the same in both.
 
     python3 -m onarx.trim            (as a sign-off command bench)
 """
@@ -30,9 +35,19 @@ CODES = range(16)
 TRIM_TEMP = 27
 SIGNAL_HZ = 100e3
 SIGNAL_AMPLITUDE = 100e-9
-TEST_END = 2e-6
-SIGNAL_START = 10e-6
-RUN_END = 60e-6
+
+# sequencer timing, as benches/trim.inc drives it
+CLOCK = 1e-6
+HOLD_CYCLES = 10
+FIRST_CODE = 1.5e-6            # first clock edge after the start strobe
+FORCE_END = 1e-6
+SEQUENCE = ((0, LOW_CODE), (0, HIGH_CODE), (1, LOW_CODE), (1, HIGH_CODE))
+SEQUENCE_END = FIRST_CODE + len(SEQUENCE) * HOLD_CYCLES * CLOCK
+READ_END = SEQUENCE_END - CLOCK / 2
+GATE_DELAY = 0.5e-6
+SIGNAL_START = 50e-6
+BURST = 5 / SIGNAL_HZ
+RUN_END = SIGNAL_START + 2 * BURST + CLOCK
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -71,12 +86,12 @@ class Session:
 
     MARK = "@@onarx@@"
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, log="session.log"):
         spice.write_spiceinit(folder)
         self.process = subprocess.Popen(
             ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=folder, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.log = open(Path(folder) / "session.log", "w")
+        self.log = open(Path(folder) / log, "w")
         self.command("echo loaded")
 
     def command(self, text):
@@ -115,94 +130,131 @@ class Session:
         self.log.close()
 
 
-def deck_text(header, netlist):
-    top = (ROOT / "circuits" / "onarx.sp").read_text()
-    harness = (ROOT / "benches" / "frontend.inc").read_text()
-    device = (ROOT / "benches" / "onarx_dut.inc").read_text()
-    return f"""trim: test-mode trim and trimmed transimpedance
+def deck_text(header, netlist, code_a, code_b, amplitude):
+    return f"""trim: sequencer-driven trim and trimmed transimpedance
 .include {header}
 .include {netlist}
-{top}
-.param code_a={START_CODE} code_b={START_CODE} dac={LOW_CODE} sel=0 test=1 test_end=1
-.param iamb=0 iamb_a=0 iamb_b=0
-.param amp_a=0 amp_b=0
-{harness}
-isignal_a vdd ina dc 0 sin(0 {{amp_a}} {SIGNAL_HZ:g} {SIGNAL_START:g})
-isignal_b vdd inb dc 0 sin(0 {{amp_b}} {SIGNAL_HZ:g} {SIGNAL_START:g})
-{device}
+.include {ROOT / "circuits" / "onarx.sp"}
+.param code_a={code_a} code_b={code_b} iamb_a=0 iamb_b=0
+.param hold={HOLD_CYCLES} force_end={FORCE_END:g}
+.param amp_a={amplitude:g} amp_b={amplitude:g} signal_start={SIGNAL_START:g}
+.include {ROOT / "benches" / "frontend.inc"}
+.include {ROOT / "benches" / "trim_pins.inc"}
+.include {ROOT / "benches" / "trim.inc"}
+.include {ROOT / "benches" / "onarx_dut.inc"}
 .end
 """
 
 
-def settle(session, temp, **params):
-    for name, value in params.items():
-        session.command(f"alterparam {name}={value}")
-    session.command("reset")
-    session.command(f"option temp={temp}")
+def compile_sequencer(folder):
+    sources = [ROOT / "logic" / "onarx_sequencer.sv", ROOT / "benches" / "sequencer_cosim.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-o", "sequencer", *map(str, sources)],
+                            cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise TrimError(f"iverilog: {result.stderr.strip()[-300:]}")
 
 
-def read_vod(session, temp, **params):
-    settle(session, temp, **params)
-    session.command("op")
-    for half in ("a", "b"):
-        level = session.value(f"v(xdut.xcore.vo_{half})")
-        if not 0.5 < level < 2.5:
-            raise TrimError(f"TIA output {half} sits at {level:.3f} V in test mode")
-    return session.value("v(outp) - v(outn)")
+# ---------------------------------------------------------------- waveforms
+def rising_edges(time, values, threshold):
+    """Times at which values rise through threshold, interpolated."""
+    time, values = measure.check_wave(time, values)
+    above = values > threshold
+    edges = np.nonzero(~above[:-1] & above[1:])[0]
+    return [float(time[k] + (threshold - values[k]) * (time[k + 1] - time[k])
+                  / (values[k + 1] - values[k])) for k in edges]
 
 
-def leave_test_mode(session, folder, temp, name, **params):
-    """Transient from the test-mode point through test_en falling.
+def falling_edges(time, values, threshold):
+    time, values = measure.check_wave(time, values)
+    return rising_edges(time, -values, -threshold)
 
-    The normal-mode transimpedance is read from this run, because its
-    operating point is the test-mode one, with each sink gate held at
-    vrep; a fresh normal-mode point would have to solve the slow restore
-    loop from scratch.
+
+def strobe_readings(time, vod, sample, select, bits):
+    """(dac_sel, dac_code, Vod) at each rising edge of the sample strobe.
+
+    The logic levels are judged against half of the strobe's own high
+    level; bits are dac_code[4] down to dac_code[0].
     """
-    settle(session, temp, test=1, test_end=f"{TEST_END:g}", dac=0, sel=0, **params)
-    session.command(f"tran 10n {RUN_END:g} 0 20n")
-    session.command(f"wrdata {name} v(outp)-v(outn) v(xdut.gate_a)-v(xdut.xcore.vrep) "
-                    "v(xdut.gate_b)-v(xdut.xcore.vrep)")
-    time, (vod, gate_a, gate_b) = measure.read_wrdata(Path(folder) / name, 3)
-    return time, vod, gate_a, gate_b
+    high = float(np.max(sample))
+    if not high > 0.5:
+        raise TrimError("the sequencer raised no sample strobe")
+    threshold = high / 2
+    readings = []
+    for instant in rising_edges(time, sample, threshold):
+        level = lambda wave: float(np.interp(instant, time, wave)) > threshold
+        code = sum(level(bit) << (4 - k) for k, bit in enumerate(bits))
+        readings.append((int(level(select)), code, float(np.interp(instant, time, vod))))
+    return readings
 
 
-def transimpedance(time, vod):
-    """Zt at 100 kHz, as a phasor, from the last four signal periods."""
-    voltage = measure.sine_phasor(time, vod, SIGNAL_HZ, RUN_END - 4 / SIGNAL_HZ, RUN_END)
-    # the source is A sin(w (t - t0)) with t0 a whole number of periods
+def trim_levels(readings):
+    """Vod at DAC codes 4 and 28 of each half, in the sequencer's order."""
+    steps = [(select, code) for select, code, _ in readings]
+    if steps != list(SEQUENCE):
+        raise TrimError(f"the sequencer strobed {steps}, not {list(SEQUENCE)}")
+    vod = [value for _, _, value in readings]
+    return {"a": (vod[0], vod[1]), "b": (vod[2], vod[3])}
+
+
+# ---------------------------------------------------------------- runs
+LOGIC = ("v(outp)-v(outn) v(sample) v(dac_sel) v(dac_code4) v(dac_code3) v(dac_code2) "
+         "v(dac_code1) v(dac_code0) v(test_en) v(xdut.gate_a)-v(xdut.xcore.vrep) "
+         "v(xdut.gate_b)-v(xdut.xcore.vrep)")
+
+
+def sequence_run(header, netlist, folder, name, temp, code_a, code_b, amplitude, end):
+    """One transient through the sequence; each is its own ngspice process."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(deck_text(header, netlist, code_a, code_b, amplitude))
+    session = Session(deck.name, folder, log=f"{name}.log")
+    try:
+        session.command(f"option temp={temp}")
+        session.command(f"tran 10n {end:g} 0 20n")
+        session.command(f"wrdata {name}.txt {LOGIC}")
+    finally:
+        session.close()
+    time, waves = measure.read_wrdata(Path(folder) / f"{name}.txt", 11)
+    vod, sample, select, *rest = waves
+    bits, test_en, gate_a, gate_b = rest[:5], rest[5], rest[6], rest[7]
+    return time, vod, strobe_readings(time, vod, sample, select, bits), test_en, (gate_a, gate_b)
+
+
+def transimpedance(time, vod, start):
+    """Zt at 100 kHz, as a phasor, from the last four periods of a burst."""
+    stop = start + BURST
+    voltage = measure.sine_phasor(time, vod, SIGNAL_HZ, stop - 4 / SIGNAL_HZ, stop)
+    # each burst starts a whole number of periods after t = 0
     return voltage / SIGNAL_AMPLITUDE
 
 
 def run(header, netlist, folder, temp):
-    deck = Path(folder) / "trim.sp"
-    deck.write_text(deck_text(header, netlist))
-    session = Session(deck.name, folder)
+    compile_sequencer(folder)
     figures = {}
-    try:
-        # test mode at 27 C
-        codes = {}
-        for half, sel, sign in (("a", 0, 1), ("b", 1, -1)):
-            low = read_vod(session, TRIM_TEMP, test=1, sel=sel, dac=LOW_CODE)
-            high = read_vod(session, TRIM_TEMP, test=1, sel=sel, dac=HIGH_CODE)
-            zt = half_transimpedance(low, high, sign)
-            codes[half] = pick_code(zt)
-            figures[f"zt_test_{half}_kohm"] = zt / 1e3
-            figures[f"code_{half}"] = codes[half]
 
-        # return from test mode and normal mode at the run's temperature
-        codes_set = {"code_a": codes["a"], "code_b": codes["b"]}
-        time, vod, gate_a, gate_b = leave_test_mode(
-            session, folder, temp, "normal_a.txt", amp_a=SIGNAL_AMPLITUDE, amp_b=0, **codes_set)
-        for half, offset in (("a", gate_a), ("b", gate_b)):
-            figures[f"gate_vrep_{half}_mv"] = float(
-                np.interp(TEST_END + 0.5e-6, time, np.abs(offset))) * 1e3
-        za = transimpedance(time, vod)
-        time, vod, _, _ = leave_test_mode(
-            session, folder, temp, "normal_b.txt", amp_a=0, amp_b=SIGNAL_AMPLITUDE, **codes_set)
-        zb = -transimpedance(time, vod)
-    finally:
-        session.close()
+    # sequence at 27 C and the nominal codes
+    _, _, readings, _, _ = sequence_run(header, netlist, folder, "trim_test", TRIM_TEMP,
+                                        START_CODE, START_CODE, 0, READ_END)
+    levels = trim_levels(readings)
+    codes = {}
+    for half, sign in (("a", 1), ("b", -1)):
+        zt = half_transimpedance(*levels[half], sign)
+        codes[half] = pick_code(zt)
+        figures[f"zt_test_{half}_kohm"] = zt / 1e3
+        figures[f"code_{half}"] = codes[half]
+
+    # sequence again with the codes picked, then normal mode at the run's temperature
+    time, vod, readings, test_en, gates = sequence_run(
+        header, netlist, folder, "trim_normal", temp, codes["a"], codes["b"],
+        SIGNAL_AMPLITUDE, RUN_END)
+    trim_levels(readings)
+    falls = [t for t in falling_edges(time, test_en, float(np.max(test_en)) / 2) if t > FORCE_END + CLOCK]
+    if len(falls) != 1 or not falls[0] < SIGNAL_START:
+        raise TrimError(f"test_en fell at {falls} after the sequence, not once before the signal")
+    for half, offset in zip("ab", gates):
+        figures[f"gate_vrep_{half}_mv"] = float(
+            np.interp(falls[0] + GATE_DELAY, time, np.abs(offset))) * 1e3
+    za = transimpedance(time, vod, SIGNAL_START)
+    zb = -transimpedance(time, vod, SIGNAL_START + BURST)
     figures["zt_kohm"] = [abs(za) / 1e3, abs(zb) / 1e3]
     common = abs(za - zb)
     if common == 0:

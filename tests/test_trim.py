@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from onarx import trim
@@ -93,3 +94,66 @@ def test_session_rejects_an_unknown_command(tmp_path):
             session.command("bogus")
     finally:
         session.close()
+
+
+# ---------------------------------------------------------------- sequencer strobes
+def square(time, edges, high=1.2):
+    """A logic wave that starts low and toggles at each edge, with 1 ns ramps."""
+    wave = np.zeros_like(time)
+    for k, edge in enumerate(edges):
+        ramp = np.clip((time - edge) / 1e-9 + 0.5, 0, 1)
+        wave = wave + (ramp if k % 2 == 0 else -ramp) * high
+    return wave
+
+
+def strobe_case(steps, vods, hold=10e-6):
+    """Waveforms of a sequence of (sel, code) steps with Vod read at each strobe."""
+    time = np.arange(0, len(steps) * hold + 2e-6, 5e-9)
+    sample = square(time, [edge for k in range(len(steps))
+                           for edge in ((k + 0.9) * hold, (k + 1) * hold)])
+    vod = np.zeros_like(time)
+    select = np.zeros_like(time)
+    bits = [np.zeros_like(time) for _ in range(5)]
+    for k, ((sel, code), level) in enumerate(zip(steps, vods)):
+        inside = (time >= k * hold) & (time < (k + 1) * hold)
+        vod[inside] = level
+        select[inside] = 1.2 * sel
+        for bit in range(5):
+            bits[4 - bit][inside] = 1.2 * ((code >> bit) & 1)
+    return time, vod, sample, select, bits
+
+
+def test_edges_of_a_known_wave():
+    time = np.linspace(0, 10e-6, 10001)
+    wave = square(time, [2e-6, 5e-6, 7e-6])
+    assert trim.rising_edges(time, wave, 0.6) == pytest.approx([2e-6, 7e-6], abs=2e-9)
+    assert trim.falling_edges(time, wave, 0.6) == pytest.approx([5e-6], abs=2e-9)
+
+
+def test_readings_at_each_strobe():
+    vods = [0.013, 0.092, -0.013, -0.092]
+    readings = trim.strobe_readings(*strobe_case(trim.SEQUENCE, vods))
+    assert [(s, c) for s, c, _ in readings] == list(trim.SEQUENCE)
+    assert [v for _, _, v in readings] == pytest.approx(vods, abs=1e-12)
+    levels = trim.trim_levels(readings)
+    assert levels == {"a": pytest.approx((0.013, 0.092)), "b": pytest.approx((-0.013, -0.092))}
+
+
+def test_code_read_from_every_bit():
+    steps = [(1, 17), (0, 10), (1, 31), (0, 1)]
+    readings = trim.strobe_readings(*strobe_case(steps, [0.1, 0.2, 0.3, 0.4]))
+    assert [(s, c) for s, c, _ in readings] == steps
+
+
+def test_wrong_order_or_skipped_step_fails():
+    swapped = [trim.SEQUENCE[k] for k in (2, 3, 0, 1)]
+    with pytest.raises(TrimError):
+        trim.trim_levels(trim.strobe_readings(*strobe_case(swapped, [0.1] * 4)))
+    with pytest.raises(TrimError):
+        trim.trim_levels(trim.strobe_readings(*strobe_case(trim.SEQUENCE[:3], [0.1] * 3)))
+
+
+def test_no_strobe_fails():
+    time, vod, sample, select, bits = strobe_case(trim.SEQUENCE, [0.1] * 4)
+    with pytest.raises(TrimError):
+        trim.strobe_readings(time, vod, np.zeros_like(time), select, bits)
