@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG  = signoff/onarx.toml
 
-.PHONY: all build gmid gds layout-image plots stimulus test signoff sim crossings acquisition clean
+.PHONY: all build gmid gds layout-image plots stimulus test seq signoff sim crossings acquisition clean
 
 all: build test signoff
 
@@ -34,6 +34,10 @@ stimulus:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# sequencer bench and reset test in Icarus
+seq:
+	$(PYTHON) -m onarx.seq
 
 # every configuration in signoff/, whole
 signoff:
