@@ -351,3 +351,26 @@ at that point, and with the margin taken against negative feedback
 corner under the fault. The fault is now aimed at the project's row
 dcr_loop_sign_typical, the typical corner of dcr_phase_margin, so that
 its check runs two stab points.
+
+27. The sequencer's bits arrived in reverse order
+--------------------------------------------------
+
+The first d_cosim wrapper put the tester clock on bit 0 of its input
+vector and listed the bridge nets from clock to hold[7]. A counter in a
+small test deck never counted, and a display in the Verilog showed the
+reset on bit 0 and the clock on bit 1. d_cosim with Icarus maps the first
+net of each bracket to the top bit of the vector, not to bit 0. The
+brackets in benches/trim.inc now list the nets from the top bit down, and
+the wrapper says so.
+
+28. An Icarus simulation serves one analysis
+--------------------------------------------
+
+An op followed by a tran in one ngspice session left the sequencer's
+outputs at zero through the tran, with 'This VVP simulation has already
+run and can not be reused' in the log, and a second tran after reset did
+the same. The trim bench therefore runs each transient through the
+sequence as its own ngspice process, with the operating point of that
+transient as its only other analysis. A rerun of one mismatch sample in a
+second process read the same four Vod levels to the last digit, so the
+draw stays the same between the two runs of a trim.
