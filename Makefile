@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG  = signoff/onarx.toml
 
-.PHONY: all build gmid gds layout-image plots stimulus test signoff sim crossings acquisition clean
+.PHONY: all build gmid gds layout-image flow flow-image plots stimulus test signoff sim crossings acquisition clean
 
 all: build test signoff
 
@@ -25,6 +25,15 @@ gds:
 layout-image: gds
 	klayout -zz -r layout/image.py -rd gds=build/gds/tia_half.gds \
 	    -rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp -rd out=doc/tia_half_layout.png
+
+# stock OpenROAD flow of the sequencer, outside CI
+FLOW_GDS = build/flow/orfs/results/ihp-sg13g2/onarx_sequencer/base/6_final.gds
+flow:
+	$(PYTHON) -m onarx.flow --out build/flow
+
+flow-image: flow
+	klayout -zz -r flow/image.py -rd gds=$(FLOW_GDS) \
+	    -rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp -rd out=doc/sequencer_layout.png
 
 plots:
 	$(PYTHON) -m onarx.gmid --out build/gmid --plot doc/gmid.png
