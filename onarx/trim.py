@@ -196,6 +196,30 @@ def trim_levels(readings):
     return {"a": (vod[0], vod[1]), "b": (vod[2], vod[3])}
 
 
+def settling_time(time, vod, change, strobe, tolerance=1e-3):
+    """Time from a code change until Vod stays within tolerance of the
+    step that it makes, judged against its level at the strobe."""
+    time, vod = measure.check_wave(time, vod)
+    if not time[0] < change < strobe <= time[-1]:
+        raise TrimError(f"step from {change:g} s to {strobe:g} s lies outside the run")
+    final = float(np.interp(strobe, time, vod))
+    step = final - float(np.interp(change - 1e-9, time, vod))
+    if step == 0:
+        raise TrimError(f"Vod did not move at the code change at {change:g} s")
+    inside = (time >= change) & (time <= strobe)
+    outside = time[inside][np.abs(vod[inside] - final) > tolerance * abs(step)]
+    return float(outside[-1] - change) if len(outside) else 0.0
+
+
+def code_changes(time, sample, test_en):
+    """Times at which the sequencer set each code: test_en rising, then
+    each fall of the sample strobe."""
+    rises = [t for t in rising_edges(time, test_en, float(np.max(test_en)) / 2) if t > FORCE_END]
+    if not rises:
+        raise TrimError("the sequencer never raised test_en")
+    return [rises[0]] + falling_edges(time, sample, float(np.max(sample)) / 2)
+
+
 # ---------------------------------------------------------------- runs
 LOGIC = ("v(outp)-v(outn) v(sample) v(dac_sel) v(dac_code4) v(dac_code3) v(dac_code2) "
          "v(dac_code1) v(dac_code0) v(test_en) v(xdut.gate_a)-v(xdut.xcore.vrep) "
@@ -216,7 +240,11 @@ def sequence_run(header, netlist, folder, name, temp, code_a, code_b, amplitude,
     time, waves = measure.read_wrdata(Path(folder) / f"{name}.txt", 11)
     vod, sample, select, *rest = waves
     bits, test_en, gate_a, gate_b = rest[:5], rest[5], rest[6], rest[7]
-    return time, vod, strobe_readings(time, vod, sample, select, bits), test_en, (gate_a, gate_b)
+    readings = strobe_readings(time, vod, sample, select, bits)
+    strobes = rising_edges(time, sample, float(np.max(sample)) / 2)
+    changes = code_changes(time, sample, test_en)[:len(strobes)]
+    settle = max(settling_time(time, vod, change, strobe) for change, strobe in zip(changes, strobes))
+    return time, vod, readings, test_en, (gate_a, gate_b), settle
 
 
 def transimpedance(time, vod, start):
@@ -232,9 +260,10 @@ def run(header, netlist, folder, temp):
     figures = {}
 
     # sequence at 27 C and the nominal codes
-    _, _, readings, _, _ = sequence_run(header, netlist, folder, "trim_test", TRIM_TEMP,
-                                        START_CODE, START_CODE, 0, READ_END)
+    _, _, readings, _, _, settle = sequence_run(header, netlist, folder, "trim_test", TRIM_TEMP,
+                                                START_CODE, START_CODE, 0, READ_END)
     levels = trim_levels(readings)
+    figures["test_settle_us"] = settle * 1e6
     codes = {}
     for half, sign in (("a", 1), ("b", -1)):
         zt = half_transimpedance(*levels[half], sign)
@@ -243,7 +272,7 @@ def run(header, netlist, folder, temp):
         figures[f"code_{half}"] = codes[half]
 
     # sequence again with the codes picked, then normal mode at the run's temperature
-    time, vod, readings, test_en, gates = sequence_run(
+    time, vod, readings, test_en, gates, _ = sequence_run(
         header, netlist, folder, "trim_normal", temp, codes["a"], codes["b"],
         SIGNAL_AMPLITUDE, RUN_END)
     trim_levels(readings)

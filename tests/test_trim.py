@@ -157,3 +157,31 @@ def test_no_strobe_fails():
     time, vod, sample, select, bits = strobe_case(trim.SEQUENCE, [0.1] * 4)
     with pytest.raises(TrimError):
         trim.strobe_readings(time, vod, np.zeros_like(time), select, bits)
+
+
+# ---------------------------------------------------------------- settling
+def test_settling_of_a_known_exponential():
+    time = np.linspace(0, 10e-6, 20001)
+    tau = 100e-9
+    vod = np.where(time < 1e-6, 0.0, 0.08 * (1 - np.exp(-(time - 1e-6) / tau)))
+    # 0.1 % of the step is reached after tau ln(1000)
+    assert trim.settling_time(time, vod, 1e-6, 9e-6) == pytest.approx(tau * np.log(1000), rel=0.01)
+    falling = -vod
+    assert trim.settling_time(time, falling, 1e-6, 9e-6) == pytest.approx(tau * np.log(1000), rel=0.01)
+    assert trim.settling_time(time, vod, 1e-6, 9e-6, tolerance=0.01) == pytest.approx(
+        tau * np.log(100), rel=0.01)
+
+
+def test_settling_outside_the_run_or_without_a_step_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(TrimError):
+        trim.settling_time(time, np.zeros_like(time), 1e-6, 9e-6)
+    with pytest.raises(TrimError):
+        trim.settling_time(time, time, 9e-6, 11e-6)
+
+
+def test_code_changes_follow_test_en_and_the_strobe():
+    time = np.linspace(0, 30e-6, 30001)
+    test_en = square(time, [0.0 - 1e-9, 1e-6, 1.5e-6, 21.5e-6])
+    sample = square(time, [10.5e-6, 11.5e-6, 20.5e-6, 21.5e-6])
+    assert trim.code_changes(time, sample, test_en) == pytest.approx([1.5e-6, 11.5e-6, 21.5e-6], abs=2e-9)
