@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG  = signoff/onarx.toml
 
-.PHONY: all build gmid gds layout-image flow flow-image plots stimulus test seq signoff sim crossings acquisition clean
+.PHONY: all build gmid gds layout-image flow flow-image plots datasheet stimulus test seq signoff sim crossings acquisition clean
 
 all: build test signoff
 
@@ -37,6 +37,11 @@ flow-image: flow
 
 plots:
 	$(PYTHON) -m onarx.gmid --out build/gmid --plot doc/gmid.png
+
+# curves and generated tables of the datasheet, from the last sign-off run
+datasheet:
+	$(PYTHON) -m onarx.plots
+	$(PYTHON) -m onarx.datasheet
 
 stimulus:
 	$(PYTHON) -m onarx.stimulus benches/data/manchester_prbs7.inc

@@ -135,9 +135,18 @@ The following notes apply to the benches.
 - With 20 uA of ambient the operating point is then reached by a DC sweep
   of the ambient current from the dark point, and every node voltage of
   its last point is handed to the analyses as a node set.
-- Zt after trim is read in a transient that leaves test mode, with a
-  100 kHz sine on one input, so the restore loop starts from its dark
-  state instead of a fresh operating point.
+- The trim bench runs the test-mode sequencer (logic/onarx_sequencer.sv)
+  inside ngspice through d_cosim, with bridges that give its outputs the
+  1 ns edges and 1 kOhm of the static benches. At 27 C it reads Vod at the
+  sample strobes of codes A4, A28, B4 and B28 and picks each half's code.
+  A second run at the row's temperature goes through the sequence again
+  with those codes, and Zt is read at 100 kHz in normal mode after the
+  sequencer drops test_en. Each run is its own ngspice process, because an
+  Icarus simulation serves one analysis (failure note 28); both parse the
+  same netlist with the same seed, so they share one mismatch draw. Their
+  operating point is solved with test_en held high by the bench, which
+  lets go at 1 us, so the sequencer's reset state drops test_en just after
+  t = 0 (review finding R17).
 - Every simulation carries a 1 TOhm shunt on each node (rshunt), because
   the extracted rppd bodies are otherwise tied to ground only through
   1e15 Ohm, which slows every solve about fivefold (failure note 16).
@@ -154,9 +163,11 @@ is signed off. SIGNOFF OPEN means that every failing item is on the list
 in signoff/pending, which CI prints.
 
 The tools needed are ngspice 45 with the kit's OSDI models under
-$PDK_ROOT (ihp-sg13g2), KLayout with the kit's PCells (layout), Magic and
-Netgen (used by signoff), Python 3 with the packages of requirements.txt,
-GNU make and signoff.
+$PDK_ROOT (ihp-sg13g2) and its Icarus co-simulation (d_cosim with
+ivlng), Icarus Verilog, OpenVAF (the model), OpenROAD-flow-scripts with
+OpenROAD and Yosys under $FLOW_HOME (the sequencer's flow), KLayout with
+the kit's PCells (layout), Magic and Netgen (used by signoff), Python 3
+with the packages of requirements.txt, GNU make and signoff.
 
 Set up and run the main job (build the gm/ID tables, run the tests and the
 whole sign-off):
@@ -171,10 +182,13 @@ followed by the sign-off of both configurations):
 
 While designing, one bench runs at one corner with
 `make sim BENCH=ac CORNER=tt`, and a block bench with
-`python3 -m onarx.bench benches/blocks/NAME_tb.sp --corner tt`. Runs
-outside CI: `make crossings` (every block at the crossings, doc/crossings.rst)
-and `make acquisition` (doc/acquisition.rst); `make layout-image` redraws
-doc/tia_half_layout.png.
+`python3 -m onarx.bench benches/blocks/NAME_tb.sp --corner tt`. `make seq` runs the sequencer's testbench and reset test in Icarus, and
+`make flow` takes the sequencer through the stock OpenROAD flow into
+build/flow. Runs outside CI: `make crossings` (every block at the
+crossings, doc/crossings.rst) and `make acquisition` (doc/acquisition.rst);
+`make layout-image` and `make flow-image` redraw the layout pictures, and
+`make datasheet` redraws the curves and rewrites the generated tables of
+doc/datasheet.rst from the last sign-off run.
 
 ## 5 Repository
 
@@ -183,7 +197,9 @@ doc/tia_half_layout.png.
 | circuits | the blocks and the top level |
 | layout | the tia_half drawing scripts (kit PCells, then gdstk placement and wiring) |
 | benches | sign-off decks; benches/blocks holds the block testbenches |
-| onarx | gm/ID tables, bench measurements, trim procedure |
+| onarx | gm/ID tables, bench measurements, trim procedure, model bench, sequencer and flow benches, datasheet tables and curves |
+| logic | the test-mode sequencer and its testbenches |
+| flow | configuration and constraints of the sequencer's OpenROAD flow |
 | signoff | sign-off configuration, locked limits and the pending list |
 | tests | tests of the measurements and of the trim procedure; tests/faults holds the planted faults |
-| doc | design review, failure notes, crossings, acquisition, layout, gm/ID plot |
+| doc | datasheet, design review, failure notes, crossings, acquisition, layout, curves and layout pictures |
