@@ -1,0 +1,205 @@
+// ----------------------------------------------------------------------------
+// onarx.va: behavioural model of the front end
+// ----------------------------------------------------------------------------
+`include "constants.vams"
+`include "disciplines.vams"
+
+module onarx(ina, inb, outp, outn, vss);
+    inout ina, inb, outp, outn, vss;
+    electrical ina, inb, outp, outn, vss;
+    electrical vo_a, x1_a, x2_a, gate_a;
+    electrical vo_b, x1_b, x2_b, gate_b;
+    electrical xo;
+
+    // ============================================================================
+    // Codes
+    // ============================================================================
+    (*type="instance"*) parameter integer trim_a   = 8 from [0:15];
+    (*type="instance"*) parameter integer trim_b   = 8 from [0:15];
+    (*type="instance"*) parameter integer dac_code = 0 from [0:31];
+    (*type="instance"*) parameter integer dac_sel  = 0 from [0:1];
+    (*type="instance"*) parameter integer test     = 0 from [0:1];
+
+    // ============================================================================
+    // Fitted parameters
+    // ============================================================================
+    // Every fitted parameter defaults outside its range, so a model card that
+    // leaves one out stops the simulator instead of running on a guess.
+
+    // bias levels
+    parameter real vref     = 0 from (0:inf);
+    parameter real v_park   = 0 from (0:inf);
+    parameter real vcm_out  = 0 from (0:inf);
+
+    // op-amp of each half, A(s) = A0 (1 + s tz) / ((1 + s/p1)(1 + s/p2))
+    parameter real a0_a     = 0 from (0:inf);
+    parameter real p1_a     = 0 from (0:inf);    // Hz
+    parameter real p2_a     = 0 from (0:inf);    // Hz
+    parameter real tz_a     = -1 from (-inf:inf) exclude -1;
+    parameter real v_low_a  = -1 from [0:inf);
+    parameter real v_high_a = 0 from (0:inf);
+    parameter real a0_b     = 0 from (0:inf);
+    parameter real p1_b     = 0 from (0:inf);
+    parameter real p2_b     = 0 from (0:inf);
+    parameter real tz_b     = -1 from (-inf:inf) exclude -1;
+    parameter real v_low_b  = -1 from [0:inf);
+    parameter real v_high_b = 0 from (0:inf);
+
+    // feedback and input, Rf = r_base + each segment left in or its switch
+    parameter real r_base_a   = 0 from (0:inf);
+    parameter real r_unit_a   = 0 from (0:inf);
+    parameter real r_switch_a = -1 from [0:inf);
+    parameter real cf_a       = -1 from (-inf:inf) exclude -1;
+    parameter real cin_a      = 0 from (0:inf);
+    parameter real r_base_b   = 0 from (0:inf);
+    parameter real r_unit_b   = 0 from (0:inf);
+    parameter real r_switch_b = -1 from [0:inf);
+    parameter real cf_b       = -1 from (-inf:inf) exclude -1;
+    parameter real cin_b      = 0 from (0:inf);
+
+    // sink, quadratic above its dark point and exponential below
+    parameter real vg_dark_a = 0 from (0:inf);
+    parameter real i_dark_a  = 0 from (0:inf);
+    parameter real gm_sink_a = 0 from (0:inf);
+    parameter real k_sink_a  = -1 from [0:inf);
+    parameter real vg_dark_b = 0 from (0:inf);
+    parameter real i_dark_b  = 0 from (0:inf);
+    parameter real gm_sink_b = 0 from (0:inf);
+    parameter real k_sink_b  = -1 from [0:inf);
+
+    // DC-restore integrator and park switch
+    parameter real vo_dark_a = 0 from (0:inf);
+    parameter real gm_int_a  = 0 from (0:inf);
+    parameter real c_int_a   = 0 from (0:inf);
+    parameter real i_up_a    = 0 from (0:inf);
+    parameter real i_down_a  = 0 from (0:inf);
+    parameter real g_park_a  = 0 from (0:inf);
+    parameter real vo_dark_b = 0 from (0:inf);
+    parameter real gm_int_b  = 0 from (0:inf);
+    parameter real c_int_b   = 0 from (0:inf);
+    parameter real i_up_b    = 0 from (0:inf);
+    parameter real i_down_b  = 0 from (0:inf);
+    parameter real g_park_b  = 0 from (0:inf);
+
+    // output stage, signed gain (the PMOS pair inverts) and one pole
+    parameter real ad    = 0 from (-inf:inf) exclude 0;
+    parameter real f_out = 0 from (0:inf);     // Hz
+
+    // test DAC, code x lsb x (1 + error) into the selected input
+    parameter real lsb       = 0 from (0:inf);
+    parameter real dac_err_a = -1 from (-1:inf);
+    parameter real dac_err_b = -1 from (-1:inf);
+
+    // ============================================================================
+    // Functions
+    // ============================================================================
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            softplus = max(x, 0) + ln(1 + exp(-abs(x)));
+        end
+    endfunction
+
+    // Bends over 20 mV at each end, far sharper than any swing the benches read.
+    analog function real clip;
+        input x, low, high;
+        real x, low, high;
+        begin
+            clip = low + 0.02 * softplus((x - low) / 0.02) - 0.02 * softplus((x - high) / 0.02);
+        end
+    endfunction
+
+    // Slew-limited transconductance, gm at zero and its own limit on each side.
+    analog function real limit;
+        input i, up, down;
+        real i, up, down;
+        begin
+            if (i >= 0)
+                limit = up * tanh(i / up);
+            else
+                limit = down * tanh(i / down);
+        end
+    endfunction
+
+    analog function real sink;
+        input dv, i_dark, gm, k;
+        real dv, i_dark, gm, k;
+        begin
+            if (dv >= 0)
+                sink = i_dark + gm * dv + k * dv * dv;
+            else
+                sink = i_dark * exp(max(gm * dv / i_dark, -80));
+        end
+    endfunction
+
+    analog function real feedback;
+        input code, r_base, r_unit, r_switch;
+        integer code;
+        real r_base, r_unit, r_switch;
+        integer bit;
+        begin
+            feedback = r_base;
+            for (bit = 0; bit < 4; bit = bit + 1) begin
+                if ((code >> bit) % 2)
+                    feedback = feedback + (1 << bit) * r_unit;
+                else
+                    feedback = feedback + r_switch;
+            end
+        end
+    endfunction
+
+    real rf_a, rf_b, vod;
+
+    analog begin
+        rf_a = feedback(trim_a, r_base_a, r_unit_a, r_switch_a);
+        rf_b = feedback(trim_b, r_base_b, r_unit_b, r_switch_b);
+
+        // ---------------------------------------------------------------- half A
+        I(x1_a, vss) <+ V(x1_a, vss) - clip(a0_a * (vref - V(ina, vss)), v_low_a - vref, v_high_a - vref);
+        I(x1_a, vss) <+ ddt(V(x1_a, vss)) / (`M_TWO_PI * p1_a);
+        I(x2_a, vss) <+ V(x2_a, vss) - V(x1_a, vss) - tz_a * ddt(V(x1_a, vss));
+        I(x2_a, vss) <+ ddt(V(x2_a, vss)) / (`M_TWO_PI * p2_a);
+        V(vo_a, vss) <+ vref + V(x2_a, vss);
+
+        I(vo_a, ina) <+ V(vo_a, ina) / rf_a + cf_a * ddt(V(vo_a, ina));
+        I(ina, vss) <+ cin_a * ddt(V(ina, vss));
+        I(ina, vss) <+ sink(V(gate_a, vss) - vg_dark_a, i_dark_a, gm_sink_a, k_sink_a);
+
+        I(gate_a, vss) <+ c_int_a * ddt(V(gate_a, vss));
+        if (test)
+            I(gate_a, vss) <+ g_park_a * (V(gate_a, vss) - v_park);
+        else
+            I(gate_a, vss) <+ -limit(gm_int_a * (vo_dark_a - V(vo_a, vss)), i_up_a, i_down_a);
+
+        // ---------------------------------------------------------------- half B
+        I(x1_b, vss) <+ V(x1_b, vss) - clip(a0_b * (vref - V(inb, vss)), v_low_b - vref, v_high_b - vref);
+        I(x1_b, vss) <+ ddt(V(x1_b, vss)) / (`M_TWO_PI * p1_b);
+        I(x2_b, vss) <+ V(x2_b, vss) - V(x1_b, vss) - tz_b * ddt(V(x1_b, vss));
+        I(x2_b, vss) <+ ddt(V(x2_b, vss)) / (`M_TWO_PI * p2_b);
+        V(vo_b, vss) <+ vref + V(x2_b, vss);
+
+        I(vo_b, inb) <+ V(vo_b, inb) / rf_b + cf_b * ddt(V(vo_b, inb));
+        I(inb, vss) <+ cin_b * ddt(V(inb, vss));
+        I(inb, vss) <+ sink(V(gate_b, vss) - vg_dark_b, i_dark_b, gm_sink_b, k_sink_b);
+
+        I(gate_b, vss) <+ c_int_b * ddt(V(gate_b, vss));
+        if (test)
+            I(gate_b, vss) <+ g_park_b * (V(gate_b, vss) - v_park);
+        else
+            I(gate_b, vss) <+ -limit(gm_int_b * (vo_dark_b - V(vo_b, vss)), i_up_b, i_down_b);
+
+        // ---------------------------------------------------------------- test DAC
+        if (test && dac_sel == 0)
+            I(vss, ina) <+ dac_code * lsb * (1 + dac_err_a);
+        if (test && dac_sel == 1)
+            I(vss, inb) <+ dac_code * lsb * (1 + dac_err_b);
+
+        // ---------------------------------------------------------------- output stage
+        I(xo, vss) <+ V(xo, vss) - ad * V(vo_a, vo_b);
+        I(xo, vss) <+ ddt(V(xo, vss)) / (`M_TWO_PI * f_out);
+        vod = V(xo, vss);
+        V(outp, vss) <+ vcm_out + vod / 2;
+        V(outn, vss) <+ vcm_out - vod / 2;
+    end
+endmodule

@@ -1,0 +1,227 @@
+# ----------------------------------------------------------------------------
+# fit.py: model parameters from block bench data
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+
+from onarx import measure
+
+SEGMENT_BITS = 4
+
+
+class FitError(ValueError):
+    pass
+
+
+def _sweep(freq, values):
+    try:
+        return measure._check_sweep(freq, np.asarray(values, dtype=complex))
+    except measure.MeasurementError as error:
+        raise FitError(str(error)) from None
+
+
+# ---------------------------------------------------------------- op-amp
+def open_loop(params, freq):
+    """A(s) = A0 (1 + s tz) / ((1 + s/p1)(1 + s/p2)) at the given frequencies."""
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    return (params["a0"] * (1 + s * params["tz"])
+            / ((1 + s / (2 * math.pi * params["p1"])) * (1 + s / (2 * math.pi * params["p2"]))))
+
+
+def fit_open_loop(freq, gain, fmax, iterations=12, tolerance=0.05):
+    """A0, p1 and p2 (Hz) and the zero's time constant tz (s) of an open-loop gain.
+
+    The fit is linear in the coefficients of numerator and denominator
+    (Levy), reweighted by the last denominator so that the error is
+    relative at every frequency (Sanathanan and Koerner).  Points above
+    fmax are left out.  The fit fails when the poles are not real and in
+    the left half-plane, or when it misses a point by more than
+    `tolerance`.
+    """
+    freq, gain = _sweep(freq, gain)
+    keep = freq <= fmax
+    if keep.sum() < 6:
+        raise FitError("fewer than six points below the fit limit")
+    freq, gain = freq[keep], gain[keep]
+    reference = math.sqrt(freq[0] * freq[-1])
+    s = 1j * freq / reference
+    weight = 1 / np.abs(gain)
+    for _ in range(iterations):
+        # gain (1 + a1 s + a2 s^2) = b0 + b1 s
+        columns = np.column_stack([np.ones_like(s), s, -s * gain, -s * s * gain]) * weight[:, None]
+        target = gain * weight
+        matrix = np.vstack([columns.real, columns.imag])
+        scale = np.linalg.norm(matrix, axis=0)
+        solution, *_ = np.linalg.lstsq(matrix / scale, np.concatenate([target.real, target.imag]),
+                                       rcond=None)
+        b0, b1, a1, a2 = solution / scale
+        weight = 1 / (np.abs(gain) * np.abs(1 + a1 * s + a2 * s * s))
+    if not (b0 > 0 and a1 > 0 and a2 > 0) or a1 * a1 <= 4 * a2:
+        raise FitError("open-loop gain does not fit two real left-half-plane poles")
+    # 1 + a1 s + a2 s^2 = (1 + s/w1)(1 + s/w2) with w1 + w2 = a1/a2 and w1 w2 = 1/a2
+    root = math.sqrt(a1 * a1 - 4 * a2)
+    low = reference * (a1 - root) / (2 * a2)
+    high = reference * (a1 + root) / (2 * a2)
+    params = {"a0": float(b0), "p1": float(low), "p2": float(high),
+              "tz": float(b1 / b0 / (2 * math.pi * reference))}
+    worst = float(np.max(np.abs(open_loop(params, freq) / gain - 1)))
+    if worst > tolerance:
+        raise FitError(f"open-loop fit misses a point by {worst * 100:.1f} %")
+    return params
+
+
+# ---------------------------------------------------------------- admittances and gain
+def fit_admittance(freq, admittance, conductance_hz, band):
+    """Conductance at conductance_hz and capacitance over band of Y = G + jwC.
+
+    The capacitance is the least-squares fit of Im(Y) = w C over the band.
+    """
+    freq, admittance = _sweep(freq, admittance)
+    low, high = band
+    inside = (freq >= low) & (freq <= high)
+    if inside.sum() < 3 or not freq[0] <= conductance_hz <= freq[-1]:
+        raise FitError("admittance band outside the sweep")
+    conductance = float(np.interp(math.log(conductance_hz), np.log(freq), admittance.real))
+    omega = 2 * math.pi * freq[inside]
+    capacitance = float(np.dot(omega, admittance.imag[inside]) / np.dot(omega, omega))
+    return conductance, capacitance
+
+
+def fit_single_pole(freq, gain, fmax):
+    """Signed DC gain and pole (Hz) of H = H0 / (1 + jf/fp), from 1/H."""
+    freq, gain = _sweep(freq, gain)
+    keep = freq <= fmax
+    if keep.sum() < 3 or np.any(gain[keep] == 0):
+        raise FitError("too few points for a one-pole fit")
+    inverse = 1 / gain[keep]
+    weight = np.abs(gain[keep])
+    # 1/H = a + j b f with a = 1/H0 and b = 1/(H0 fp)
+    a = float(np.sum(weight ** 2 * inverse.real) / np.sum(weight ** 2))
+    f = freq[keep]
+    b = float(np.sum(weight ** 2 * f * inverse.imag) / np.sum(weight ** 2 * f * f))
+    if a == 0 or b * a <= 0:
+        raise FitError("gain does not fit one left-half-plane pole")
+    return 1 / a, a / b
+
+
+# ---------------------------------------------------------------- feedback resistor
+def feedback_resistance(code, r_base, r_unit, r_switch):
+    """Rf at a trim code: each segment of 2^k units is in while bit k is 1, else its switch."""
+    total = r_base
+    for bit in range(SEGMENT_BITS):
+        total += (1 << bit) * r_unit if (code >> bit) & 1 else r_switch
+    return total
+
+
+def fit_feedback_law(resistance_by_code):
+    """r_base, r_unit and r_switch from Rf at three or more codes (least squares)."""
+    if len(resistance_by_code) < 3:
+        raise FitError("the feedback law needs Rf at three codes")
+    rows, values = [], []
+    for code, resistance in sorted(resistance_by_code.items()):
+        if not 0 <= code < 1 << SEGMENT_BITS or not resistance > 0:
+            raise FitError(f"Rf {resistance!r} at code {code} is not usable")
+        units = sum(1 << bit for bit in range(SEGMENT_BITS) if (code >> bit) & 1)
+        rows.append([1.0, units, SEGMENT_BITS - bin(code).count("1")])
+        values.append(resistance)
+    matrix = np.array(rows)
+    if np.linalg.matrix_rank(matrix) < 3:
+        raise FitError("the codes do not separate base, unit and switch")
+    (r_base, r_unit, r_switch), *_ = np.linalg.lstsq(matrix, np.array(values), rcond=None)
+    if r_base <= 0 or r_unit <= 0 or r_switch < 0:
+        raise FitError(f"feedback law unphysical: base {r_base:.4g}, unit {r_unit:.4g}, "
+                       f"switch {r_switch:.4g} Ohm")
+    return float(r_base), float(r_unit), float(r_switch)
+
+
+# ---------------------------------------------------------------- sink
+def _crossing(x, y, level):
+    """The one x where y rises through level, interpolated."""
+    above = y >= level
+    found = np.flatnonzero(~above[:-1] & above[1:])
+    if len(found) != 1 or np.any(above[:found[0]]) or not np.all(above[found[0] + 1:]):
+        raise FitError("the output does not cross its dark level exactly once")
+    k = found[0]
+    return float(x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+def fit_sink(dark, lit, ambient, vo_dark, rf, vref, span=0.02):
+    """Sink law from two DC sweeps of its gate, dark and with `ambient` on the input.
+
+    Each sweep is (gate, vo, vin) arrays.  The sink current is the ambient
+    plus the current through Rf.  Returns the dark gate voltage and
+    current, the slope there (over +-span) and the quadratic coefficient
+    that meets the lit point where vo is back at vo_dark.
+    """
+    sweeps = []
+    for gate, vo, vin in (dark, lit):
+        gate, vo, vin = (np.asarray(a, dtype=float) for a in (gate, vo, vin))
+        if not (gate.shape == vo.shape == vin.shape) or len(gate) < 5 or np.any(np.diff(gate) <= 0):
+            raise FitError("gate sweeps must be rising and of equal length")
+        if not np.all(np.isfinite(np.concatenate([gate, vo, vin]))):
+            raise FitError("gate sweep has values that are not finite")
+        sweeps.append((gate, vo, vin))
+    (gate, vo, vin), (gate_lit, vo_lit, vin_lit) = sweeps
+    vg_dark = _crossing(gate, vo, vo_dark)
+    near = np.abs(gate - vg_dark) <= span
+    if near.sum() < 2:
+        raise FitError("too few sweep points near the dark gate voltage")
+    current = (vo - vin) / rf
+    gm = float(np.polyfit(gate[near], current[near], 1)[0])
+    i_dark = float(np.interp(vg_dark, gate, current))
+    vg_lit = _crossing(gate_lit, vo_lit, vo_dark)
+    i_lit = ambient + float(np.interp(vg_lit, gate_lit, (vo_lit - vin_lit) / rf))
+    step = vg_lit - vg_dark
+    if i_dark <= 0 or gm <= 0 or step <= 0:
+        raise FitError(f"sink law unphysical: {i_dark:.3g} A at the dark point, {gm:.3g} S")
+    curvature = (i_lit - i_dark - gm * step) / step ** 2
+    if curvature < 0:
+        raise FitError("sink current grows slower than its dark slope, so it is not quadratic")
+
+    # saturated ends of the op-amp output: the lit sweep's first point and the
+    # dark sweep's last, where the op-amp input must have left vref
+    levels = {}
+    for name, (_, v, i), end in (("low", sweeps[1], 0), ("high", sweeps[0], -1)):
+        if abs(i[end] - vref) < 0.1:
+            raise FitError(f"the {name} end of the gate sweeps does not saturate the op-amp")
+        levels[name] = float(v[end])
+    return {"vg_dark": vg_dark, "i_dark": i_dark, "gm_sink": gm, "k_sink": float(curvature),
+            "vg_lit": vg_lit, "v_low": levels["low"], "v_high": levels["high"]}
+
+
+# ---------------------------------------------------------------- integrator
+def slew_rate(time, voltage, start, stop):
+    """Slope (V/s) of a straight-line fit from start to stop."""
+    try:
+        time, voltage = measure.check_wave(time, voltage)
+    except measure.MeasurementError as error:
+        raise FitError(str(error)) from None
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 4 or start < time[0] or stop > time[-1]:
+        raise FitError("slew window outside the waveform")
+    return float(np.polyfit(time[inside], voltage[inside], 1)[0])
+
+
+# ---------------------------------------------------------------- loop and agreement
+def tia_loop_gain(freq, amplifier, rf, cf, c_total):
+    """T = A Yf / (Yf + s C_total), with Yf = 1/Rf + s Cf."""
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    feedback = 1 / rf + s * cf
+    return open_loop(amplifier, freq) * feedback / (feedback + s * c_total)
+
+
+def tia_phase_margin(amplifier, rf, cf, c_total, low=1e3, high=1e10, points=4000):
+    freq = np.logspace(math.log10(low), math.log10(high), points)
+    try:
+        return measure.phase_margin(freq, tia_loop_gain(freq, amplifier, rf, cf, c_total))
+    except measure.MeasurementError as error:
+        raise FitError(str(error)) from None
+
+
+def zt_error_pct(model, transistor):
+    """Magnitude of the complex error of the model's Zt against the transistors', %."""
+    model, transistor = complex(model), complex(transistor)
+    if not (math.isfinite(abs(model)) and math.isfinite(abs(transistor))) or transistor == 0:
+        raise FitError("transimpedance is zero or not finite")
+    return abs(model / transistor - 1) * 100

@@ -1,0 +1,687 @@
+# ----------------------------------------------------------------------------
+# model.py: Verilog-A model fitted at one corner, against transistors
+# ----------------------------------------------------------------------------
+"""Model bench of the front end, run as a sign-off command bench.
+
+At the run's corner the bench simulates blocks of its own through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits every parameter of
+model/onarx.va from them, compiles the model with OpenVAF in
+$SIGNOFF_DIR, and compares the in-band transimpedance of each half
+(100 kHz, dark, trim code 8) with that of the whole front end on
+transistors.  It also prints the phase margin of each TIA loop at trim
+codes 0 and 15 from the fitted parameters.
+
+    python3 -m onarx.model            (as a sign-off command bench)
+"""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from onarx import fit, measure, spice
+from onarx.fit import FitError
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "onarx.va"
+CONTINUATION = ROOT / "onarx" / "continuation.py"
+
+HALVES = ("a", "b")
+NOMINAL_CODE = 8
+MARGIN_CODES = (0, 15)
+FIT_CODES = (0, 15, NOMINAL_CODE)
+SIGNAL_HZ = 100e3
+PHOTODIODE = 5e-12
+AMBIENT = 20e-6
+LSB = measure.DAC_LSB
+DAC_STEP = measure.DAC_STEP
+
+# sweeps and fit bands
+AC_SWEEP = "dec 10 10 100meg"
+OPEN_LOOP_FMAX = 10e6
+CAP_BAND = (100e3, 10e6)
+OUTPUT_FMAX = 10e6
+GATE_SWEEP = (-0.3, 1.4, 0.02)
+CONDUCTANCE_HZ = 10.0
+SLEW_SENSE = 0.3
+SLEW_SWITCH = 150e-6
+SLEW_END = 300e-6
+SLEW_SETTLE = 20e-6
+HOLD = 1.0
+OPEN = 1e-18
+
+# nets of the core bench that carry a wire load of the top level
+WIRED_NETS = ("ina", "inb", "vo_a", "vo_b", "outp", "outn", "gate_sink_a", "gate_sink_b",
+              "vref", "vref_dcr", "vrep", "ib_tia_a", "ib_tia_b", "ib_dcr_a", "ib_dcr_b",
+              "ib_out", "ib_dac", "ib_dac_cas")
+WIRE_LOAD = re.compile(r"^\s*xw_\w+\s+(\S+)\s+vss\s+cparasitic\s+c=(\S+)\s*$", re.IGNORECASE)
+LEVEL = re.compile(r"^level (\w+) = (\S+)\s*$")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Running ngspice
+# ============================================================================
+def run_deck(text, folder, name, osdi=()):
+    """Run one deck in batch mode in its own folder; any error fails it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder)
+    with open(folder / ".spiceinit", "a") as init:
+        for path in osdi:
+            init.write(f"osdi {path}\n")
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    lowered = log.lower()
+    if result.returncode != 0 or "error" in lowered or "aborted" in lowered:
+        raise ModelError(f"ngspice failed on {folder / name}.sp, see {name}.log")
+    return log
+
+
+def read_levels(log, names):
+    """Values echoed as 'level NAME = VALUE'; every name must be there once."""
+    found = {}
+    for line in log.splitlines():
+        match = LEVEL.match(line.strip())
+        if match:
+            if match.group(1) in found:
+                raise ModelError(f"level {match.group(1)} printed twice")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"level {match.group(1)} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"levels not printed: {', '.join(missing)}")
+    if not all(math.isfinite(found[name]) for name in names):
+        raise ModelError("a level is not finite")
+    return found
+
+
+def echo_levels(levels):
+    lines = []
+    for name, expression in levels.items():
+        lines += [f"let level_{name} = {expression}", f'echo "level {name} = $&level_{name}"']
+    return "\n".join(lines)
+
+
+def read_complex(path, count):
+    """Scale and `count` complex vectors written as real and imaginary parts."""
+    scale, columns = measure.read_wrdata(path, 2 * count)
+    return scale, [columns[2 * k] + 1j * columns[2 * k + 1] for k in range(count)]
+
+
+def complex_columns(*vectors):
+    return " ".join(f"real({v}) imag({v})" for v in vectors)
+
+
+def wire_loads(netlist_text, nets=WIRED_NETS):
+    """Top-level wire loads on the given nets, as capacitor lines to ground."""
+    loads = {}
+    for line in netlist_text.splitlines():
+        match = WIRE_LOAD.match(line)
+        if match:
+            loads[match.group(1)] = match.group(2)
+    missing = [net for net in nets if net not in loads]
+    if missing:
+        raise ModelError(f"no wire load for {', '.join(missing)} in circuits/onarx.sp")
+    return "\n".join(f"xw_{net} {net} 0 cparasitic c={loads[net]}" for net in nets)
+
+
+# ============================================================================
+# Block benches
+# ============================================================================
+TRIM_BITS = """.param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}"""
+
+
+def core_deck(header, netlist):
+    """Both halves, their parked integrators, the output stage and the idle DAC.
+
+    Each input and each TIA output has a switchable AC hold: a capacitor
+    of 1 aF, altered to 1 F, in series with an AC source to ground.  The
+    op-amp reference and the sink gate of each half take a series source.
+    """
+    halves = []
+    for h in HALVES:
+        halves.append(f"""
+* ---------------------------------------------------------------- half {h}
+vref_{h}  vref_{h} vref dc 0 ac 0
+vgate_{h} gate_sink_{h} gate_{h} dc 0 ac 0
+iin_{h}   vdd in{h} dc 0 ac 0
+xtia_{h}  in{h} vo_{h} vref_{h} gate_sink_{h} t3 t2 t1 t0 tb3 tb2 tb1 tb0 ib_tia_{h} vdd 0 tia_half
+xdcr_{h}  vo_{h} vref_dcr gate_{h} park parkb vrep ib_dcr_{h} vdd 0 dcr_integrator
+chin_{h}  in{h} hin_{h} {OPEN}
+vhin_{h}  hin_{h} 0 dc 0 ac 0
+chout_{h} vo_{h} hout_{h} {OPEN}
+vhout_{h} hout_{h} 0 dc 0 ac 0""")
+    top = (ROOT / "circuits" / "onarx.sp").read_text()
+    return f"""core: both halves with open-able loops
+.include {header}
+.include {netlist}
+.param code={NOMINAL_CODE}
+{TRIM_BITS}
+.option method=gear
+
+* ---------------------------------------------------------------- supply, bias and codes
+vsupply vdd 0 {{vdd}}
+iiref   vdd iref 10u
+xbias iref vref vref_dcr vrep ib_tia_a ib_tia_b ib_dcr_a ib_dcr_b ib_out ib_dac ib_dac_cas vdd 0 bias_mirror
+vt3 t3 0 {{b3*vdd}}
+vt2 t2 0 {{b2*vdd}}
+vt1 t1 0 {{b1*vdd}}
+vt0 t0 0 {{b0*vdd}}
+vb3 tb3 0 {{(1-b3)*vdd}}
+vb2 tb2 0 {{(1-b2)*vdd}}
+vb1 tb1 0 {{(1-b1)*vdd}}
+vb0 tb0 0 {{(1-b0)*vdd}}
+vpark  park  0 {{vdd}}
+vparkb parkb 0 0
+{"".join(halves)}
+
+* ---------------------------------------------------------------- output stage and idle DAC
+xout vo_a vo_b outp outn ib_out vdd 0 output_stage
+cload_p outp 0 0.5p
+cload_n outn 0 0.5p
+xdac 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd 0 vdd ina inb ib_dac ib_dac_cas vdd 0 test_dac
+
+* ---------------------------------------------------------------- wire loads of the top level
+{wire_loads(top)}
+
+.control
+{core_control()}
+.endc
+.end
+"""
+
+
+def core_control():
+    lines = ["op", echo_levels({
+        "vref": "v(vref)", "vref_dcr": "v(vref_dcr)", "vrep": "v(vrep)",
+        "vin_a": "v(ina)", "vin_b": "v(inb)", "vcm_out": "(v(outp)+v(outn))/2"})]
+    for code in FIT_CODES:
+        lines += [f"alterparam code={code}", "reset"]
+        for h in HALVES:
+            other = "b" if h == "a" else "a"
+            lines += [
+                "* feedback admittance and output stage: input held, output driven",
+                f"alter chin_{h} capacitance = {HOLD}",
+                f"alter chout_{h} capacitance = {HOLD}",
+                f"alter vhout_{h} acmag = 1",
+                f"ac {AC_SWEEP}",
+                f"wrdata feedback_{h}{code}.txt "
+                + complex_columns(f"i(vhin_{h})", f"v(vo_{h})", f"v(in{h})", "v(outp)", "v(outn)",
+                                  f"v(vo_{other})"),
+                f"alter vhout_{h} acmag = 0",
+                f"alter chout_{h} capacitance = {OPEN}",
+                "* open-loop gain: input held, reference driven",
+                f"alter vref_{h} acmag = 1",
+                f"ac {AC_SWEEP}",
+                f"wrdata open_{h}{code}.txt "
+                + complex_columns(f"v(vo_{h})", f"v(vref_{h})", f"v(in{h})"),
+                f"alter vref_{h} acmag = 0",
+                "* input admittance: output held, input driven",
+                f"alter chout_{h} capacitance = {HOLD}",
+                f"alter vhin_{h} acmag = 1",
+                f"ac {AC_SWEEP}",
+                f"wrdata input_{h}{code}.txt "
+                + complex_columns(f"i(vhin_{h})", f"v(in{h})", f"v(vo_{h})"),
+                f"alter vhin_{h} acmag = 0",
+                f"alter chout_{h} capacitance = {OPEN}",
+            ]
+            if code == NOMINAL_CODE:
+                lines += [
+                    "* park admittance: input held, sink gate driven",
+                    f"alter vgate_{h} acmag = 1",
+                    f"ac {AC_SWEEP}",
+                    f"wrdata park_{h}.txt " + complex_columns(f"i(vgate_{h})", f"v(gate_{h})"),
+                    f"alter vgate_{h} acmag = 0",
+                ]
+            lines.append(f"alter chin_{h} capacitance = {OPEN}")
+    start, stop, step = GATE_SWEEP
+    for h in HALVES:
+        lines += [
+            "* sink law: gate swept dark and with ambient light",
+            f"dc vgate_{h} {start} {stop} {step}",
+            f"wrdata sink_dark_{h}.txt v(gate_sink_{h}) v(vo_{h}) v(in{h})",
+            f"alter iin_{h} dc = {AMBIENT}",
+            f"dc vgate_{h} {start} {stop} {step}",
+            f"wrdata sink_lit_{h}.txt v(gate_sink_{h}) v(vo_{h}) v(in{h})",
+            f"alter iin_{h} dc = 0",
+        ]
+    return "\n".join(lines)
+
+
+def bias_only(pins):
+    """bias_mirror with the named outputs used and the others held 1 V below vdd."""
+    outputs = ["ib_tia_a", "ib_tia_b", "ib_dcr_a", "ib_dcr_b", "ib_out", "ib_dac", "ib_dac_cas"]
+    nets = [name if name in pins else "hold" for name in outputs]
+    return f"""vsupply vdd 0 {{vdd}}
+iiref   vdd iref 10u
+vhold   hold 0 {{vdd - 1}}
+xbias iref vref vref_dcr vrep {" ".join(nets)} vdd 0 bias_mirror"""
+
+
+def integrator_deck(header, netlist, gate_level):
+    """Each half's integrator with its gate held at the dark gate level."""
+    parts = []
+    control = ["op", echo_levels({f"i_zero_{h}": f"i(vhold_{h})" for h in HALVES})]
+    for h in HALVES:
+        parts.append(f"""vsense_{h} sense_{h} vref_dcr dc 0 ac 0
+xdcr_{h} sense_{h} vref_dcr gate_{h} off on vrep ib_dcr_{h} vdd 0 dcr_integrator
+vhold_{h} gate_{h} 0 dc {gate_level[h]:.9g} ac 0""")
+        control += [
+            f"alter vsense_{h} acmag = 1",
+            "ac dec 10 0.1 100k",
+            f"wrdata gm_{h}.txt " + complex_columns(f"i(vhold_{h})", f"v(sense_{h})"),
+            f"alter vsense_{h} acmag = 0",
+            f"alter vhold_{h} acmag = 1",
+            "ac dec 10 0.1 100k",
+            f"wrdata gate_{h}.txt " + complex_columns(f"i(vhold_{h})", f"v(gate_{h})"),
+            f"alter vhold_{h} acmag = 0",
+        ]
+    return f"""integrator: transconductance, offset and gate capacitance
+.include {header}
+.include {netlist}
+.option method=gear
+{bias_only(("ib_dcr_a", "ib_dcr_b"))}
+voff off 0 0
+von  on  0 {{vdd}}
+{chr(10).join(parts)}
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def slew_deck(header, netlist):
+    """Each integrator released from park with its sense far below, then far above, its reference."""
+    parts = []
+    for h in HALVES:
+        parts.append(f"vsense_{h} sense_{h} vref_dcr pwl(0 {-SLEW_SENSE} {SLEW_SWITCH:g} {-SLEW_SENSE} "
+                     f"{SLEW_SWITCH + 0.1e-6:g} {SLEW_SENSE})\n"
+                     f"xdcr_{h} sense_{h} vref_dcr gate_{h} park parkb vrep ib_dcr_{h} vdd 0 dcr_integrator")
+    return f"""slew: output current limits of each integrator
+.include {header}
+.include {netlist}
+.option method=gear
+{bias_only(("ib_dcr_a", "ib_dcr_b"))}
+vpark  pk  0 pwl(0 {{vdd}} 1u {{vdd}} 1.01u 0)
+vparkb pkb 0 pwl(0 0 1u 0 1.01u {{vdd}})
+rpark  pk  park  1k
+rparkb pkb parkb 1k
+{chr(10).join(parts)}
+.control
+tran 0.5u {SLEW_END:g} 0 0.5u
+wrdata slew.txt v(gate_a) v(gate_b)
+.endc
+.end
+"""
+
+
+def dac_deck(header, netlist, input_level):
+    """Test DAC on bias_mirror, outputs held at the TIA inputs' level, codes of the trim step."""
+    control = []
+    for sel, h in ((0, "a"), (1, "b")):
+        for code in DAC_STEP:
+            control += [f"alterparam sel={sel}", f"alterparam code={code}", "reset", "op",
+                        echo_levels({f"i_{h}{code}": f"i(vout_{h})"})]
+    return f"""dac: test current at the codes of the trim step
+.include {header}
+.include {netlist}
+.param code=0 sel=0
+.param b4={{floor(code/16)}} b3={{floor(code/8)-2*floor(code/16)}} b2={{floor(code/4)-2*floor(code/8)}}
+.param b1={{floor(code/2)-2*floor(code/4)}} b0={{code-2*floor(code/2)}}
+.option method=gear
+{bias_only(("ib_dac", "ib_dac_cas"))}
+vc4  code4  0 {{b4*vdd}}
+vc3  code3  0 {{b3*vdd}}
+vc2  code2  0 {{b2*vdd}}
+vc1  code1  0 {{b1*vdd}}
+vc0  code0  0 {{b0*vdd}}
+vcb4 codeb4 0 {{(1-b4)*vdd}}
+vcb3 codeb3 0 {{(1-b3)*vdd}}
+vcb2 codeb2 0 {{(1-b2)*vdd}}
+vcb1 codeb1 0 {{(1-b1)*vdd}}
+vcb0 codeb0 0 {{(1-b0)*vdd}}
+vsel  sel  0 {{sel*vdd}}
+vselb selb 0 {{(1-sel)*vdd}}
+ven   en   0 {{vdd}}
+venb  enb  0 0
+vout_a outa 0 {input_level["a"]:.9g}
+vout_b outb 0 {input_level["b"]:.9g}
+xdac code4 code3 code2 code1 code0 codeb4 codeb3 codeb2 codeb1 codeb0
++ sel selb en enb outa outb ib_dac ib_dac_cas vdd 0 test_dac
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+# ============================================================================
+# Whole front end on transistors, and the model
+# ============================================================================
+def frontend_deck(header, netlist):
+    """Zt of each half at 100 kHz, dark, code 8, from the dark point of benches/ac.sp."""
+    top = (ROOT / "circuits" / "onarx.sp").read_text()
+    harness = (ROOT / "benches" / "frontend.inc").read_text()
+    device = (ROOT / "benches" / "onarx_dut.inc").read_text()
+    return f"""frontend: in-band transimpedance of each half on transistors
+.include {header}
+.include {netlist}
+{top}
+.param code_a={NOMINAL_CODE} code_b={NOMINAL_CODE} dac=0 sel=0 test=0 test_end=1
+.param iamb=0 iamb_a=0 iamb_b=0
+{harness}
+isignal_a vdd ina dc 0 ac 1
+isignal_b vdd inb dc 0 ac 0
+{device}
+.control
+* the dark point as a tester reaches it: parked, released at 1 us, settled
+alterparam test=1
+alterparam test_end=1u
+reset
+alter vscale dc=0
+tran 5u 50u 0 0.5u
+set filetype=ascii
+write release.raw all
+shell {sys.executable} {CONTINUATION} frontend.sp release.raw release
+source dark_pass.sp
+quit
+echo dark pass
+ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}
+wrdata zt_a.txt {complex_columns("v(outp)-v(outn)")}
+alter @isignal_a[acmag] = 0
+alter @isignal_b[acmag] = 1
+ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}
+wrdata zt_b.txt {complex_columns("v(outp)-v(outn)")}
+.endc
+.end
+"""
+
+
+def model_card(params):
+    lines = [".model onarx_fit onarx"]
+    lines += [f"+ {name}={value:.10g}" for name, value in params.items()]
+    return "\n".join(lines)
+
+
+def model_deck(header, params, code_a=NOMINAL_CODE, code_b=NOMINAL_CODE):
+    return f"""model: in-band transimpedance of each half, Verilog-A model
+.include {header}
+vsupply vdd 0 {{vdd}}
+cpd_a vdd ina {PHOTODIODE:g}
+cpd_b vdd inb {PHOTODIODE:g}
+isignal_a vdd ina dc 0 ac 1
+isignal_b vdd inb dc 0 ac 0
+nfe ina inb outp outn 0 onarx_fit trim_a={code_a} trim_b={code_b} dac_code=0 dac_sel=0 test=0
+cload_p outp 0 0.5p
+cload_n outn 0 0.5p
+{model_card(params)}
+.control
+op
+ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}
+wrdata zt_a.txt {complex_columns("v(outp)-v(outn)")}
+alter @isignal_a[acmag] = 0
+alter @isignal_b[acmag] = 1
+ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}
+wrdata zt_b.txt {complex_columns("v(outp)-v(outn)")}
+.endc
+.end
+"""
+
+
+def compile_model(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source = folder / "onarx.va"
+    source.write_text(SOURCE.read_text())
+    target = folder / "onarx.osdi"
+    result = subprocess.run(["openvaf", source.name, "-o", target.name], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "openvaf.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not target.is_file():
+        raise ModelError(f"OpenVAF failed on {source}, see openvaf.log")
+    return target
+
+
+def transimpedances(folder):
+    """Zt of half A and half B from the two single-point AC runs (sign of B turned)."""
+    found = {}
+    for h, sign in (("a", 1), ("b", -1)):
+        freq, (vod,) = read_complex(Path(folder) / f"zt_{h}.txt", 1)
+        if len(freq) != 1 or not math.isclose(freq[0], SIGNAL_HZ, rel_tol=1e-9):
+            raise ModelError(f"zt_{h}.txt must hold the one point at {SIGNAL_HZ:g} Hz")
+        found[h] = sign * complex(vod[0])
+    return found
+
+
+# ============================================================================
+# Fits
+# ============================================================================
+def fit_core(folder):
+    """Op-amp, feedback, input, output stage and park of each half, at each fit code."""
+    folder = Path(folder)
+    halves = {}
+    gains = []
+    for h in HALVES:
+        codes = {}
+        for code in FIT_CODES:
+            freq, (i_hold, vo, vin, outp, outn, vo_other) = read_complex(
+                folder / f"feedback_{h}{code}.txt", 6)
+            feedback = i_hold / (vo - vin)
+            g_f, c_f = fit.fit_admittance(freq, feedback, SIGNAL_HZ, CAP_BAND)
+            if h == "a":
+                gain = (outp - outn) / (vo - vo_other)
+            else:
+                gain = (outp - outn) / (vo_other - vo)
+            if code == NOMINAL_CODE:
+                gains.append(fit.fit_single_pole(freq, gain, OUTPUT_FMAX))
+
+            freq_open, (vo, vref, vin) = read_complex(folder / f"open_{h}{code}.txt", 3)
+            amplifier = fit.fit_open_loop(freq_open, vo / (vref - vin), OPEN_LOOP_FMAX)
+
+            freq_in, (i_hold, vin, vo) = read_complex(folder / f"input_{h}{code}.txt", 3)
+            if not np.array_equal(freq_in, freq):
+                raise ModelError(f"runs of half {h} at code {code} are not on one sweep")
+            other_admittance = (-i_hold - feedback * (vin - vo)) / vin
+            _, c_in = fit.fit_admittance(freq, other_admittance, SIGNAL_HZ, CAP_BAND)
+            if g_f <= 0 or c_in <= 0:
+                raise FitError(f"half {h}, code {code}: Rf or Cin is not positive")
+            codes[code] = {"rf": 1 / g_f, "cf": c_f, "cin": c_in, **amplifier}
+
+        freq, (i_probe, gate) = read_complex(folder / f"park_{h}.txt", 2)
+        park = i_probe / gate
+        g_park = float(np.interp(math.log(CONDUCTANCE_HZ), np.log(freq), park.real))
+        if g_park <= 0:
+            raise FitError(f"half {h}: park conductance is not positive")
+        halves[h] = {"codes": codes, "g_park": g_park}
+
+    (ad_a, pole_a), (ad_b, pole_b) = gains
+    if not math.isclose(ad_a, ad_b, rel_tol=0.01) or not math.isclose(pole_a, pole_b, rel_tol=0.05):
+        raise FitError(f"output stage reads {ad_a:.4g} at {pole_a:.4g} Hz from half A "
+                       f"and {ad_b:.4g} at {pole_b:.4g} Hz from half B")
+    return halves, {"ad": (ad_a + ad_b) / 2, "f_out": (pole_a + pole_b) / 2}
+
+
+def fit_integrator(folder, levels):
+    folder = Path(folder)
+    found = {}
+    time, (gate_a, gate_b) = measure.read_wrdata(folder / "slew.txt", 2)
+    gates = {"a": gate_a, "b": gate_b}
+    for h in HALVES:
+        freq, (current, sense) = read_complex(folder / f"gm_{h}.txt", 2)
+        gm = float(np.interp(math.log(CONDUCTANCE_HZ), np.log(freq), (-current / sense).real))
+        freq, (current, gate) = read_complex(folder / f"gate_{h}.txt", 2)
+        _, c_int = fit.fit_admittance(freq, -current / gate, CONDUCTANCE_HZ, (1.0, 1e3))
+        if gm <= 0 or c_int <= 0:
+            raise FitError(f"half {h}: integrator gm or C_int is not positive")
+        rise = fit.slew_rate(time, gates[h], SLEW_SETTLE, SLEW_SWITCH - 1e-6)
+        fall = fit.slew_rate(time, gates[h], SLEW_SWITCH + SLEW_SETTLE, SLEW_END)
+        if rise <= 0 or fall >= 0:
+            raise FitError(f"half {h}: integrator slews the wrong way ({rise:.3g}, {fall:.3g} V/s)")
+        found[h] = {"gm_int": gm, "c_int": c_int, "i_up": c_int * rise, "i_down": -c_int * fall,
+                    "v_off": levels[f"i_zero_{h}"] / gm}
+    return found
+
+
+def fit_dac(levels):
+    found = {}
+    low, high = DAC_STEP
+    for h in HALVES:
+        step = levels[f"i_{h}{high}"] - levels[f"i_{h}{low}"]
+        if step <= 0:
+            raise FitError(f"DAC current into in{h} does not rise with the code")
+        found[h] = step / ((high - low) * LSB) - 1
+    return found
+
+
+def fit_sink_law(folder, rf, vo_dark, vref):
+    found = {}
+    for h in HALVES:
+        sweeps = []
+        for name in ("dark", "lit"):
+            _, (gate, vo, vin) = measure.read_wrdata(Path(folder) / f"sink_{name}_{h}.txt", 3)
+            sweeps.append((gate, vo, vin))
+        found[h] = fit.fit_sink(sweeps[0], sweeps[1], AMBIENT, vo_dark[h], rf[h], vref)
+    return found
+
+
+def model_parameters(levels, halves, output, integrator, sink, dac, code=NOMINAL_CODE):
+    """Model card values, each half's op-amp and input from its fit at `code`."""
+    params = {"vref": levels["vref"], "v_park": levels["vrep"], "vcm_out": levels["vcm_out"]}
+    for h in HALVES:
+        at = halves[h]["codes"][code]
+        law = fit.fit_feedback_law({c: halves[h]["codes"][c]["rf"] for c in FIT_CODES})
+        params.update({
+            f"a0_{h}": at["a0"], f"p1_{h}": at["p1"], f"p2_{h}": at["p2"], f"tz_{h}": at["tz"],
+            f"v_low_{h}": sink[h]["v_low"], f"v_high_{h}": sink[h]["v_high"],
+            f"r_base_{h}": law[0], f"r_unit_{h}": law[1], f"r_switch_{h}": law[2],
+            f"cf_{h}": at["cf"], f"cin_{h}": at["cin"],
+            f"vg_dark_{h}": sink[h]["vg_dark"], f"i_dark_{h}": sink[h]["i_dark"],
+            f"gm_sink_{h}": sink[h]["gm_sink"], f"k_sink_{h}": sink[h]["k_sink"],
+            f"vo_dark_{h}": levels["vref_dcr"] + integrator[h]["v_off"],
+            f"gm_int_{h}": integrator[h]["gm_int"], f"c_int_{h}": integrator[h]["c_int"],
+            f"i_up_{h}": integrator[h]["i_up"], f"i_down_{h}": integrator[h]["i_down"],
+            f"g_park_{h}": halves[h]["g_park"],
+            f"dac_err_{h}": dac[h],
+        })
+    params.update({"ad": output["ad"], "f_out": output["f_out"], "lsb": LSB})
+    return params
+
+
+def margins(halves):
+    """TIA loop phase margin of each half at codes 0 and 15, from the fitted parameters."""
+    found = []
+    for h in HALVES:
+        for code in MARGIN_CODES:
+            at = halves[h]["codes"][code]
+            found.append(fit.tia_phase_margin(at, at["rf"], at["cf"], at["cin"] + PHOTODIODE))
+    return found
+
+
+# ============================================================================
+# The bench
+# ============================================================================
+def run(header, netlist, folder):
+    folder = Path(folder)
+    figures = {}
+
+    log = run_deck(core_deck(header, netlist), folder / "core", "core")
+    levels = read_levels(log, ("vref", "vref_dcr", "vrep", "vin_a", "vin_b", "vcm_out"))
+    halves, output = fit_core(folder / "core")
+
+    gate_level = {h: levels["vrep"] for h in HALVES}
+    log = run_deck(integrator_deck(header, netlist, gate_level), folder / "integrator", "integrator")
+    levels.update(read_levels(log, [f"i_zero_{h}" for h in HALVES]))
+    run_deck(slew_deck(header, netlist), folder / "integrator", "slew")
+    integrator = fit_integrator(folder / "integrator", levels)
+
+    rf = {h: halves[h]["codes"][NOMINAL_CODE]["rf"] for h in HALVES}
+    vo_dark = {h: levels["vref_dcr"] + integrator[h]["v_off"] for h in HALVES}
+    sink = fit_sink_law(folder / "core", rf, vo_dark, levels["vref"])
+
+    log = run_deck(dac_deck(header, netlist, {h: levels[f"vin_{h}"] for h in HALVES}),
+                   folder / "dac", "dac")
+    levels.update(read_levels(log, [f"i_{h}{code}" for h in HALVES for code in DAC_STEP]))
+    dac = fit_dac(levels)
+
+    params = model_parameters(levels, halves, output, integrator, sink, dac)
+    (folder / "parameters.json").write_text(json.dumps(params, indent=1) + "\n")
+
+    osdi = compile_model(folder / "model")
+    run_deck(model_deck(header, params), folder / "model", "model", osdi=[osdi.resolve()])
+    model = transimpedances(folder / "model")
+
+    run_deck(frontend_deck(header, netlist), folder / "frontend", "frontend")
+    transistor = transimpedances(folder / "frontend")
+
+    figures["zt_err_pct"] = [fit.zt_error_pct(model[h], transistor[h]) for h in HALVES]
+    figures["tia_pm_deg"] = margins(halves)
+    figures["zt_model_kohm"] = [abs(model[h]) / 1e3 for h in HALVES]
+    figures["zt_transistor_kohm"] = [abs(transistor[h]) / 1e3 for h in HALVES]
+    figures.update(parameter_figures(params, halves))
+    return figures
+
+
+def parameter_figures(params, halves):
+    """Fitted parameters in engineering units, one value for each half."""
+    figures = {}
+
+    def each(name, key, scale):
+        figures[name] = [params[f"{key}_{h}"] * scale for h in HALVES]
+
+    each("a0", "a0", 1)
+    each("p1_khz", "p1", 1e-3)
+    each("p2_mhz", "p2", 1e-6)
+    figures["zero_mhz"] = [1 / (2 * math.pi * params[f"tz_{h}"]) / 1e6 if params[f"tz_{h}"] else math.inf
+                           for h in HALVES]
+    for code in FIT_CODES:
+        figures[f"rf{code}_kohm"] = [halves[h]["codes"][code]["rf"] / 1e3 for h in HALVES]
+    each("r_switch_ohm", "r_switch", 1)
+    each("cf_pf", "cf", 1e12)
+    each("cin_pf", "cin", 1e12)
+    each("gm_sink_us", "gm_sink", 1e6)
+    each("i_dark_ua", "i_dark", 1e6)
+    each("gm_int_ns", "gm_int", 1e9)
+    each("c_int_pf", "c_int", 1e12)
+    each("i_up_na", "i_up", 1e9)
+    each("i_down_na", "i_down", 1e9)
+    each("dac_err_pct", "dac_err", 100)
+    figures["ad"] = params["ad"]
+    figures["f_out_mhz"] = params["f_out"] / 1e6
+    return figures
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as error:
+        print(f"model: needs SIGNOFF_HEADER, _NETLIST and _DIR ({error})", file=sys.stderr)
+        return 2
+    try:
+        figures = run(header, netlist, folder)
+    except (ModelError, FitError, measure.MeasurementError, OSError,
+            subprocess.SubprocessError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    measure.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
