@@ -199,8 +199,8 @@ The runs of the trim bench in the sign-off run are listed below.
 
 The spread of the gain of one half before and after trim over the same
 runs is given below. Before trim it covers the corners and the mismatch
-samples at 27 C. The spread over temperature before trim comes from the
-model (section 9).
+samples at 27 C. The spread over code and temperature before trim, a record
+for the model outside CI, has not been run yet.
 
 .. generated spread begin
 
@@ -214,7 +214,9 @@ weak-inversion integrator slews at a few nA, so the output is lost for
 milliseconds after a step. The transistor figures come from ``make
 acquisition`` (the acquisition note, section 1), which steps the ambient current of both
 inputs from 0 to 20 uA and back. The output counts as lost until the
-100 kHz signal is back within 1 dB of its settled amplitude.
+100 kHz signal is back within 1 dB of its settled amplitude. The same
+record with the model, whose integrator current is clipped at its fitted
+slew limits, has not been run yet, so only the transistor figures stand.
 
 .. list-table::
    :header-rows: 1
@@ -250,6 +252,18 @@ flow bench of the sign-off run.
 
 9. Model
 --------
+
+The Verilog-A model (model/onarx.va, compiled with OpenVAF) writes each half
+as Rf(code) parallel to Cf around a two-pole op-amp with Cin at its input,
+the DC-restore loop as an integrator whose current is clipped at its fitted
+slew limits, into the sink's transconductance, the output stage as Ad with
+one pole, and the DAC as code x LSB x (1 + error). The model bench
+(``python3 -m onarx.model``) fits every parameter at each corner from block
+runs of the extracted half and the schematic blocks, and compares the
+model's Zt at 100 kHz with that of the transistors at the same corner
+(zt_err_pct). It also prints the TIA loop phase margin of its fitted
+parameters at codes 0 and 15 (tia_pm_deg). The figures below are those
+that the model bench printed in the sign-off run, one column per corner.
 
 .. generated model begin
 

@@ -212,6 +212,19 @@ def flow_table(spec_folder):
     return rst_table(["Figure", "Value"], rows)
 
 
+# ---------------------------------------------------------------- model
+def model_table(spec_folder):
+    """Every figure that the model bench printed, one column per corner."""
+    runs = sorted((spec_folder / "model").iterdir()) if (spec_folder / "model").is_dir() else []
+    if not runs:
+        raise ResultsError(f"{spec_folder / 'model'}: no runs")
+    columns = [(run.name, run_figures(run)) for run in runs]
+    names = list(dict.fromkeys(name for _, figures in columns for name in figures))
+    rows = [[name] + [" / ".join(number(v) for v in figures.get(name, [])) or "not printed"
+                      for _, figures in columns] for name in names]
+    return rst_table(["Figure"] + [name for name, _ in columns], rows)
+
+
 # ---------------------------------------------------------------- file
 GENERATORS = {
     "characteristics": lambda spec: characteristics(spec, ROOT / "signoff" / "onarx.toml"),
@@ -219,6 +232,7 @@ GENERATORS = {
     "spread": gain_spread,
     "area": lambda spec: area_table(drawn_area(spec)),
     "flow": flow_table,
+    "model": model_table,
 }
 
 
