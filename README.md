@@ -154,6 +154,12 @@ The following notes apply to the benches.
   and at 10 ns one ff_cold sample stopped at a code edge with 'timestep
   too small' (failure note 25).
 
+Listed misses: three tests of the model bench in tests/test_model.py
+fail against the committed bench and are marked as expected failures
+(failure note 30), so they are run and reported but do not stop CI. The
+model records outside CI (acquisition and gain spread with the model)
+have not been run yet.
+
 ## 4 Use
 
 `signoff` is a required tool: it runs the benches at every corner and
