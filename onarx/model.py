@@ -376,7 +376,8 @@ xdac code4 code3 code2 code1 code0 codeb4 codeb3 codeb2 codeb1 codeb0
 def frontend_deck(header, netlist):
     """Zt of each half at 100 kHz, dark, code 8, from the dark point of benches/ac.sp."""
     top = (ROOT / "circuits" / "onarx.sp").read_text()
-    harness = (ROOT / "benches" / "frontend.inc").read_text()
+    harness = "\n".join((ROOT / "benches" / name).read_text()
+                        for name in ("frontend.inc", "trim_pins.inc", "test_pins.inc"))
     device = (ROOT / "benches" / "onarx_dut.inc").read_text()
     return f"""frontend: in-band transimpedance of each half on transistors
 .include {header}
