@@ -189,7 +189,10 @@ strobes are those of the logic. A second run at the row's temperature,
 with the picked codes, goes through the sequence again, and Zt is read at
 100 kHz in normal mode after the sequencer has dropped test_en. The gate
 column shows how far each sink gate sits from vrep 0.5 us after test_en
-falls, which is the state in which each restore loop restarts.
+falls, which is the state in which each restore loop restarts, and the
+settling column the longest time that Vod took to come within 0.1 % of
+each step of the 27 C run, against the 9 us between a code change and its
+strobe.
 
 The runs of the trim bench in the sign-off run are listed below.
 

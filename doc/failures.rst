@@ -396,3 +396,15 @@ written alongside a later version of the bench that was not finished in
 time, and that version read a 15 % model error at tt, so the committed
 bench was kept. The tests stay in as listed misses (strict xfail) until
 the cause is found.
+
+31. The model's transistor deck lost its logic pins
+---------------------------------------------------
+
+The logic sources of benches/frontend.inc were moved into trim_pins.inc
+and test_pins.inc for the trim bench, which drives the DAC and test pins
+from the sequencer. The model bench, written at the same time, still read
+frontend.inc alone, so its whole-front-end deck left every logic pin
+floating. It ran at tt, ss_hot and ss_cold, but at ff_cold the operating
+point failed at node iref, and the first sign-off run gave no model value
+there. The deck now reads all three files, and the model agreed within
+0.37 % at tt and 0.52 % at ff_cold.
