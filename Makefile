@@ -18,7 +18,10 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 gds:
 	@test -n "$(PDK_ROOT)" || { echo "gds: PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p build/layout build/gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/devices.py -rd out=build/layout/devices.gds
+	# The kit's PCell library writes a fixed file in /tmp, so two runs at once
+	# (two fault builds) break each other: they take turns on one lock.
+	KLAYOUT_PATH=$(KIT_KLAYOUT) flock /tmp/onarx-kit-pcells.lock \
+	    klayout -zz -r layout/devices.py -rd out=build/layout/devices.gds
 	$(PYTHON) layout/tia_half.py build/layout/devices.gds build/gds/tia_half.gds
 
 # generated files that are committed

@@ -172,6 +172,300 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
 
 .. generated characteristics begin
 
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Parameter
+     - Runs
+     - Min
+     - Typ (tt)
+     - Max
+     - Limit
+     - Unit
+     - View
+     - Status
+   * - zt_trimmed_27c
+     - differential transimpedance after trim, at 27 C
+     - 6
+     - 200.8
+     - 201.6
+     - 201.6
+     - at least 196, at most 204
+     - kOhm
+     - transistors
+     - met
+   * - zt_trimmed_temperature
+     - differential transimpedance trimmed at 27 C, at -40 C and 125 C
+     - 11
+     - 199.3
+     - 203.3
+     - 203.5
+     - at least 192, at most 208
+     - kOhm
+     - transistors
+     - met
+   * - zt_trimmed_27c_mismatch
+     - differential transimpedance after trim, at 27 C, with mismatch
+     - 16
+     - 198.9
+     - 201.9
+     - 201.9
+     - at least 196, at most 204
+     - kOhm
+     - transistors
+     - met
+   * - bandwidth
+     - -3 dB bandwidth, at zero and 20 uA ambient
+     - 8
+     - 1.851
+     - 2.307
+     - 2.917
+     - at least 1.5
+     - MHz
+     - transistors
+     - met
+   * - highpass_corner
+     - high-pass corner of the DC-restore loop, at zero and 20 uA ambient
+     - 8
+     - 0.5091
+     - 1.971
+     - 2.881
+     - at most 5
+     - kHz
+     - transistors
+     - met
+   * - noise
+     - input-referred noise, 1 kHz to 2 MHz, no ambient, photodiode shot noise excluded
+     - 4
+     - 1.652
+     - 1.919
+     - 2.331
+     - at most 6
+     - nA
+     - transistors
+     - met
+   * - noise_stretch
+     - input-referred noise, stretch
+     - 4
+     - 1.652
+     - 1.919
+     - 2.331
+     - at most 4
+     - nA
+     - transistors
+     - met (stretch)
+   * - ambient_rejection
+     - output change with 20 uA ambient on each input, 200 nA pp at 100 kHz
+     - 4
+     - 0.02007
+     - 0.03147
+     - 0.04596
+     - at most 1
+     - dB
+     - transistors
+     - met
+   * - dac_dnl
+     - test DAC differential nonlinearity, with mismatch
+     - 123
+     - 0.009672
+     - 0.04427
+     - 0.04828
+     - at most 0.5
+     - LSB
+     - transistors
+     - met
+   * - dac_full_scale
+     - test DAC full-scale error, with mismatch
+     - 124
+     - 0.003726
+     - 0.272
+     - 0.3208
+     - at most 1
+     - %
+     - transistors
+     - met
+   * - tia_phase_margin
+     - phase margin of each transimpedance loop, at zero and 20 uA ambient
+     - 29
+     - 79.45
+     - 81.13
+     - 98.61
+     - at least 50
+     - deg
+     - transistors
+     - met
+   * - dcr_phase_margin
+     - phase margin of each DC-restore loop, at zero and 20 uA ambient
+     - 17
+     - 88.66
+     - 88.81
+     - 89.67
+     - at least 50
+     - deg
+     - transistors
+     - met
+   * - startup
+     - largest difference of a bias current, the test DAC's own bias included, between the end of a power-up transient from 0 V and the operating point
+     - 4
+     - 3.946e-05
+     - 3.946e-05
+     - 0.00188
+     - at most 5
+     - %
+     - transistors
+     - met
+   * - power
+     - supply power, no ambient
+     - 1
+     - 1.813
+     - 1.813
+     - 1.813
+     - at most 5
+     - mW
+     - transistors
+     - met
+   * - function_typical
+     - differential eye height, 1 Mb/s Manchester data of 200 nA pp over 20 uA ambient, at typical
+     - 1
+     - 40.92
+     - 40.92
+     - 40.92
+     - at least 20
+     - mV
+     - transistors
+     - met
+   * - function
+     - differential eye height, 1 Mb/s Manchester data of 200 nA pp over 20 uA ambient
+     - 4
+     - 36.86
+     - 40.92
+     - 45.62
+     - at least 20
+     - mV
+     - transistors
+     - met
+   * - model_agreement
+     - model against transistors, in-band transimpedance
+     - 8
+     - 0.2423
+     - 0.3692
+     - 0.5195
+     - at most 3
+     - %
+     - model
+     - met
+   * - sequencer_bench
+     - self-checking sequencer bench, failed checks
+     - 1
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - 
+     - RTL
+     - met
+   * - sequencer_reset
+     - outputs unknown after reset, in Icarus
+     - 1
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - 
+     - RTL
+     - met
+   * - sequencer_setup_slack
+     - setup slack at the slow and fast corners with 5% derate
+     - 1
+     - 798.7
+     - 798.7
+     - 798.7
+     - at least 0
+     - ns
+     - routed
+     - met
+   * - sequencer_hold_slack
+     - hold slack at the slow and fast corners with 5% derate
+     - 1
+     - 0.1818
+     - 0.1818
+     - 0.1818
+     - at least 0
+     - ns
+     - routed
+     - met
+   * - sequencer_routing
+     - violations left by the router
+     - 1
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - 
+     - routed
+     - met
+   * - cmrr_stretch
+     - common-mode photocurrent rejection at 100 kHz after trim, with mismatch, stretch
+     - 8
+     - 58.55
+     - 58.55
+     - 73.82
+     - at least 40
+     - dB
+     - transistors
+     - met (stretch)
+   * - dac_step
+     - error of the test DAC step from code 4 to code 28, which enters the trimmed gain one for one
+     - 122
+     - 0.000317
+     - 0.3112
+     - 0.3575
+     - at most 0.5
+     - %
+     - transistors
+     - met
+   * - shifter_high_vdd
+     - level shifter switches both ways with vdd at 3.6 V and vddd at 1.08 V
+     - 4
+     - 1.777
+     - 2.303
+     - 3.125
+     - at most 20
+     - ns
+     - transistors
+     - met
+   * - sink_gate_vrep
+     - each sink gate against the replica gate at trim code 0: near zero in the dark, 21 uA through the sink with Rs at 20 uA, and far outside either bound when a restore loop is latched at a rail
+     - 12
+     - 8.764
+     - 9.905
+     - 1081
+     - at least -100, at most 1500
+     - mV
+     - transistors
+     - met
+   * - dcr_loop_sign_typical
+     - phase margin of each DC-restore loop at the typical corner, read against negative feedback, so that a loop of the wrong sign reads near -90 deg; the short run at which the swapped-integrator fault is aimed
+     - 4
+     - 88.81
+     - 88.81
+     - 89.59
+     - at least 50
+     - deg
+     - transistors
+     - met
+   * - model_tia_phase_margin
+     - phase margin of each transimpedance loop at trim codes 0 and 15, computed from the parameters that the model bench fits at that corner, so that a fault of the circuit shows in a figure of the model
+     - 16
+     - 77.67
+     - 79.09
+     - 95.32
+     - at least 50
+     - deg
+     - model
+     - met
+
 .. generated characteristics end
 
 6. Gain and trim
@@ -198,6 +492,118 @@ The runs of the trim bench in the sign-off run are listed below.
 
 .. generated trim begin
 
+.. list-table::
+   :header-rows: 1
+
+   * - Run (corner, temperature C)
+     - Zt at code 8, 27 C, A / B (kOhm)
+     - Codes A / B
+     - Zt trimmed, A / B (kOhm)
+     - Gate to vrep after test mode, A / B (mV)
+     - Test-mode settling to 0.1 % (us)
+   * - ff_cold -40
+     - 182.6 / 182.6
+     - 14 / 14
+     - 203.5 / 203.5
+     - 0.485 / 1.728
+     - 0.5982
+   * - ff_cold 125
+     - 182.6 / 182.6
+     - 14 / 14
+     - 199.3 / 199.3
+     - 1.26 / 1.827
+     - 0.5982
+   * - ff_cold 27
+     - 182.6 / 182.6
+     - 14 / 14
+     - 201.4 / 201.4
+     - 0.8475 / 1.79
+     - 0.5982
+   * - ss_hot -40
+     - 226.7 / 226.7
+     - 1 / 1
+     - 202.2 / 202.2
+     - 1.142 / 1.25
+     - 0.5782
+   * - ss_hot 125
+     - 226.7 / 226.7
+     - 1 / 1
+     - 199.9 / 199.9
+     - 1.39 / 1.473
+     - 0.5782
+   * - ss_hot 27
+     - 226.7 / 226.7
+     - 1 / 1
+     - 200.8 / 200.8
+     - 1.224 / 1.32
+     - 0.5782
+   * - tt -40
+     - 204.5 / 204.5
+     - 7 / 7
+     - 203.3 / 203.3
+     - 1.121 / 1.488
+     - 0.5782
+   * - tt 125
+     - 204.5 / 204.5
+     - 7 / 7
+     - 200.1 / 200.1
+     - 1.57 / 1.757
+     - 0.5782
+   * - tt 27
+     - 204.5 / 204.5
+     - 7 / 7
+     - 201.6 / 201.6
+     - 1.298 / 1.572
+     - 0.5782
+   * - tt 27 sample 1
+     - 204.8 / 204.8
+     - 7 / 7
+     - 201.9 / 201.8
+     - 0.8627 / 1.572
+     - 0.4975
+   * - tt 27 sample 2
+     - 204.6 / 204.6
+     - 7 / 7
+     - 201.8 / 201.8
+     - 1.05 / 1.59
+     - 0.6182
+   * - tt 27 sample 3
+     - 206 / 205.9
+     - 6 / 6
+     - 199.2 / 199.2
+     - 1.333 / 1.579
+     - 0.5769
+   * - tt 27 sample 4
+     - 204.7 / 205
+     - 7 / 7
+     - 201.7 / 201.9
+     - 1.272 / 1.549
+     - 0.6182
+   * - tt 27 sample 5
+     - 205.5 / 205.4
+     - 6 / 6
+     - 199 / 199
+     - 1.474 / 1.582
+     - 0.5769
+   * - tt 27 sample 6
+     - 205.3 / 205.4
+     - 6 / 6
+     - 198.9 / 199
+     - 1.284 / 1.597
+     - 0.6182
+   * - tt 27 sample 7
+     - 204.6 / 204.5
+     - 7 / 7
+     - 201.9 / 201.8
+     - 1.467 / 1.526
+     - 0.6782
+   * - tt 27 sample 8
+     - 206 / 206.1
+     - 6 / 6
+     - 199.5 / 199.4
+     - 1.483 / 1.566
+     - 0.5769
+
 .. generated trim end
 
 The spread of the gain of one half before and after trim over the same
@@ -206,6 +612,28 @@ samples at 27 C. The spread over code and temperature before trim, a record
 for the model outside CI, has not been run yet.
 
 .. generated spread begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Zt of one half
+     - Values
+     - Min (kOhm)
+     - Median (kOhm)
+     - Max (kOhm)
+     - Spread (% of median)
+   * - before trim (code 8, 27 C, test mode)
+     - 34
+     - 182.6
+     - 204.8
+     - 226.7
+     - 21.5
+   * - after trim (normal mode, run temperature)
+     - 34
+     - 198.9
+     - 201.4
+     - 203.5
+     - 2.29
 
 .. generated spread end
 
@@ -251,6 +679,28 @@ flow bench of the sign-off run.
 
 .. generated flow begin
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells, fill excluded
+     - 243
+   * - cell area (um2)
+     - 3764.88
+   * - core area (um2)
+     - 9859.45
+   * - die area (um2)
+     - 18413.1
+   * - die size (um)
+     - 135.695 x 135.695
+   * - slow corner
+     - setup slack 798.6948 ns, hold slack 0.4309 ns
+   * - fast corner
+     - setup slack 799.4616 ns, hold slack 0.1818 ns
+   * - run time
+     - 67 s
+
 .. generated flow end
 
 9. Model
@@ -270,6 +720,130 @@ that the model bench printed in the sign-off run, one column per corner.
 
 .. generated model begin
 
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold
+     - ss_cold
+     - ss_hot
+     - tt
+   * - zt_err_pct
+     - 0.5195 / 0.5195
+     - 0.4328 / 0.4329
+     - 0.2423 / 0.2423
+     - 0.3692 / 0.3692
+   * - tia_pm_deg
+     - 77.67 / 82.45 / 77.67 / 82.44
+     - 90.58 / 95.27 / 90.63 / 95.32
+     - 77.68 / 82.82 / 77.73 / 82.87
+     - 79.09 / 83.86 / 79.11 / 83.89
+   * - zt_model_kohm
+     - 184.4 / 184.4
+     - 228.2 / 228.2
+     - 226.1 / 226.1
+     - 204.8 / 204.8
+   * - zt_transistor_kohm
+     - 185.1 / 185.1
+     - 228.8 / 228.8
+     - 226.2 / 226.2
+     - 205.1 / 205.1
+   * - a0
+     - 6361 / 6361
+     - 7490 / 7490
+     - 5433 / 5433
+     - 6151 / 6151
+   * - p1_khz
+     - 7.751 / 7.751
+     - 5.2 / 5.2
+     - 4.839 / 4.839
+     - 5.992 / 5.992
+   * - p2_mhz
+     - 60.68 / 60.68
+     - 53.82 / 53.82
+     - 39.99 / 39.99
+     - 51.16 / 51.16
+   * - zero_mhz
+     - 18.69 / 18.69
+     - 12.28 / 12.28
+     - 12.21 / 12.21
+     - 14.97 / 14.97
+   * - rf0_kohm
+     - 79.29 / 79.29
+     - 96.57 / 96.57
+     - 99.32 / 99.32
+     - 88.66 / 88.66
+   * - rf15_kohm
+     - 102.1 / 102.1
+     - 124.2 / 124.2
+     - 127.5 / 127.5
+     - 114 / 114
+   * - rf8_kohm
+     - 91.45 / 91.45
+     - 111.3 / 111.3
+     - 114.5 / 114.5
+     - 102.2 / 102.2
+   * - r_switch_ohm
+     - 21.39 / 21.39
+     - 47.7 / 47.7
+     - 87.91 / 87.91
+     - 37.3 / 37.3
+   * - cf_pf
+     - 0.6753 / 0.6753
+     - 0.834 / 0.834
+     - 0.834 / 0.834
+     - 0.7548 / 0.7548
+   * - cin_pf
+     - 1.01 / 1.01
+     - 1.032 / 1.023
+     - 1.053 / 1.041
+     - 0.9999 / 0.9951
+   * - gm_sink_us
+     - 12.8 / 12.8
+     - 11.64 / 11.64
+     - 9.079 / 9.079
+     - 11.07 / 11.07
+   * - i_dark_ua
+     - 0.9941 / 0.9941
+     - 0.9863 / 0.9863
+     - 0.997 / 0.997
+     - 0.9916 / 0.9916
+   * - gm_int_ns
+     - 109.3 / 109.3
+     - 102.9 / 102.9
+     - 62.62 / 62.62
+     - 84.72 / 84.72
+   * - c_int_pf
+     - 18.02 / 18.02
+     - 22.02 / 22.02
+     - 22.03 / 22.03
+     - 20.03 / 20.03
+   * - i_up_na
+     - 7.066 / 7.066
+     - 6.891 / 6.891
+     - 6.852 / 6.852
+     - 6.917 / 6.917
+   * - i_down_na
+     - 6.61 / 6.61
+     - 6.593 / 6.593
+     - 6.434 / 6.434
+     - 6.563 / 6.563
+   * - dac_err_pct
+     - 0.006797 / 0.006797
+     - -0.0275 / -0.0275
+     - -0.01615 / -0.01615
+     - -0.02443 / -0.02443
+   * - ad
+     - -2.016
+     - -2.05
+     - -1.976
+     - -2.003
+   * - f_out_mhz
+     - 24.18
+     - 20.6
+     - 19.53
+     - 21.8
+
 .. generated model end
 
 10. Area
@@ -285,6 +859,66 @@ estimate is high for blocks of a few large ones. The sequencer's area is
 that of its routed die (section 8).
 
 .. generated area begin
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - Capacitors (um2)
+     - Resistors (um2)
+     - Transistors W x L (um2)
+     - Area each (um2)
+     - Basis
+   * - tia_half
+     - 2
+     - 1556
+     - 2863
+     - 1300
+     - 22410
+     - drawn and extracted
+   * - dcr_integrator
+     - 2
+     - 15981
+     - 0
+     - 947
+     - 66337
+     - estimate
+   * - output_stage
+     - 1
+     - 0
+     - 666
+     - 1872
+     - 9946
+     - estimate
+   * - bias_mirror
+     - 1
+     - 27245
+     - 19708
+     - 30292
+     - 302713
+     - estimate
+   * - test_dac
+     - 1
+     - 0
+     - 0
+     - 9347
+     - 36631
+     - estimate
+   * - level_shifter
+     - 15
+     - 0
+     - 0
+     - 13
+     - 50
+     - estimate
+   * - front end
+     - 
+     - 
+     - 
+     - 
+     - 527531
+     - estimate, device terms x 3.92
 
 .. generated area end
 

@@ -408,3 +408,13 @@ floating. It ran at tt, ss_hot and ss_cold, but at ff_cold the operating
 point failed at node iref, and the first sign-off run gave no model value
 there. The deck now reads all three files, and the model agreed within
 0.37 % at tt and 0.52 % at ff_cold.
+
+32. Two fault builds broke each other's PCells
+----------------------------------------------
+
+The Cf fault is entered twice, and signoff builds both patched copies at
+once. Each build draws the kit's PCells with KLayout, and the kit's PCell
+library writes and reads a fixed file in /tmp (bondpad_code_pre.py), so
+one build stopped with FileNotFoundError and the fault counted as no
+catch. The gds target now runs the PCell script under a lock, so the
+builds take turns, as the kit's PCells must run one at a time.

@@ -84,17 +84,18 @@ signoff/pending lists every item that is not met yet with its reason.
 | power | power.power_mw | at most 5 | 1.813 | 1.813 | tt | mW | met | schematic |
 | function_typical | func.eye_mv | at least 20 | 40.92 | 40.92 | tt | mV | met | schematic |
 | function | func.eye_mv | at least 20 | 40.92 | 36.86 | ff_cold | mV | met | schematic |
-| model_agreement | model.zt_err_pct | at most 3 | not built | | | % | pending | |
-| sequencer_bench | seq.failures | at most 0 | not built | | |  | pending | |
-| sequencer_reset | seq.unknown_outputs | at most 0 | not built | | |  | pending | |
-| sequencer_setup_slack | flow.setup_slack_ns | at least 0 | not built | | | ns | pending | |
-| sequencer_hold_slack | flow.hold_slack_ns | at least 0 | not built | | | ns | pending | |
-| sequencer_routing | flow.route_violations | at most 0 | not built | | |  | pending | |
-| cmrr_stretch | trim.cmrr_db | at least 40 | 58.61 | 58.61 | tt temp=27 sample 4 | dB | met (stretch) | schematic |
+| model_agreement | model.zt_err_pct | at most 3 | 0.3692 | 0.5195 | ff_cold | % | met | schematic |
+| sequencer_bench | seq.failures | at most 0 | 0 | 0 | tt |  | met | configured |
+| sequencer_reset | seq.unknown_outputs | at most 0 | 0 | 0 | tt |  | met | configured |
+| sequencer_setup_slack | flow.setup_slack_ns | at least 0 | 798.7 | 798.7 | tt | ns | met | configured |
+| sequencer_hold_slack | flow.hold_slack_ns | at least 0 | 0.1818 | 0.1818 | tt | ns | met | configured |
+| sequencer_routing | flow.route_violations | at most 0 | 0 | 0 | tt |  | met | configured |
+| cmrr_stretch | trim.cmrr_db | at least 40 | 58.55 | 58.55 | tt temp=27 sample 4 | dB | met (stretch) | schematic |
 | dac_step | dac.step_err_pct | at most 0.5 | 0.3112 | 0.3575 | ff_cold sample 3 | % | met | schematic |
 | shifter_high_vdd | shifter.shift_delay_ns | at most 20 | 2.303 | 3.125 | ss_hot | ns | met | schematic |
 | sink_gate_vrep | restore.gate_vrep_mv | at least -100, at most 1500 | 9.905 | 8.764 | ff_cold iamb=0.0 | mV | met | schematic |
 | dcr_loop_sign_typical | stab.dcr_pm_deg | at least 50 | 88.81 | 88.81 | tt iamb=2e-05 | deg | met | schematic |
+| model_tia_phase_margin | model.tia_pm_deg | at least 50 | 79.09 | 77.67 | ff_cold | deg | met | schematic |
 <!-- results end -->
 
 The drawn tia_half measures 149.4 um by 150 um (tia_half.area_um2 =
