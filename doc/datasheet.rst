@@ -124,34 +124,39 @@ value of 0.
 -----------------------
 
 Every figure of section 5 is held at the corners below. rppd and MIM
-capacitors follow the corner's resistor and capacitor sets, and mismatch runs
-use fixed seeds at tt.
+capacitors follow the corner's passive set (wcs or bcs), and mismatch runs
+use fixed seeds.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Transistors
+     - Passives
      - vdd (V)
      - vddd (V)
      - Temperature (C)
    * - tt
+     - typical
      - typical
      - 3.3
      - 1.2
      - 27
    * - ss_hot
      - slow
+     - wcs
      - 3.0
      - 1.08
      - 125
    * - ss_cold
      - slow
+     - wcs
      - 3.0
      - 1.08
      - -40
    * - ff_cold
      - fast
+     - bcs
      - 3.6
      - 1.32
      - -40
