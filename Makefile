@@ -35,7 +35,7 @@ flow:
 	$(PYTHON) -m onarx.flow --out build/flow
 
 flow-image: flow
-	klayout -zz -r flow/image.py -rd gds=$(FLOW_GDS) \
+	klayout -zz -r layout/image.py -rd gds=$(FLOW_GDS) -rd size=640 -rd oversampling=1 \
 	    -rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp -rd out=doc/sequencer_layout.png
 
 plots:
