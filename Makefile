@@ -13,16 +13,20 @@ build: gmid gds
 gmid:
 	$(PYTHON) -m onarx.gmid --out build/gmid
 
-# drawn tia_half: kit PCells first, then placement and wiring
+# drawn blocks: kit PCells first, then placement and wiring
+DRAWN = tia_half
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 gds:
 	@test -n "$(PDK_ROOT)" || { echo "gds: PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p build/layout build/gds
 	# The kit's PCell library writes a fixed file in /tmp, so two runs at once
 	# (two fault builds) break each other: they take turns on one lock.
-	KLAYOUT_PATH=$(KIT_KLAYOUT) flock /tmp/onarx-kit-pcells.lock \
-	    klayout -zz -r layout/devices.py -rd out=build/layout/devices.gds
-	$(PYTHON) layout/tia_half.py build/layout/devices.gds build/gds/tia_half.gds
+	for block in $(DRAWN); do \
+	    KLAYOUT_PATH=$(KIT_KLAYOUT) flock /tmp/onarx-kit-pcells.lock \
+	        klayout -zz -r layout/devices.py -rd block=$$block -rd out=build/layout/$$block.devices.gds \
+	    && $(PYTHON) layout/$$block.py build/layout/$$block.devices.gds build/gds/$$block.gds \
+	    || exit 1; \
+	done
 
 # generated files that are committed
 layout-image: gds
