@@ -30,8 +30,10 @@ gds:
 
 # generated files that are committed
 layout-image: gds
-	klayout -zz -r layout/image.py -rd gds=build/gds/tia_half.gds \
-	    -rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp -rd out=doc/tia_half_layout.png
+	for block in $(DRAWN); do \
+	    klayout -zz -r layout/image.py -rd gds=build/gds/$$block.gds \
+	        -rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp -rd out=doc/$${block}_layout.png || exit 1; \
+	done
 
 # stock OpenROAD flow of the sequencer, outside CI
 FLOW_GDS = build/flow/orfs/results/ihp-sg13g2/onarx_sequencer/base/6_final.gds
