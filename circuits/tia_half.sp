@@ -13,11 +13,12 @@ xm1  d1 in   tail tail sg13_hv_pmos w=120u l=1u ng=6  ; gm/ID 14, ID/W 0.17 uA/u
 xm2  d2 vref tail tail sg13_hv_pmos w=120u l=1u ng=6  ; matched to xm1
 
 * mirror load
-xm3  d1 d1 vss vss sg13_hv_nmos w=8u l=1u             ; gm/ID 8, ID/W 2.7 uA/um at L = 1 um
-xm4  d2 d1 vss vss sg13_hv_nmos w=8u l=1u             ; matched to xm3
+xm3  d1 d1 vss vss sg13_hv_nmos w=8u l=1u ng=2        ; gm/ID 8, ID/W 2.7 uA/um at L = 1 um
+xm4  d2 d1 vss vss sg13_hv_nmos w=8u l=1u ng=2        ; matched to xm3
+xmd  d1 vss vss vss sg13_hv_nmos w=8u l=1u ng=2       ; the mirror's two end fingers, off, so xm3 sits at no diffusion end
 
 * second stage
-xm6  out d2 vss vss sg13_hv_nmos w=40u l=1u ng=4      ; 5 x xm4 for zero systematic offset, gm 0.8 mS, p2 near 80 MHz
+xm6  out d2 vss vss sg13_hv_nmos w=40u l=1u ng=10     ; 5 x xm4 in its 4 um fingers for zero systematic offset, gm 0.8 mS, p2 near 80 MHz
 
 * Miller compensation with nulling resistor
 xcc  cc  out cap_cmim w=27.7u l=27.7u                 ; 1.15 pF, GBW = gm1 / (2 pi Cc) near 38 MHz

@@ -64,10 +64,11 @@ def pin(level, name, x0, y0, x1, y1):
 
 
 # ---------------------------------------------------------------- transistors
-def mos(name, x, y, length, fingers, width, columns, gate, straps):
+def mos(name, x, y, length, fingers, width, columns, gate, straps, dummies=False):
     """Place one kit transistor with a gate strap on top and a metal-2 strap
     across it for each net of its source and drain columns. The kit's PCell
-    draws no gate contact, so the strap is drawn here.
+    draws no gate contact, so the strap is drawn here. With dummies, the end
+    fingers stay off the strap and their gates are tied to the outer columns.
     Returns the gate strap's ends and each strap's ends and y."""
     place(name, x, y)
     pitch = length + 0.38
@@ -77,6 +78,11 @@ def mos(name, x, y, length, fingers, width, columns, gate, straps):
         rect(POLY, left, y + width, left + length, y + width + 0.53)
         centre = left + length / 2
         rect(CONT, centre - 0.08, y + width + 0.30, centre + 0.08, y + width + 0.46)
+    if dummies:
+        for centre, column in ((first + length / 2, x + 0.15), (last + length / 2, x + 0.15 + fingers * pitch)):
+            metal(1, min(centre, column) - 0.13, y + width + 0.25, max(centre, column) + 0.13, y + width + 0.51)
+            bridge(column, y + width, y + width + 0.38)
+        first, last = first + pitch, last - pitch
     rect(POLY, first, y + width + 0.23, last + length, y + width + 0.53)
     gate_left, gate_right = first + length / 2 - 0.13, last + length / 2 + 0.13
     metal(1, gate_left, y + width + 0.25, gate_right, y + width + 0.51)
@@ -104,7 +110,7 @@ BOXES = [
     (NWELL,  17.30,  133.30,   62.60,  147.20),   # trim switches, vdd
     (TGO,     4.00,    4.40,   49.80,   39.40),   # bias row
     (TGO,    51.40,    6.90,   86.70,   29.70),   # input pair
-    (TGO,    87.70,    7.00,  104.50,   19.40),   # mirror, second stage
+    (TGO,    87.70,    7.00,  104.50,   27.00),   # mirror, second stage
     (TGO,    18.80,  119.50,   63.20,  131.20),   # NMOS switches
     (TGO,    16.90,  132.90,   63.00,  147.60),   # PMOS switches
     (TGO,    99.00,   75.00,  103.60,   87.20),   # sink
@@ -198,7 +204,7 @@ for x in (53.0, 85.1):
     stack(x, 17.5, 1, 2)
     wire(2, 0.4, (x, 17.5), (x, 24.0))
 # d1 to the mirror
-wire(2, 0.4, (pair[1][1]["d1"][0], 10.0), (86.5, 10.0), (86.5, 8.5), (88.65, 8.5))
+wire(2, 0.4, (pair[1][1]["d1"][0], 10.0), (86.5, 10.0), (86.5, 8.5), (90.03, 8.5))
 
 # in gates (A units)
 a_gates = [(pair[index][0][0] + pair[index][0][1]) / 2 for index in (1, 4)]
@@ -220,32 +226,35 @@ stack(54.0, 24.0, 2, 4)
 
 # ---------------------------------------------------------------- mirror and second stage
 NMOS_Y = 8.0
-mirror_gate, mirror = mos("nmos_mirror", 88.5, NMOS_Y, 1.0, 4, 4.0,
-                          ["d1", "vss", "d2", "vss", "d1"], "d1",
-                          {"d1": 0.5, "d2": 2.0, "vss": 3.5})
-bridge(88.65, NMOS_Y + 4.0, mirror_gate[2])
-wire(1, 0.26, (88.57, mirror_gate[2]), (mirror_gate[0], mirror_gate[2]))
-xm6_gate, xm6 = mos("nmos_stage", 97.5, NMOS_Y, 1.0, 4, 10.0,
-                    ["vss", "out"] * 2 + ["vss"], "d2", {"vss": 8.0, "out": 2.0})
+# xm3 and xm4 as ABBA between two end dummies, off with their gates on vss
+mirror_gate, mirror = mos("nmos_mirror", 88.5, NMOS_Y, 1.0, 6, 4.0,
+                          ["vss", "d1", "vss", "d2", "vss", "d1", "vss"], "d1",
+                          {"d1": 0.5, "d2": 2.0, "vss": 3.5}, dummies=True)
+bridge(90.03, NMOS_Y + 4.0, mirror_gate[2])
+wire(1, 0.26, (89.95, mirror_gate[2]), (mirror_gate[0], mirror_gate[2]))
+
+# xm6 above the mirror, in fingers of the mirror's width
+XM6_Y = 21.0
+xm6_gate, xm6 = mos("nmos_stage", 88.5, XM6_Y, 1.0, 10, 4.0,
+                    ["vss", "out"] * 5 + ["vss"], "d2", {"vss": 3.5, "out": 0.5})
 
 # d2 to the mirror, the xm6 gate and Rz
 wire(2, 0.4, (pair[2][1]["d2"][0], 14.0), (106.5, 14.0), (106.5, 7.72))
 stack(106.5, 7.72, 1, 2)
-stack(91.41, 14.0, 2, 3)
-wire(3, 0.4, (91.41, 14.0), (91.41, 10.0))
-stack(91.41, 10.0, 2, 3)
-wire(1, 0.26, (96.0, xm6_gate[2]), (xm6_gate[0], xm6_gate[2]))
+stack(92.79, 14.0, 2, 3)
+wire(3, 0.4, (92.79, 14.0), (92.79, 10.0))
+stack(92.79, 10.0, 2, 3)
 stack(96.0, 14.0, 2, 3)
 stack(96.0, xm6_gate[2], 1, 3)
 wire(3, 0.4, (96.0, 14.0), (96.0, xm6_gate[2]))
 
 # vss to the bottom rail
-stack(92.79, 11.5, 2, 3)
-wire(3, 0.4, (92.79, 11.5), (92.79, 2.0))
-stack(92.79, 2.0, 2, 3)
-wire(2, 0.4, (xm6["vss"][1], 16.0), (103.8, 16.0))
-stack(103.8, 16.0, 2, 3)
-wire(3, 0.4, (103.8, 16.0), (103.8, 2.0))
+stack(91.41, 11.5, 2, 3)
+wire(3, 0.4, (91.41, 11.5), (91.41, 2.0))
+stack(91.41, 2.0, 2, 3)
+wire(2, 0.4, (xm6["vss"][1], XM6_Y + 3.5), (103.8, XM6_Y + 3.5))
+stack(103.8, XM6_Y + 3.5, 2, 3)
+wire(3, 0.4, (103.8, XM6_Y + 3.5), (103.8, 2.0))
 stack(103.8, 2.0, 2, 3)
 for x in (88.0, 100.0):
     stack(x, 4.5, 1, 2)
@@ -253,8 +262,8 @@ for x in (88.0, 100.0):
 
 # ---------------------------------------------------------------- output node
 stack(36.55, 12.0, 2, 4)
-stack(100.41, 10.0, 2, 4)
-wire(4, 0.6, (100.41, 10.0), (100.41, 12.0))
+stack(100.71, XM6_Y + 0.5, 2, 4)
+wire(4, 0.6, (100.71, XM6_Y + 0.5), (100.71, 12.0))
 wire(4, 0.6, (36.55, 12.0), (113.0, 12.0))
 stack(85.5, 12.0, 3, 4)
 wire(3, 0.4, (85.5, 12.0), (85.5, 0.2))

@@ -8,8 +8,8 @@ DEVICES = [
     ("pmos_bias_10", "pmosHV", dict(w="280u", l="2u",    ng="10")),   # xm7
     ("pmos_pair",    "pmosHV", dict(w="60u",  l="1u",    ng="3")),    # half of xm1 or xm2
     ("pmos_dummy",   "pmosHV", dict(w="20u",  l="1u",    ng="1")),    # pair end dummy
-    ("nmos_mirror",  "nmosHV", dict(w="16u",  l="1u",    ng="4")),    # xm3 and xm4, ABBA
-    ("nmos_stage",   "nmosHV", dict(w="40u",  l="1u",    ng="4")),    # xm6
+    ("nmos_mirror",  "nmosHV", dict(w="24u",  l="1u",    ng="6")),    # xm3 and xm4, ABBA, end dummies
+    ("nmos_stage",   "nmosHV", dict(w="40u",  l="1u",    ng="10")),   # xm6, fingers of the mirror width
     ("nmos_switch",  "nmosHV", dict(w="60u",  l="0.45u", ng="6")),    # xs0 to xs3
     ("pmos_switch",  "pmosHV", dict(w="20u",  l="0.45u", ng="2")),    # xp0 to xp3
     ("nmos_sink",    "nmosHV", dict(w="10u",  l="2u",    ng="1")),    # xmk
