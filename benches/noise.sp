@@ -1,6 +1,6 @@
 noise: input-referred noise of the front end, no ambient
 * ----------------------------------------------------------------------------
-* noise.sp: in_rms_na from 1 kHz to 2 MHz, and the rppd noise check
+* noise.sp: in_rms_na from 1 kHz to 2 MHz, reference noise, rppd check
 * ----------------------------------------------------------------------------
 * The photodiode current source is noiseless, so its shot noise is left out.
 * A lone rppd and an ideal resistor are run through .noise first: for a
@@ -48,11 +48,17 @@ shell python3 $ROOT/onarx/continuation.py run.sp continuation.raw
 source pass2.sp
 quit
 echo second pass
-noise v(rcheck) icheck dec 10 1k 1meg
-wrdata rppd_noise.txt noise1.onoise_spectrum noise1.inoise_spectrum
-noise v(ideal) iideal dec 10 1k 1meg
-wrdata ideal_noise.txt noise3.onoise_spectrum noise3.inoise_spectrum
+* the references: their noise is common to both halves, so it reaches Vod
+* only through the mismatch of the halves, and sizes their decoupling
+noise v(xdut.vref) isignal dec 20 500 4meg
+wrdata vref_noise.txt noise1.onoise_spectrum
+noise v(xdut.xcore.vref_dcr) isignal dec 20 500 4meg
+wrdata vref_dcr_noise.txt noise3.onoise_spectrum
 noise v(outp,outn) isignal dec 20 500 4meg
 wrdata noise.txt noise5.inoise_spectrum
+noise v(rcheck) icheck dec 10 1k 1meg
+wrdata rppd_noise.txt noise7.onoise_spectrum noise7.inoise_spectrum
+noise v(ideal) iideal dec 10 1k 1meg
+wrdata ideal_noise.txt noise9.onoise_spectrum noise9.inoise_spectrum
 .endc
 .end

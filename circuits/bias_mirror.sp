@@ -24,33 +24,8 @@ xmref    cref      gn     sref   vss  sg13_hv_nmos  w=12u  l=8u  m=50   ; gm/ID 
 xrref    sref      vss    vss    rppd         w=4u   l=539.8u       ; 35 kOhm, 4 um wide to keep its mismatch below ib_dac's
 
 * ============================================================================
-* NMOS outputs
+* Precision outputs
 * ============================================================================
-
-* ib_tia_a, 10 uA
-xmctia1  ib_tia_a  iref   ctia1  vss  sg13_hv_nmos  w=4u   l=2u  m=50   ; reference cascode density
-xmtia1   ctia1     gn     stia1  vss  sg13_hv_nmos  w=12u  l=8u  m=50   ; 50 units
-xrtia1   stia1     vss    vss    rppd         w=1u   l=136u         ; 35 kOhm
-
-* ib_tia_b, 10 uA
-xmctia2  ib_tia_b  iref   ctia2  vss  sg13_hv_nmos  w=4u   l=2u  m=50   ; reference cascode density
-xmtia2   ctia2     gn     stia2  vss  sg13_hv_nmos  w=12u  l=8u  m=50   ; 50 units
-xrtia2   stia2     vss    vss    rppd         w=1u   l=136u         ; 35 kOhm
-
-* ib_out, 20 uA
-xmcout   ib_out    iref   cout   vss  sg13_hv_nmos  w=4u   l=2u  m=100  ; reference cascode density
-xmout    cout      gn     sout   vss  sg13_hv_nmos  w=12u  l=8u  m=100  ; 100 units
-xrout    sout      vss    vss    rppd         w=1u   l=67.8u        ; 17.5 kOhm
-
-* ib_dcr_a, 1 uA
-xmcdcr1  ib_dcr_a  iref   cdcr1  vss  sg13_hv_nmos  w=4u   l=2u  m=5    ; reference cascode density
-xmdcr1   cdcr1     gn     sdcr1  vss  sg13_hv_nmos  w=12u  l=8u  m=5    ; 5 units
-xrdcr1   sdcr1     vss    vss    rppd         w=1u   l=1362u        ; 350 kOhm
-
-* ib_dcr_b, 1 uA
-xmcdcr2  ib_dcr_b  iref   cdcr2  vss  sg13_hv_nmos  w=4u   l=2u  m=5    ; reference cascode density
-xmdcr2   cdcr2     gn     sdcr2  vss  sg13_hv_nmos  w=12u  l=8u  m=5    ; 5 units
-xrdcr2   sdcr2     vss    vss    rppd         w=1u   l=1362u        ; 350 kOhm
 
 * ib_dac, 0.8 uA
 * The DAC full scale follows this current directly. Its 384 um2 of gate and
@@ -78,6 +53,40 @@ xrfeed   sfeed     vss    vss    rppd         w=1u   l=681u         ; 175 kOhm
 xmpin    pgate     pgate  vdd    vdd  sg13_hv_pmos  w=12u  l=8u  m=2    ; gm/ID 8, ID/W 0.083 uA/um from the L = 8 um table
 xmpref   vref_dcr  pgate  vdd    vdd  sg13_hv_pmos  w=12u  l=8u  m=10   ; gm/gds 3200 holds the Vds error near 0.3 %
 xmprep   vrep      pgate  vdd    vdd  sg13_hv_pmos  w=12u  l=8u  m=1    ; 1 uA pedestal
+xmpslave sdrain    pgate  vdd    vdd  sg13_hv_pmos  w=12u  l=8u  m=4    ; 4 uA into the short-channel reference
+
+* ============================================================================
+* Short-channel outputs, 1 uA units of 16 um2
+* ============================================================================
+* The TIA, integrator and output-stage biases tolerate 1 to 2 % of error, so
+* they mirror a short-channel reference of their own rather than the
+* degenerated 96 um2 units. Its cascodes share the precision cascode line
+* (iref), which holds every mirror device's drain at one voltage. The
+* reference is fed from the PMOS mirror, so it has no zero-current state
+* while iref flows.
+
+xmscref  sdrain    iref   sref2  vss  sg13_hv_nmos  w=4u   l=1u  m=4    ; cascode in weak inversion, about 0.6 V under the line
+xmsref   sref2     sdrain vss    vss  sg13_hv_nmos  w=4u   l=4u  m=4    ; gm/ID 11, ID/W 0.25 uA/um from the L = 4 um table
+
+* ib_tia_a, 10 uA
+xmctia1  ib_tia_a  iref   ctia1  vss  sg13_hv_nmos  w=4u   l=1u  m=10   ; unit cascode
+xmtia1   ctia1     sdrain vss    vss  sg13_hv_nmos  w=4u   l=4u  m=10   ; 10 units, about 1 % sigma against the reference
+
+* ib_tia_b, 10 uA
+xmctia2  ib_tia_b  iref   ctia2  vss  sg13_hv_nmos  w=4u   l=1u  m=10   ; unit cascode
+xmtia2   ctia2     sdrain vss    vss  sg13_hv_nmos  w=4u   l=4u  m=10   ; 10 units
+
+* ib_out, 20 uA
+xmcout   ib_out    iref   cout   vss  sg13_hv_nmos  w=4u   l=1u  m=20   ; unit cascode
+xmout    cout      sdrain vss    vss  sg13_hv_nmos  w=4u   l=4u  m=20   ; 20 units
+
+* ib_dcr_a, 1 uA
+xmcdcr1  ib_dcr_a  iref   cdcr1  vss  sg13_hv_nmos  w=4u   l=1u         ; unit cascode
+xmdcr1   cdcr1     sdrain vss    vss  sg13_hv_nmos  w=4u   l=4u         ; one unit, its spread only moves f_HP
+
+* ib_dcr_b, 1 uA
+xmcdcr2  ib_dcr_b  iref   cdcr2  vss  sg13_hv_nmos  w=4u   l=1u         ; unit cascode
+xmdcr2   cdcr2     sdrain vss    vss  sg13_hv_nmos  w=4u   l=4u         ; one unit
 
 * ============================================================================
 * vref string, 10 kOhm units
@@ -98,8 +107,11 @@ xs12     s11       vss    vss    rppd         w=2u   l=77u          ; 10 kOhm
 xs13     vref_dcr  vref   vss    rppd         w=2u   l=77u          ; 10 kOhm, 100 mV above vref
 
 * decoupling
-xcref    vref      vss           cap_cmim     w=100u l=100u         ; 15 pF
-xcdcr    vref_dcr  vss           cap_cmim     w=100u l=100u         ; 15 pF
+* Noise on vref and vref_dcr is common to both halves and cancels in Vod
+* but for their mismatch, so 2 pF (about 45 uV rms, a 0.6 MHz corner on
+* the string) is enough; the noise bench prints both.
+xcref    vref      vss           cap_cmim     w=36.5u l=36.5u       ; 2 pF
+xcdcr    vref_dcr  vss           cap_cmim     w=36.5u l=36.5u       ; 2 pF
 
 * ============================================================================
 * TIA input sink replica

@@ -38,8 +38,12 @@ def noise(folder):
     _, (out_rppd, in_rppd) = measure.read_wrdata(folder / "rppd_noise.txt", 2)
     _, (out_ideal, in_ideal) = measure.read_wrdata(folder / "ideal_noise.txt", 2)
     ratio = float(np.median(out_rppd * in_rppd / (out_ideal * in_ideal)))
-    return {"rppd_noise_ratio": ratio,
-            "in_rms_na": measure.integrated_noise(freq, density, 1e3, 2e6) * 1e9}
+    figures = {"rppd_noise_ratio": ratio,
+               "in_rms_na": measure.integrated_noise(freq, density, 1e3, 2e6) * 1e9}
+    for node in ("vref", "vref_dcr"):
+        freq, (density,) = measure.read_wrdata(folder / f"{node}_noise.txt", 1)
+        figures[f"{node}_noise_uv"] = measure.integrated_noise(freq, density, 1e3, 2e6) * 1e6
+    return figures
 
 
 def input_loop_margin(path):
