@@ -59,34 +59,42 @@ xmpslave sdrain    pgate  vdd    vdd  sg13_hv_pmos  w=12u  l=8u  m=4    ; 4 uA i
 * Short-channel outputs, 1 uA units of 16 um2
 * ============================================================================
 * The TIA, integrator and output-stage biases tolerate 1 to 2 % of error, so
-* they mirror a short-channel reference of their own rather than the
-* degenerated 96 um2 units. Its cascodes share the precision cascode line
-* (iref), which holds every mirror device's drain at one voltage. The
-* reference is fed from the PMOS mirror, so it has no zero-current state
-* while iref flows.
+* they mirror a short-channel reference of their own rather than the 96 um2
+* precision units. Its cascodes share the precision cascode line (iref),
+* which holds every mirror device's drain at one voltage. The reference is
+* fed from the PMOS mirror, so it has no zero-current state while iref
+* flows. Every branch drops 0.1 V on rppd of one 1 um strip width, which
+* halves the effect of threshold mismatch and lets the startup bench read
+* each current.
 
-xmscref  sdrain    iref   sref2  vss  sg13_hv_nmos  w=4u   l=1u  m=4    ; cascode in weak inversion, about 0.6 V under the line
-xmsref   sref2     sdrain vss    vss  sg13_hv_nmos  w=4u   l=4u  m=4    ; gm/ID 11, ID/W 0.25 uA/um from the L = 4 um table
+xmscref  sdrain    iref   cslave vss  sg13_hv_nmos  w=4u   l=1u  m=4    ; cascode in weak inversion, about 0.5 V under the line
+xmsref   cslave    sdrain sslave vss  sg13_hv_nmos  w=4u   l=4u  m=4    ; gm/ID 11, ID/W 0.25 uA/um from the L = 4 um table
+xrsref   sslave    vss    vss    rppd         w=1u   l=96u          ; 25 kOhm, 0.1 V at 4 uA
 
 * ib_tia_a, 10 uA
 xmctia1  ib_tia_a  iref   ctia1  vss  sg13_hv_nmos  w=4u   l=1u  m=10   ; unit cascode
-xmtia1   ctia1     sdrain vss    vss  sg13_hv_nmos  w=4u   l=4u  m=10   ; 10 units, about 1 % sigma against the reference
+xmtia1   ctia1     sdrain stia1  vss  sg13_hv_nmos  w=4u   l=4u  m=10   ; 10 units, about 1 % sigma against the reference
+xrtia1   stia1     vss    vss    rppd         w=1u   l=38.4u        ; 10 kOhm
 
 * ib_tia_b, 10 uA
 xmctia2  ib_tia_b  iref   ctia2  vss  sg13_hv_nmos  w=4u   l=1u  m=10   ; unit cascode
-xmtia2   ctia2     sdrain vss    vss  sg13_hv_nmos  w=4u   l=4u  m=10   ; 10 units
+xmtia2   ctia2     sdrain stia2  vss  sg13_hv_nmos  w=4u   l=4u  m=10   ; 10 units
+xrtia2   stia2     vss    vss    rppd         w=1u   l=38.4u        ; 10 kOhm
 
 * ib_out, 20 uA
 xmcout   ib_out    iref   cout   vss  sg13_hv_nmos  w=4u   l=1u  m=20   ; unit cascode
-xmout    cout      sdrain vss    vss  sg13_hv_nmos  w=4u   l=4u  m=20   ; 20 units
+xmout    cout      sdrain sout   vss  sg13_hv_nmos  w=4u   l=4u  m=20   ; 20 units
+xrout    sout      vss    vss    rppd         w=1u   l=19.2u        ; 5 kOhm
 
 * ib_dcr_a, 1 uA
 xmcdcr1  ib_dcr_a  iref   cdcr1  vss  sg13_hv_nmos  w=4u   l=1u         ; unit cascode
-xmdcr1   cdcr1     sdrain vss    vss  sg13_hv_nmos  w=4u   l=4u         ; one unit, its spread only moves f_HP
+xmdcr1   cdcr1     sdrain sdcr1  vss  sg13_hv_nmos  w=4u   l=4u         ; one unit, its spread only moves f_HP
+xrdcr1   sdcr1     vss    vss    rppd         w=1u   l=384u         ; 100 kOhm
 
 * ib_dcr_b, 1 uA
 xmcdcr2  ib_dcr_b  iref   cdcr2  vss  sg13_hv_nmos  w=4u   l=1u         ; unit cascode
-xmdcr2   cdcr2     sdrain vss    vss  sg13_hv_nmos  w=4u   l=4u         ; one unit
+xmdcr2   cdcr2     sdrain sdcr2  vss  sg13_hv_nmos  w=4u   l=4u         ; one unit
+xrdcr2   sdcr2     vss    vss    rppd         w=1u   l=384u         ; 100 kOhm
 
 * ============================================================================
 * vref string, 10 kOhm units

@@ -11,8 +11,9 @@ printed as `name = value` are echoed.
     python3 -m onarx.bench --crossings
 
 The second form runs every block bench at every crossing, and the trim
-procedure with ss transistors and bcs passives, and writes a summary with
-each figure held to its block budget under build/crossings.
+procedure at both crossings of transistors and passives (ss with bcs, ff
+with wcs) at -40, 27 and 125 C with 8 mismatch samples, and writes a
+summary with each figure held to its block budget under build/crossings.
 """
 import argparse
 import json
@@ -31,8 +32,10 @@ BLOCKS = ROOT / "benches" / "blocks"
 CELLS = ("bias_mirror", "tia_half", "dcr_integrator", "output_stage", "test_dac", "level_shifter")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
-TRIM_CORNER = "ss_hot_bcs"
+# the trim at both crossings of transistors and passives, with mismatch
+TRIM_CORNERS = ("ss_hot_bcs", "ff_cold_wcs")
 TRIM_TEMPS = (27, -40, 125)
+TRIM_SEEDS = range(1, 9)
 
 
 # ============================================================================
@@ -113,11 +116,11 @@ def run(deck, corner_name, seed=None, out=None, extra_params=()):
 # ============================================================================
 # Trim procedure at a crossing
 # ============================================================================
-def run_trim(corner_name, temp, folder):
+def run_trim(corner_name, temp, folder, seed=None):
     """The trim command bench with a header and netlist written here."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(corner_name) + "\n")
+    (folder / "header.spice").write_text(header(corner_name, seed) + "\n")
     (folder / "cells.spice").write_text(
         "".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in CELLS))
     env = dict(os.environ,
@@ -184,9 +187,19 @@ BUDGETS = {
         ("code_a", None, None, ""),
         ("code_b", None, None, ""),
         ("zt_kohm", 196, 204, "specification, 200 kOhm within 2 %"),
+        ("headroom_codes", 1, None, "trim_headroom row, 1 code"),
+        ("gate_vrep_mv", None, 50, "trim_return_gate row, 50 mV"),
     ],
-    "trim_-40": [("zt_kohm", 192, 208, "specification, 200 kOhm within 4 %")],
-    "trim_125": [("zt_kohm", 192, 208, "specification, 200 kOhm within 4 %")],
+    "trim_-40": [
+        ("zt_kohm", 192, 208, "specification, 200 kOhm within 4 %"),
+        ("headroom_codes", 1, None, "trim_headroom row, 1 code"),
+        ("gate_vrep_mv", None, 50, "trim_return_gate row, 50 mV"),
+    ],
+    "trim_125": [
+        ("zt_kohm", 192, 208, "specification, 200 kOhm within 4 %"),
+        ("headroom_codes", 1, None, "trim_headroom row, 1 code"),
+        ("gate_vrep_mv", None, 50, "trim_return_gate row, 50 mV"),
+    ],
 }
 
 
@@ -246,13 +259,17 @@ def crossings(out, jobs=2):
         print(f"{deck.stem} at {name}: exit {code}, {folder / 'run.log'}", flush=True)
         return deck.stem, name, code, figures
 
-    def trim(temp):
-        code, figures, folder = run_trim(TRIM_CORNER, temp, out / "trim" / f"{TRIM_CORNER}_{temp}")
-        print(f"trim at {TRIM_CORNER}, {temp} C: exit {code}, {folder / 'trim.log'}", flush=True)
-        return f"trim_{temp}", TRIM_CORNER, code, figures
+    def trim(case):
+        corner_name, temp, seed = case
+        code, figures, folder = run_trim(corner_name, temp,
+                                         out / "trim" / f"{corner_name}_{temp}_seed{seed}", seed)
+        print(f"trim at {corner_name}, {temp} C, sample {seed}: exit {code}, {folder / 'trim.log'}",
+              flush=True)
+        return f"trim_{temp}", f"{corner_name} sample {seed}", code, figures
 
+    trims = [(name, temp, seed) for name in TRIM_CORNERS for temp in TRIM_TEMPS for seed in TRIM_SEEDS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(block, cases)) + list(pool.map(trim, TRIM_TEMPS))
+        results = list(pool.map(block, cases)) + list(pool.map(trim, trims))
 
     rows, misses = summarise(results)
     widths = [max(len(str(row[k])) for row in rows + [("bench", "corner", "figure", "value", "budget", "verdict")])

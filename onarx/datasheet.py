@@ -111,7 +111,7 @@ def trim_table(spec_folder):
                      " / ".join(number(v) for v in figures["zt_test_a_kohm"] + figures["zt_test_b_kohm"]),
                      " / ".join(str(int(v)) for v in figures["code_a"] + figures["code_b"]),
                      " / ".join(number(v) for v in figures["zt_kohm"]),
-                     " / ".join(number(v) for v in figures["gate_vrep_a_mv"] + figures["gate_vrep_b_mv"]),
+                     " / ".join(number(v) for v in figures["gate_vrep_mv"]),
                      number(figures["test_settle_us"][0])])
     header = ["Run (corner, temperature C)", "Zt at code 8, 27 C, A / B (kOhm)",
               "Codes A / B", "Zt trimmed, A / B (kOhm)", "Gate to vrep after test mode, A / B (mV)",

@@ -74,6 +74,13 @@ def half_transimpedance(vod_low, vod_high, sign):
     return zt
 
 
+def headroom(code):
+    """Codes left between a picked code and the nearer end of the range."""
+    if code not in CODES:
+        raise TrimError(f"trim code {code} out of range")
+    return min(code - CODES[0], CODES[-1] - code)
+
+
 def pick_code(zt_measured, code_measured=START_CODE):
     """Code whose nominal Rf brings Zt closest to 200 kOhm."""
     scale = zt_measured / feedback_units(code_measured)
@@ -270,6 +277,7 @@ def run(header, netlist, folder, temp):
         codes[half] = pick_code(zt)
         figures[f"zt_test_{half}_kohm"] = zt / 1e3
         figures[f"code_{half}"] = codes[half]
+    figures["headroom_codes"] = [headroom(codes[half]) for half in "ab"]
 
     # sequence again with the codes picked, then normal mode at the run's temperature
     time, vod, readings, test_en, gates, _ = sequence_run(
@@ -279,9 +287,8 @@ def run(header, netlist, folder, temp):
     falls = [t for t in falling_edges(time, test_en, float(np.max(test_en)) / 2) if t > FORCE_END + CLOCK]
     if len(falls) != 1 or not falls[0] < SIGNAL_START:
         raise TrimError(f"test_en fell at {falls} after the sequence, not once before the signal")
-    for half, offset in zip("ab", gates):
-        figures[f"gate_vrep_{half}_mv"] = float(
-            np.interp(falls[0] + GATE_DELAY, time, np.abs(offset))) * 1e3
+    figures["gate_vrep_mv"] = [float(np.interp(falls[0] + GATE_DELAY, time, np.abs(offset))) * 1e3
+                               for offset in gates]
     za = transimpedance(time, vod, SIGNAL_START)
     zb = -transimpedance(time, vod, SIGNAL_START + BURST)
     figures["zt_kohm"] = [abs(za) / 1e3, abs(zb) / 1e3]

@@ -12,7 +12,7 @@ def trim_run(folder, name, untrimmed, codes, trimmed):
     run.mkdir(parents=True)
     lines = [f"zt_test_a_kohm = {untrimmed[0]}", f"code_a = {codes[0]}",
              f"zt_test_b_kohm = {untrimmed[1]}", f"code_b = {codes[1]}",
-             "test_settle_us = 0.56", "gate_vrep_a_mv = 1.2", "gate_vrep_b_mv = 1.3",
+             "test_settle_us = 0.56", "gate_vrep_mv = 1.2", "gate_vrep_mv = 1.3",
              f"zt_kohm = {trimmed[0]}", f"zt_kohm = {trimmed[1]}", "cmrr_db = 90"]
     (run / "command.log").write_text("ngspice noise\n" + "\n".join(lines) + "\n")
 

@@ -52,6 +52,14 @@ def test_nominal_half_keeps_the_start_code():
     assert trim.pick_code(200e3 * 60 / 60) == 8
 
 
+def test_headroom_to_the_nearer_end_in_both_orders():
+    assert [trim.headroom(code) for code in (1, 14)] == [1, 1]
+    assert [trim.headroom(code) for code in (14, 1)] == [1, 1]
+    assert [trim.headroom(code) for code in (0, 15, 8, 3)] == [0, 0, 7, 3]
+    with pytest.raises(trim.TrimError):
+        trim.headroom(16)
+
+
 def test_garbled_readings_fail():
     with pytest.raises(TrimError):
         trim.half_transimpedance(float("nan"), 0.1, 1)

@@ -75,7 +75,7 @@ module onarx_sequencer_tb;
   task automatic fail(input string what);
     failures++;
     case_failures++;
-    if (failures <= 20) $display("FAIL %s at %0t ns: %s", case_name, $realtime, what);
+    if (failures <= 20) $display("FAIL %s at %0.1f ns: %s", case_name, $realtime, what);
   endtask
 
   // ---------------------------------------------------------------- reference model
