@@ -63,9 +63,11 @@ seq:
 	$(PYTHON) -m onarx.seq
 
 # every configuration in signoff/, whole
+BLOCK_CONFIGS = $(foreach block,$(DRAWN),signoff/$(block).toml)
 signoff:
-	status=0; signoff run signoff/tia_half.toml || status=1; \
-	signoff run $(CONFIG) || status=1; exit $$status
+	status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=tt
 BENCH  ?= ac

@@ -42,6 +42,9 @@ def noise(folder):
                "in_rms_na": measure.integrated_noise(freq, density, 1e3, 2e6) * 1e9}
     for node in ("vref", "vref_dcr"):
         freq, (density,) = measure.read_wrdata(folder / f"{node}_noise.txt", 1)
+        # ngspice gives a probe on a node that does not exist zero noise
+        if not np.any(density):
+            raise MeasurementError(f"{node} reads no noise at all, so its probe names no node")
         figures[f"{node}_noise_uv"] = measure.integrated_noise(freq, density, 1e3, 2e6) * 1e6
     return figures
 
