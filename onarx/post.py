@@ -52,24 +52,35 @@ def input_loop_margin(path):
     return measure.phase_margin(freq, loop)
 
 
+def probe_loop_margin(folder, name):
+    """Phase margin of a loop opened by a series voltage probe and a current
+    probe, from dcrv_NAME.txt (V(x), V(y)) and dcri_NAME.txt (the probe's
+    current), both as real and imaginary parts.
+    """
+    freq, (vx_re, vx_im, vy_re, vy_im) = measure.read_wrdata(folder / f"dcrv_{name}.txt", 4)
+    freq_i, (i_re, i_im) = measure.read_wrdata(folder / f"dcri_{name}.txt", 2)
+    if not np.array_equal(freq, freq_i):
+        raise MeasurementError(f"probe runs of {name} are not on one sweep")
+    loop = measure.tian_loop_gain(vx_re + 1j * vx_im, vy_re + 1j * vy_im, i_re + 1j * i_im)
+    return measure.phase_margin(freq, loop)
+
+
 def stab(folder):
     figures = {"tia_pm_deg": [], "dcr_pm_deg": []}
     for half in ("a", "b"):
         for code in (0, 15):
             name = f"{half}{code}"
             figures["tia_pm_deg"].append(input_loop_margin(folder / f"tia_{name}.txt"))
-            freq, (vx_re, vx_im, vy_re, vy_im) = measure.read_wrdata(folder / f"dcrv_{name}.txt", 4)
-            freq_i, (i_re, i_im) = measure.read_wrdata(folder / f"dcri_{name}.txt", 2)
-            if not np.array_equal(freq, freq_i):
-                raise MeasurementError(f"probe runs of {name} are not on one sweep")
-            loop = measure.tian_loop_gain(vx_re + 1j * vx_im, vy_re + 1j * vy_im,
-                                          i_re + 1j * i_im)
-            figures["dcr_pm_deg"].append(measure.phase_margin(freq, loop))
+            figures["dcr_pm_deg"].append(probe_loop_margin(folder, name))
     return figures
 
 
 def tia(folder):
     return {"pm_deg": [input_loop_margin(folder / f"tia_{code}.txt") for code in (0, 15)]}
+
+
+def restore_loop(folder):
+    return {"pm_deg": [probe_loop_margin(folder, str(code)) for code in (0, 15)]}
 
 
 def ambient(folder):
@@ -109,8 +120,8 @@ def dac(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "noise": noise, "stab": stab, "tia": tia, "ambient": ambient,
-           "power": power, "func": func, "dac": dac}
+BENCHES = {"ac": ac, "noise": noise, "stab": stab, "tia": tia, "restore_loop": restore_loop,
+           "ambient": ambient, "power": power, "func": func, "dac": dac}
 
 
 def main(argv=None):
