@@ -112,7 +112,7 @@ def column(x, length, index):
     return x + 0.15 + index * (length + 0.38)
 
 
-def dummy(name, x, y, length, width, riser=True):
+def dummy(name, x, y, length, width):
     """One-finger end dummy with gate, source and drain tied by metal 1.
     Returns the point where its net is taken off."""
     gate, _ = mos(name, x, y, length, 1, width, [], {})
@@ -167,7 +167,7 @@ wire(3, 1.0, (X_VSS, 0.5), (X_VSS, CAP_Y - 1.6))
 pin(3, "vdd", X_VDD - 0.5, 0.0, X_VDD + 0.5, 1.0)
 pin(3, "vss", X_VSS - 0.5, 0.0, X_VSS + 0.5, 1.0)
 
-# vss along the bottom tap row, risers at both dummy columns
+# vss along the bottom tap row
 wire(2, 1.0, (X_VSS, 4.0), (104.0, 4.0))
 stack(X_VSS, 4.0, 2, 3)
 for x in range(8, 104, 6):
@@ -335,14 +335,11 @@ for row in range(2):
         place("cmim_unit", CAP_X + 0.6 + col * CAP_PITCH, CAP_Y + 0.6 + row * CAP_PITCH)
 span = 2 * CAP_PITCH - 0.6
 metal(5, CAP_X, CAP_Y, CAP_X + span, CAP_Y + span)
-middle = CAP_PITCH - 0.6 + 0.6 / 2
-for offset in (UNIT / 2,):
-    for row in range(2):
-        y = CAP_Y + 0.6 + row * CAP_PITCH + offset
-        wire(6, 4.0, (CAP_X + 0.6 + UNIT - 1.0, y), (CAP_X + 0.6 + CAP_PITCH + 1.0, y))
-    for col in range(2):
-        x = CAP_X + 0.6 + col * CAP_PITCH + offset
-        wire(6, 4.0, (x, CAP_Y + 0.6 + UNIT - 1.0), (x, CAP_Y + 0.6 + CAP_PITCH + 1.0))
+for index in range(2):
+    x = CAP_X + 0.6 + index * CAP_PITCH + UNIT / 2
+    y = CAP_Y + 0.6 + index * CAP_PITCH + UNIT / 2
+    wire(6, 4.0, (CAP_X + 0.6 + UNIT - 1.0, y), (CAP_X + 0.6 + CAP_PITCH + 1.0, y))
+    wire(6, 4.0, (x, CAP_Y + 0.6 + UNIT - 1.0), (x, CAP_Y + 0.6 + CAP_PITCH + 1.0))
 
 # gate: a TopMetal1 tab below the array, down to the switches
 tab_y = CAP_Y - 1.6

@@ -12,7 +12,6 @@ DEVICES = [
     ("nmos_end",     "nmosHV", dict(w="2u",    l="8u", ng="1")),    # mirror end dummy
     ("nmos_switch",  "nmosHV", dict(w="1u",    l="1u", ng="1")),    # xm9 and xm11
     ("cmim_unit",    "cmim",   dict(w="57.7u", l="57.7u")),         # a quarter of C_int
-    ("ntap",         "ntap1",  dict(w="1u",    l="4u")),            # 1 um across for NBL.a
-    ("ntap_row",     "ntap1",  dict(w="100u",  l="1u")),
+    ("ntap_row",     "ntap1",  dict(w="100u",  l="1u")),            # 1 um across for NBL.a
     ("ptap_row",     "ptap1",  dict(w="100u",  l="1u")),
 ]
