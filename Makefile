@@ -65,6 +65,7 @@ seq:
 # every configuration in signoff/, whole
 signoff:
 	status=0; signoff run signoff/tia_half.toml || status=1; \
+	signoff run signoff/dcr_integrator.toml || status=1; \
 	signoff run $(CONFIG) || status=1; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=tt
