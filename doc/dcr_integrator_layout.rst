@@ -23,7 +23,7 @@ from the lower left corner of the drawing.
 Region                  Extent (x, y)             Contents
 ======================  ========================  ================================================================================
 NMOS mirrors            4 to 104, 3.5 to 25       xm3 with xm5 and xm4 with xm8, two rows each, substrate taps below and above
-park switches           100 to 102, 6 to 40       xm9 and xm11 on the substrate, xm10 in the well
+park switches           104 to 106, 6 to 40       xm9 and xm11 on the substrate, xm10 in the well
 bias row                4 to 97, 28.5 to 34       xmt and xmb in one 11-finger device, well tap below
 input pair              6 to 40, 37 to 46         xm1 and xm2 as ABBA units with a dummy at each end
 PMOS mirror             48 to 85, 37 to 46        xm6 and xm7 sharing their source, a dummy at each end
@@ -68,10 +68,10 @@ vss        2.9         1 um wide, end of the left rail
 sense      14.04       gates of the xm1 units
 ref        22.5        gates of the xm2 units
 ibias      35.0        bias row diode
-vrep       97.5        xm11
-parkb      100.84      gate of xm9
-park       103.5       gates of xm10 and xm11
-gate       106.0       switches and C_int top plates
+vrep       97.0        xm11
+parkb      104.84      gate of xm9
+park       111.0       gates of xm10 and xm11
+gate       118.0       switches and C_int top plates
 =========  ==========  ==================================
 
 4 Results
@@ -102,8 +102,8 @@ Figure                                   Value
 DRC (kit KLayout deck)                   0 errors
 LVS                                      match, 17 devices
 dcr_integrator.area_um2                  20294
-dcr_integrator.wiring_fF                 299
-wiring capacitance on gate               45 fF
+dcr_integrator.wiring_fF                 302
+wiring capacitance on gate               46 fF
 =======================================  ============
 
 The planted fault tests/faults/integrator_inputs.patch swaps the pair's

@@ -131,7 +131,7 @@ BIAS_X, BIAS_Y = 4.0, 31.0
 PMOS_Y = 37.0
 PAIR_X = [6.0, 11.7, 17.4, 23.1, 28.8, 34.5]
 PMOS_MIRROR_X = [48.0, 57.68, 75.74]
-SWITCH_X = 100.0
+SWITCH_X = 104.0
 CAP_X, CAP_Y, CAP_PITCH = 2.0, 51.0, 59.5
 
 # metal-3 risers
@@ -139,14 +139,14 @@ X_VDD, X_VSS = 1.1, 2.9
 X_TAIL, X_DS, X_DR = 4.15, 20.0, 25.0
 X_SENSE, X_REF, X_IBIAS = 14.04, 22.5, 35.0
 X_UP, X_OTA = 92.0, 94.0
-X_VREP, X_PARKB, X_PARK, X_GATE = 97.5, 100.84, 103.5, 106.0
+X_VREP, X_PARKB, X_PARK, X_GATE = 97.0, 104.84, 111.0, 118.0
 
 # ---------------------------------------------------------------- wells, oxide, taps
 # layer   x0       y0       x1       y1
 BOXES = [
     (NWELL,   3.00,   27.50,  113.00,   49.20),   # every PMOS, vdd
     (TGO,     2.80,   27.30,  113.20,   49.40),
-    (TGO,     3.60,    5.30,  103.00,   22.80),   # every NMOS
+    (TGO,     3.60,    5.30,  107.00,   22.80),   # every NMOS
 ]
 for layer, x0, y0, x1, y1 in BOXES:
     rect(layer, x0, y0, x1, y1)
