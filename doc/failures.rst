@@ -418,3 +418,40 @@ library writes and reads a fixed file in /tmp (bondpad_code_pre.py), so
 one build stopped with FileNotFoundError and the fault counted as no
 catch. The gds target now runs the PCell script under a lock, so the
 builds take turns, as the kit's PCells must run one at a time.
+
+33. A short-channel bias reference two units small
+--------------------------------------------------
+
+The first shrunk bias mirror fed the plain outputs from a reference of two
+2 um by 2 um units. In six mismatch samples at tt the outputs moved
+together by up to 5.9 %, because the reference's own threshold mismatch
+reached every output at once. Units of 4 um by 4 um, a reference of four
+units and 0.1 V of rppd degeneration in every branch bring the common
+error within 1.7 % in the same samples (block testbench,
+``python3 -m onarx.bench benches/blocks/bias_mirror_tb.sp --seed N``).
+
+34. The startup bench lost its current readings
+-----------------------------------------------
+
+The startup bench reads every bias current as the voltage across its
+degeneration resistor. The first short-channel outputs had no resistor,
+so the nodes that the bench reads were gone and the run ended with
+'RHS invalid' errors. The 0.1 V degeneration of note 33 gives each output
+its node again, under the names that the bench reads.
+
+35. A noise probe on a node that does not exist read zero
+---------------------------------------------------------
+
+The noise bench's run on vref first named xdut.xcore.vref, but the top
+level ties that pin to its own net xdut.vref. ngspice ran the analysis
+and gave zero noise rather than an error. The probe now names xdut.vref,
+and the noise bench refuses a reference density that is zero at every
+frequency.
+
+36. A fourth noise analysis stopped ngspice
+-------------------------------------------
+
+With the two reference runs placed after the three existing .noise runs,
+the fourth analysis of the session stopped ngspice with an internal error
+(incomplete CKTunsetup). With the reference runs ahead of the others all
+five analyses run. The cause inside ngspice was not found.
