@@ -72,6 +72,17 @@ def tia(folder):
     return {"pm_deg": [input_loop_margin(folder / f"tia_{code}.txt") for code in (0, 15)]}
 
 
+def outstage(folder):
+    """Ad at 100 kHz, signed, and the -3 dB point of Vod against it."""
+    freq, (vod_re, vod_im, vid_re, vid_im) = measure.read_wrdata(folder / "outstage.txt", 4)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = (vod_re + 1j * vod_im) / (vid_re + 1j * vid_im)
+    band = measure.passband(freq, np.abs(gain), SIGNAL_HZ)
+    nearest = int(np.argmin(np.abs(np.log(freq / SIGNAL_HZ))))
+    sign = 1.0 if gain[nearest].real >= 0 else -1.0
+    return {"ad": sign * band["reference"], "pole_mhz": band["upper_hz"] / 1e6}
+
+
 def ambient(folder):
     amplitudes = []
     for name in ("ambient_0.txt", "ambient_20.txt"):
@@ -109,8 +120,8 @@ def dac(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "noise": noise, "stab": stab, "tia": tia, "ambient": ambient,
-           "power": power, "func": func, "dac": dac}
+BENCHES = {"ac": ac, "noise": noise, "stab": stab, "tia": tia, "outstage": outstage,
+           "ambient": ambient, "power": power, "func": func, "dac": dac}
 
 
 def main(argv=None):
