@@ -102,7 +102,7 @@ def snap(value):
 RES_Y, TAIL_Y, PAIR_Y = 7.0, 23.5, 57.0
 HEIGHT = PAIR_Y + 24.0
 
-# ================================================================ input pair
+# ---------------------------------------------------------------- input pair
 # xmina as two 20-finger halves either side of xminb (A BB A), each in a well
 # of its own source with a dummy finger at each end, so both devices share a
 # centroid on the centre line.
@@ -111,61 +111,42 @@ PAIR_DRAIN, PAIR_SOURCE = 2.0, 6.0
 DUMMY_WIDTH, UNIT_GAP = 1.08, 0.30
 
 
-def pair_well(x, net, drain, fingers, cell, taps):
-    """One pair well from its left edge: taps, dummy, unit, dummy.
-    Returns the unit's gate strap, its drain columns and the well's right edge."""
-    cursor = x + 0.7
-    tap_xs = []
-    if "left" in taps:
-        place("outstage_ntap_pair", cursor, PAIR_Y)
-        tap_xs.append(cursor + 0.5)
-        cursor += 2.5
-    else:
-        cursor -= 0.08
+def pair_well(x, net, drain, fingers, cell):
+    """One pair well from its left edge: tap, dummy, device, dummy, tap.
+    Returns the device's gate strap and the well's right edge."""
+    left_tap = x + 0.7
+    left_dummy = left_tap + 2.5
+    unit = left_dummy + DUMMY_WIDTH + UNIT_GAP
+    right_dummy = unit + fingers * PAIR_PITCH + 0.30 + UNIT_GAP
+    right_tap = right_dummy + DUMMY_WIDTH + 1.5
 
-    left_dummy = cursor
     gate, dummy_columns = mos("outstage_pair_dummy", left_dummy, PAIR_Y, 0.4, 1, 20.0,
                               [net, net], {net: PAIR_SOURCE})
     bridge(dummy_columns[0], PAIR_Y + 20.0, gate)
-
-    unit = left_dummy + DUMMY_WIDTH + UNIT_GAP
     columns = [net if k % 2 == 0 else drain for k in range(fingers + 1)]
-    unit_gate, unit_columns = mos(cell, unit, PAIR_Y, 0.4, fingers, 20.0, columns,
-                                  {net: PAIR_SOURCE, drain: PAIR_DRAIN})
-
-    right_dummy = unit + fingers * PAIR_PITCH + 0.30 + UNIT_GAP
+    unit_gate, _ = mos(cell, unit, PAIR_Y, 0.4, fingers, 20.0, columns,
+                       {net: PAIR_SOURCE, drain: PAIR_DRAIN})
     gate, dummy_columns = mos("outstage_pair_dummy", right_dummy, PAIR_Y, 0.4, 1, 20.0,
                               [net, net], {net: PAIR_SOURCE})
     bridge(dummy_columns[1], PAIR_Y + 20.0, gate)
-    cursor = right_dummy + DUMMY_WIDTH
 
-    if "right" in taps:
-        cursor += 1.5
-        place("outstage_ntap_pair", cursor, PAIR_Y)
-        tap_xs.append(cursor + 0.5)
-        cursor += 1.0 + 0.7
-    else:
-        cursor += 0.62
-
-    # source strap across taps, dummies and unit
-    for tap in tap_xs:
-        stack(tap, PAIR_Y + PAIR_SOURCE, 1, 2)
-    ends = tap_xs + [left_dummy + 0.15, right_dummy + 0.93]
-    wire(2, 0.4, (min(ends), PAIR_Y + PAIR_SOURCE), (max(ends), PAIR_Y + PAIR_SOURCE))
-
-    drains = [column for column, owner in zip(unit_columns, columns) if owner == drain]
-    return unit_gate, drains, cursor
+    # taps, and the source strap across taps, dummies and device
+    for tap in (left_tap, right_tap):
+        place("outstage_ntap_pair", tap, PAIR_Y)
+        stack(tap + 0.5, PAIR_Y + PAIR_SOURCE, 1, 2)
+    wire(2, 0.4, (left_tap + 0.5, PAIR_Y + PAIR_SOURCE), (right_tap + 0.5, PAIR_Y + PAIR_SOURCE))
+    return unit_gate, right_tap + 1.0 + 0.7
 
 
 WELL_GAP = 1.9
 X0 = 1.0
-gate_al, drains_al, right = pair_well(X0, "sa", "outp", 20, "outstage_pair_a", ("left", "right"))
+gate_al, right = pair_well(X0, "sa", "outp", 20, "outstage_pair_a")
 well_al = (X0, right)
 XB = right + WELL_GAP
-gate_b, drains_b, right = pair_well(XB, "sb", "outn", 40, "outstage_pair_b", ("left", "right"))
+gate_b, right = pair_well(XB, "sb", "outn", 40, "outstage_pair_b")
 well_b = (XB, right)
 XA2 = right + WELL_GAP
-gate_ar, drains_ar, right = pair_well(XA2, "sa", "outp", 20, "outstage_pair_a", ("left", "right"))
+gate_ar, right = pair_well(XA2, "sa", "outp", 20, "outstage_pair_a")
 well_ar = (XA2, right)
 PAIR_RIGHT = right
 
@@ -175,7 +156,7 @@ rect(TGO, X0 - 0.4, PAIR_Y - 1.2, PAIR_RIGHT + 0.4, PAIR_Y + 21.6)
 
 CENTRE = snap((X0 + PAIR_RIGHT) / 2)
 
-# ================================================================ tail sources
+# ---------------------------------------------------------------- tail sources
 # One 22-finger device whose drain columns are shared out A B B A A bias B B
 # A B A: both tails have their centroid on the bias column, at the centre
 # line, with a dummy finger on vdd at each end.
@@ -214,7 +195,7 @@ for y in TAP_ROWS:
 rect(NWELL, tail_taps[0] - 0.7, TAP_ROWS[0] - 0.7, tail_taps[1] + 1.7, TAP_ROWS[1] + 1.7)
 rect(TGO, tail_taps[0] - 1.1, TAP_ROWS[0] - 1.1, tail_taps[1] + 2.1, TAP_ROWS[1] + 2.1)
 
-# ================================================================ resistors
+# ---------------------------------------------------------------- resistors
 # RL a, RL b and 2Rs are chains of one rppd strip, interleaved in one row so
 # that each has its centroid on the centre line, with a dummy strip on vss at
 # each end. Strip p of the row holds the net ORDER[p].
@@ -265,7 +246,7 @@ while x < rail_right - 0.4:
     x += 3.0
 pin(2, "vss", CENTRE - 0.5, 0.0, CENTRE + 0.5, 1.0)
 
-# ================================================================ sources
+# ---------------------------------------------------------------- sources
 # sa joins both halves of xmina, the tail's sa columns and the 2Rs end at the
 # bottom of strip 2. sb joins xminb, the tail's sb columns and the 2Rs end at
 # the top of strip 20. Both run on metal 3 into the tail's metal-2 straps.
@@ -293,7 +274,7 @@ for drops, height in ((sa_drops, TAIL_SA), (sb_drops, TAIL_SB)):
         wire(3, 0.4, (x, PAIR_Y + PAIR_SOURCE), (x, TAIL_Y + height))
         stack(x, TAIL_Y + height, 2, 3)
 
-# ================================================================ outputs
+# ---------------------------------------------------------------- outputs
 # outp runs down on metal 4 from the left pair half over the first strip of
 # RL a to the bottom edge, and outn from the middle device over the last
 # strip of RL b.
@@ -314,7 +295,7 @@ wire(4, 0.4, (CENTRE, OUTN_LINE), (outn_x, OUTN_LINE), (outn_x, 0.2))
 stack(outn_x, BOTTOM_HEAD, 1, 4)
 pin(4, "outn", outn_x - 0.2, 0.0, outn_x + 0.2, 1.0)
 
-# ================================================================ inputs
+# ---------------------------------------------------------------- inputs
 # ina joins the two halves of xmina on metal 3 above the pair, inb leaves the
 # middle device on metal 4 and turns right, so ina is at the top left and
 # inb at the top right.
@@ -333,7 +314,7 @@ wire(4, 0.4, (gate_xs["b"], gate_b[2]), (gate_xs["b"], INB_LINE), (gate_xs["ar"]
      (gate_xs["ar"], HEIGHT - 0.2))
 pin(4, "inb", gate_xs["ar"] - 0.2, HEIGHT - 1.0, gate_xs["ar"] + 0.2, HEIGHT)
 
-# ================================================================ bias and supply
+# ---------------------------------------------------------------- bias and supply
 # ibias and vdd leave on metal 2 at the left edge.
 stack(tail_gate[0] + 0.8, tail_gate[2], 1, 2)
 wire(2, 0.4, (tail_gate[0] + 0.8, tail_gate[2]), (0.2, tail_gate[2]))
