@@ -174,30 +174,49 @@ def device_areas_um2(circuit):
     return areas
 
 
-def area_table(drawn_um2):
-    """Area of each block: its device terms times the drawn half's ratio."""
-    terms = {cell: device_areas_um2(ROOT / "circuits" / f"{cell}.sp") for cell in INSTANCES}
-    ratio = drawn_um2 / sum(terms["tia_half"].values())
+# Drawn area of each device term, wiring and spacing included, until the
+# block is drawn. Chosen from the drawn integrator and output stage, which
+# these factors put 13 % high; the drawn half is laid out with room to spare
+# and measures 1.75 times its estimate.
+CLASS_FACTORS = {"capacitor": 1.2, "resistor": 2.0, "transistor": 4.0}
+
+
+def estimate_um2(terms):
+    return sum(CLASS_FACTORS[kind] * value for kind, value in terms.items())
+
+
+def area_table(drawn):
+    """Area of each block: measured where drawn, else its device terms by class."""
     rows, total = [], 0.0
     for cell, count in INSTANCES.items():
-        parts = terms[cell]
-        each = drawn_um2 if cell == "tia_half" else ratio * sum(parts.values())
+        terms = device_areas_um2(ROOT / "circuits" / f"{cell}.sp")
+        estimate = estimate_um2(terms)
+        each = drawn.get(cell, estimate)
         total += each * count
-        rows.append([cell, str(count), f"{parts['capacitor']:.0f}", f"{parts['resistor']:.0f}",
-                     f"{parts['transistor']:.0f}", f"{each:.0f}",
-                     "drawn and extracted" if cell == "tia_half" else "estimate"])
-    rows.append(["front end", "", "", "", "", f"{total:.0f}",
-                 f"estimate, device terms x {ratio:.2f}"])
+        rows.append([cell, str(count), f"{terms['capacitor']:.0f}", f"{terms['resistor']:.0f}",
+                     f"{terms['transistor']:.0f}", f"{estimate:.0f}", f"{each:.0f}",
+                     "drawn and extracted" if cell in drawn else "estimate"])
+    basis = "measured" if len(drawn) == len(INSTANCES) else \
+        f"{len(drawn)} of {len(INSTANCES)} blocks measured, the rest estimated"
+    rows.append(["front end", "", "", "", "", "", f"{total:.0f}", basis])
+    factors = ", ".join(f"{kind} x {factor:g}" for kind, factor in CLASS_FACTORS.items())
     return rst_table(["Block", "Instances", "Capacitors (um2)", "Resistors (um2)",
-                      "Transistors W x L (um2)", "Area each (um2)", "Basis"], rows)
+                      "Transistors W x L (um2)", f"Estimate ({factors}) (um2)", "Area each (um2)",
+                      "Basis"], rows)
 
 
-def drawn_area(spec_folder):
-    report = spec_folder.parent.parent / "tia_half" / "report.json"
-    try:
-        return float(json.loads(report.read_text())["figures"]["tia_half.area_um2"])
-    except (OSError, KeyError, ValueError) as error:
-        raise ResultsError(f"{report}: no tia_half.area_um2 ({error})") from None
+def drawn_areas(spec_folder):
+    """CELL.area_um2 of every block with a configuration of its own in signoff/."""
+    found = {}
+    for cell in INSTANCES:
+        if not (ROOT / "signoff" / f"{cell}.toml").is_file():
+            continue
+        report = spec_folder.parent.parent / cell / "report.json"
+        try:
+            found[cell] = float(json.loads(report.read_text())["figures"][f"{cell}.area_um2"])
+        except (OSError, KeyError, ValueError) as error:
+            raise ResultsError(f"{report}: no {cell}.area_um2 ({error})") from None
+    return found
 
 
 # ---------------------------------------------------------------- flow
@@ -232,7 +251,7 @@ GENERATORS = {
     "characteristics": lambda spec: characteristics(spec, ROOT / "signoff" / "onarx.toml"),
     "trim": trim_table,
     "spread": gain_spread,
-    "area": lambda spec: area_table(drawn_area(spec)),
+    "area": lambda spec: area_table(drawn_areas(spec)),
     "flow": flow_table,
     "model": model_table,
 }

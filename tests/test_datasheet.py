@@ -58,13 +58,27 @@ def test_device_terms_of_a_known_circuit(tmp_path):
     assert areas == pytest.approx({"capacitor": 120.0, "resistor": 20.0, "transistor": 6.0})
 
 
-def test_area_scales_by_the_drawn_half():
-    terms = {cell: sum(datasheet.device_areas_um2(datasheet.ROOT / "circuits" / f"{cell}.sp").values())
+def test_area_measured_where_drawn_and_estimated_by_class_elsewhere():
+    terms = {cell: datasheet.device_areas_um2(datasheet.ROOT / "circuits" / f"{cell}.sp")
              for cell in datasheet.INSTANCES}
-    text = datasheet.area_table(2 * terms["tia_half"])
-    total = sum(2 * terms[cell] * count for cell, count in datasheet.INSTANCES.items())
+    drawn = {"tia_half": 22410.0, "output_stage": 7774.0}
+    text = datasheet.area_table(drawn)
+    total = sum(drawn.get(cell, datasheet.estimate_um2(terms[cell])) * count
+                for cell, count in datasheet.INSTANCES.items())
     assert f"{total:.0f}" in text
-    assert "device terms x 2.00" in text
+    assert "2 of 6 blocks measured" in text
+    caps = terms["dcr_integrator"]["capacitor"]
+    assert datasheet.estimate_um2({"capacitor": caps, "resistor": 0.0, "transistor": 0.0}) == \
+        pytest.approx(1.2 * caps)
+
+
+def test_drawn_area_missing_from_a_report_fails(tmp_path):
+    spec = tmp_path / "onarx" / "spec"
+    spec.mkdir(parents=True)
+    (tmp_path / "tia_half").mkdir()
+    (tmp_path / "tia_half" / "report.json").write_text('{"figures": {}}')
+    with pytest.raises(ResultsError):
+        datasheet.drawn_areas(spec)
 
 
 def test_a_circuit_with_no_sized_device_fails(tmp_path):
