@@ -57,9 +57,11 @@ xls_en  test_en park parkb vddd vdd vss level_shifter
 * ---------------------------------------------------------------- wire loads
 * Estimated from a floorplan with the two halves side by side and the
 * output stage between them, 0.1 fF/um for minimum metal over field.
-* Each estimate stands for a route between blocks, outside the drawn
-* tia_half, whose own wiring ends at its pins on the cell edge, so all of
-* them remain with the extracted half.
+* Each estimate stands for a route between blocks. The drawn tia_half,
+* dcr_integrator and output_stage end their own wiring at pins on their
+* cell edges, and their extraction carries it, so none of these loads
+* lies inside a drawn cell and all of them remain until the core is
+* assembled.
 xw_ina    ina       vss cparasitic c=40f
 xw_inb    inb       vss cparasitic c=40f
 xw_voa    vo_a      vss cparasitic c=30f
