@@ -21,6 +21,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -116,11 +117,24 @@ def run(deck, corner_name, seed=None, out=None, extra_params=()):
 # ============================================================================
 # Trim procedure at a crossing
 # ============================================================================
+def signoff_options(config=ROOT / "signoff" / "onarx.toml"):
+    """The [spice] options of the front end's sign-off configuration."""
+    try:
+        options = tomllib.loads(Path(config).read_text())["spice"]["options"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise CornerError(f"{config}: no [spice] options ({error})") from None
+    if not isinstance(options, str) or not options.strip():
+        raise CornerError(f"{config}: [spice] options must be a string")
+    return options.strip()
+
+
 def run_trim(corner_name, temp, folder, seed=None):
     """The trim command bench with a header and netlist written here."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(corner_name, seed) + "\n")
+    # the simulator options of the sign-off, under which the trim bench runs there
+    (folder / "header.spice").write_text(
+        header(corner_name, seed) + f"\n.option {signoff_options()}\n")
     (folder / "cells.spice").write_text(
         "".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in CELLS))
     env = dict(os.environ,

@@ -148,3 +148,14 @@ def test_tia_loop_figures_of_a_known_loop(tmp_path):
 def test_tia_loop_figures_need_both_files(tmp_path):
     with pytest.raises(bench.measure.MeasurementError):
         bench.tia_loop_figures(tmp_path)
+
+
+def test_crossing_trim_takes_the_signoff_options(tmp_path):
+    config = tmp_path / "front.toml"
+    config.write_text('[spice]\noptions = "reltol=1e-4 rshunt=1e12"\n')
+    assert bench.signoff_options(config) == "reltol=1e-4 rshunt=1e12"
+    config.write_text('[spice]\ninclude = ["models.lib"]\n')
+    with pytest.raises(CornerError):
+        bench.signoff_options(config)
+    with pytest.raises(CornerError):
+        bench.signoff_options(tmp_path / "missing.toml")
