@@ -455,3 +455,14 @@ With the two reference runs placed after the three existing .noise runs,
 the fourth analysis of the session stopped ngspice with an internal error
 (incomplete CKTunsetup). With the reference runs ahead of the others all
 five analyses run. The cause inside ngspice was not found.
+
+37. The crossing trim ran without the sign-off's simulator options
+------------------------------------------------------------------
+
+``make crossings`` writes its own header for the trim procedure, and that
+header left out the options of signoff/onarx.toml (reltol=1e-4 and the
+1 TOhm rshunt of note 16). At slow transistors with bcs passives and
+-40 C, four of eight mismatch samples stopped at the operating point of
+the normal-mode run (singular matrix at an rppd node of the output stage,
+gmin and source stepping failed, then 'timestep too small'). The header
+now carries the sign-off's options, read from the configuration.
