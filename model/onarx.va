@@ -57,25 +57,34 @@ module onarx(ina, inb, outp, outn, vss);
     parameter real cf_b       = -1 from (-inf:inf) exclude -1;
     parameter real cin_b      = 0 from (0:inf);
 
-    // sink, quadratic above its dark point and exponential below
+    // sink, exponential below its dark point, a cubic from there to the lit
+    // point and straight beyond it. A card without c_sink and dv_lit keeps
+    // the quadratic law of the first model, so these two alone have
+    // defaults; the bench checks that its own card sets every parameter.
     parameter real vg_dark_a = 0 from (0:inf);
     parameter real i_dark_a  = 0 from (0:inf);
     parameter real gm_sink_a = 0 from (0:inf);
-    parameter real k_sink_a  = -1 from [0:inf);
+    parameter real k_sink_a  = -1 from (-inf:inf) exclude -1;
+    parameter real c_sink_a  = 0 from (-inf:inf);
+    parameter real dv_lit_a  = 0 from [0:inf);
     parameter real vg_dark_b = 0 from (0:inf);
     parameter real i_dark_b  = 0 from (0:inf);
     parameter real gm_sink_b = 0 from (0:inf);
-    parameter real k_sink_b  = -1 from [0:inf);
+    parameter real k_sink_b  = -1 from (-inf:inf) exclude -1;
+    parameter real c_sink_b  = 0 from (-inf:inf);
+    parameter real dv_lit_b  = 0 from [0:inf);
 
-    // DC-restore integrator and park switch
+    // DC-restore integrator, its output conductance and the park switch
     parameter real vo_dark_a = 0 from (0:inf);
     parameter real gm_int_a  = 0 from (0:inf);
+    parameter real g_out_a   = 0 from (0:inf);
     parameter real c_int_a   = 0 from (0:inf);
     parameter real i_up_a    = 0 from (0:inf);
     parameter real i_down_a  = 0 from (0:inf);
     parameter real g_park_a  = 0 from (0:inf);
     parameter real vo_dark_b = 0 from (0:inf);
     parameter real gm_int_b  = 0 from (0:inf);
+    parameter real g_out_b   = 0 from (0:inf);
     parameter real c_int_b   = 0 from (0:inf);
     parameter real i_up_b    = 0 from (0:inf);
     parameter real i_down_b  = 0 from (0:inf);
@@ -123,13 +132,16 @@ module onarx(ina, inb, outp, outn, vss);
     endfunction
 
     analog function real sink;
-        input dv, i_dark, gm, k;
-        real dv, i_dark, gm, k;
+        input dv, i_dark, gm, k, c, step;
+        real dv, i_dark, gm, k, c, step;
         begin
-            if (dv >= 0)
-                sink = i_dark + gm * dv + k * dv * dv;
-            else
+            if (dv < 0)
                 sink = i_dark * exp(max(gm * dv / i_dark, -80));
+            else if (step > 0 && dv > step)
+                sink = i_dark + step * (gm + step * (k + step * c))
+                       + (gm + step * (2 * k + 3 * c * step)) * (dv - step);
+            else
+                sink = i_dark + dv * (gm + dv * (k + dv * c));
         end
     endfunction
 
@@ -164,13 +176,16 @@ module onarx(ina, inb, outp, outn, vss);
 
         I(vo_a, ina) <+ V(vo_a, ina) / rf_a + cf_a * ddt(V(vo_a, ina));
         I(ina, vss) <+ cin_a * ddt(V(ina, vss));
-        I(ina, vss) <+ sink(V(gate_a, vss) - vg_dark_a, i_dark_a, gm_sink_a, k_sink_a);
+        I(ina, vss) <+ sink(V(gate_a, vss) - vg_dark_a, i_dark_a, gm_sink_a, k_sink_a,
+                            c_sink_a, dv_lit_a);
 
         I(gate_a, vss) <+ c_int_a * ddt(V(gate_a, vss));
         if (test)
             I(gate_a, vss) <+ g_park_a * (V(gate_a, vss) - v_park);
-        else
+        else begin
             I(gate_a, vss) <+ -limit(gm_int_a * (vo_dark_a - V(vo_a, vss)), i_up_a, i_down_a);
+            I(gate_a, vss) <+ g_out_a * (V(gate_a, vss) - v_park);
+        end
 
         // ---------------------------------------------------------------- half B
         I(x1_b, vss) <+ V(x1_b, vss) - clip(a0_b * (vref - V(inb, vss)), v_low_b - vref, v_high_b - vref);
@@ -181,13 +196,16 @@ module onarx(ina, inb, outp, outn, vss);
 
         I(vo_b, inb) <+ V(vo_b, inb) / rf_b + cf_b * ddt(V(vo_b, inb));
         I(inb, vss) <+ cin_b * ddt(V(inb, vss));
-        I(inb, vss) <+ sink(V(gate_b, vss) - vg_dark_b, i_dark_b, gm_sink_b, k_sink_b);
+        I(inb, vss) <+ sink(V(gate_b, vss) - vg_dark_b, i_dark_b, gm_sink_b, k_sink_b,
+                            c_sink_b, dv_lit_b);
 
         I(gate_b, vss) <+ c_int_b * ddt(V(gate_b, vss));
         if (test)
             I(gate_b, vss) <+ g_park_b * (V(gate_b, vss) - v_park);
-        else
+        else begin
             I(gate_b, vss) <+ -limit(gm_int_b * (vo_dark_b - V(vo_b, vss)), i_up_b, i_down_b);
+            I(gate_b, vss) <+ g_out_b * (V(gate_b, vss) - v_park);
+        end
 
         // ---------------------------------------------------------------- test DAC
         if (test && dac_sel == 0)

@@ -146,13 +146,34 @@ def _crossing(x, y, level):
     return float(x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
 
 
-def fit_sink(dark, lit, ambient, vo_dark, rf, vref, span=0.02):
+def _local_slope(x, y, low, high, at, degree=3):
+    """Slope at `at` of a polynomial fitted to the points with low <= x <= high."""
+    inside = (x >= low) & (x <= high)
+    if inside.sum() < degree + 2:
+        raise FitError("too few sweep points to fit the sink's slope")
+    coefficients = np.polyfit(x[inside] - at, y[inside], degree)
+    return float(coefficients[-2])
+
+
+def sink_current(dv, law):
+    """Sink current of the model's law at gate voltage dv above the dark gate."""
+    dv = np.asarray(dv, dtype=float)
+    step, i_lit, gm_lit = law["dv_lit"], law["i_lit"], law["gm_lit"]
+    cubic = law["i_dark"] + dv * (law["gm_sink"] + dv * (law["k_sink"] + dv * law["c_sink"]))
+    below = law["i_dark"] * np.exp(np.maximum(law["gm_sink"] * dv / law["i_dark"], -80))
+    above = i_lit + gm_lit * (dv - step)
+    return np.where(dv < 0, below, np.where(dv <= step, cubic, above))
+
+
+def fit_sink(dark, lit, ambient, vo_dark, rf, vref, span=0.12):
     """Sink law from two DC sweeps of its gate, dark and with `ambient` on the input.
 
     Each sweep is (gate, vo, vin) arrays.  The sink current is the ambient
-    plus the current through Rf.  Returns the dark gate voltage and
-    current, the slope there (over +-span) and the quadratic coefficient
-    that meets the lit point where vo is back at vo_dark.
+    plus the current through Rf.  Returns the dark and lit gate voltages
+    and currents, where vo is back at vo_dark, and the slope at each.
+    Between the two points the law is the cubic that meets both values
+    and both slopes.  The dark slope is fitted on the points above the
+    dark gate only, since the model's law below it is another branch.
     """
     sweeps = []
     for gate, vo, vin in (dark, lit):
@@ -163,31 +184,39 @@ def fit_sink(dark, lit, ambient, vo_dark, rf, vref, span=0.02):
             raise FitError("gate sweep has values that are not finite")
         sweeps.append((gate, vo, vin))
     (gate, vo, vin), (gate_lit, vo_lit, vin_lit) = sweeps
-    vg_dark = _crossing(gate, vo, vo_dark)
-    near = np.abs(gate - vg_dark) <= span
-    if near.sum() < 2:
-        raise FitError("too few sweep points near the dark gate voltage")
+
     current = (vo - vin) / rf
-    gm = float(np.polyfit(gate[near], current[near], 1)[0])
+    vg_dark = _crossing(gate, vo, vo_dark)
     i_dark = float(np.interp(vg_dark, gate, current))
+    gm = _local_slope(gate, current, vg_dark, vg_dark + span, vg_dark)
+
+    current_lit = ambient + (vo_lit - vin_lit) / rf
     vg_lit = _crossing(gate_lit, vo_lit, vo_dark)
-    i_lit = ambient + float(np.interp(vg_lit, gate_lit, (vo_lit - vin_lit) / rf))
+    i_lit = float(np.interp(vg_lit, gate_lit, current_lit))
+    gm_lit = _local_slope(gate_lit, current_lit, vg_lit - span, vg_lit + span, vg_lit)
+
     step = vg_lit - vg_dark
-    if i_dark <= 0 or gm <= 0 or step <= 0:
-        raise FitError(f"sink law unphysical: {i_dark:.3g} A at the dark point, {gm:.3g} S")
-    curvature = (i_lit - i_dark - gm * step) / step ** 2
-    if curvature < 0:
-        raise FitError("sink current grows slower than its dark slope, so it is not quadratic")
+    if i_dark <= 0 or gm <= 0 or gm_lit <= 0 or step <= 0 or i_lit <= i_dark:
+        raise FitError(f"sink law unphysical: {i_dark:.3g} A and {gm:.3g} S at the dark point, "
+                       f"{i_lit:.3g} A and {gm_lit:.3g} S at the lit point")
+    secant = (i_lit - i_dark) / step
+    law = {"vg_dark": vg_dark, "i_dark": i_dark, "gm_sink": gm,
+           "k_sink": float((3 * secant - 2 * gm - gm_lit) / step),
+           "c_sink": float((gm + gm_lit - 2 * secant) / step ** 2),
+           "vg_lit": vg_lit, "dv_lit": step, "i_lit": i_lit, "gm_lit": gm_lit}
+    # the cubic must rise all the way, or the restore loop changes sign on it
+    grid = np.linspace(0, step, 201)
+    slope = gm + grid * (2 * law["k_sink"] + 3 * law["c_sink"] * grid)
+    if np.any(slope <= 0):
+        raise FitError("sink law falls between its dark and lit points")
 
     # saturated ends of the op-amp output: the lit sweep's first point and the
     # dark sweep's last, where the op-amp input must have left vref
-    levels = {}
     for name, (_, v, i), end in (("low", sweeps[1], 0), ("high", sweeps[0], -1)):
         if abs(i[end] - vref) < 0.1:
             raise FitError(f"the {name} end of the gate sweeps does not saturate the op-amp")
-        levels[name] = float(v[end])
-    return {"vg_dark": vg_dark, "i_dark": i_dark, "gm_sink": gm, "k_sink": float(curvature),
-            "vg_lit": vg_lit, "v_low": levels["low"], "v_high": levels["high"]}
+        law[f"v_{name}"] = float(v[end])
+    return law
 
 
 # ---------------------------------------------------------------- integrator

@@ -34,6 +34,13 @@ HALVES = ("a", "b")
 NOMINAL_CODE = 8
 MARGIN_CODES = (0, 15)
 FIT_CODES = (0, 15, NOMINAL_CODE)
+
+# points held against the transistors, none of them a fit code
+CHECK_CODES = (3, 12)
+BAND_CODE = 15
+AMBIENTS = (0.0, 20e-6)
+BAND_SWEEP = "dec 40 10 100meg"
+LOOP_SETTLED = 0.05
 SIGNAL_HZ = 100e3
 PHOTODIODE = 5e-12
 AMBIENT = 20e-6
@@ -54,12 +61,19 @@ SLEW_SETTLE = 20e-6
 HOLD = 1.0
 OPEN = 1e-18
 
-# nets of the core bench that carry a wire load of the top level
-WIRED_NETS = ("ina", "inb", "vo_a", "vo_b", "outp", "outn", "gate_sink_a", "gate_sink_b",
-              "vref", "vref_dcr", "vrep", "ib_tia_a", "ib_tia_b", "ib_dcr_a", "ib_dcr_b",
-              "ib_out", "ib_dac", "ib_dac_cas")
+# nets of the core bench that the top level may load with a wire
+CORE_NETS = ("ina", "inb", "vo_a", "vo_b", "outp", "outn", "gate_sink_a", "gate_sink_b",
+             "gate_a", "gate_b", "vref", "vref_dcr", "vrep", "ib_tia_a", "ib_tia_b", "ib_dcr_a",
+             "ib_dcr_b", "ib_out", "ib_dac", "ib_dac_cas")
 WIRE_LOAD = re.compile(r"^\s*xw_\w+\s+(\S+)\s+vss\s+cparasitic\s+c=(\S+)\s*$", re.IGNORECASE)
+CAPACITANCE = re.compile(r"^[0-9.]+(e[-+]?[0-9]+)?(f|p|n)?$", re.IGNORECASE)
+PARAMETER = re.compile(r"^\s*parameter\s+(?:real|integer)\s+(\w+)", re.MULTILINE)
 LEVEL = re.compile(r"^level (\w+) = (\S+)\s*$")
+
+# ngspice goes on after each of these, with a vector missing, a parameter
+# ignored or an operating point that is a transient one
+FAILURES = ("error", "aborted", "not available", "no such vector", "unrecognized parameter",
+            "source stepping failed", "transient op started")
 
 
 class ModelError(RuntimeError):
@@ -83,8 +97,10 @@ def run_deck(text, folder, name, osdi=()):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     lowered = log.lower()
-    if result.returncode != 0 or "error" in lowered or "aborted" in lowered:
-        raise ModelError(f"ngspice failed on {folder / name}.sp, see {name}.log")
+    trouble = next((text for text in FAILURES if text in lowered), None)
+    if result.returncode != 0 or trouble:
+        why = f"'{trouble}'" if trouble else f"exit {result.returncode}"
+        raise ModelError(f"ngspice failed on {folder / name}.sp ({why}), see {name}.log")
     return log
 
 
@@ -125,17 +141,35 @@ def complex_columns(*vectors):
     return " ".join(f"real({v}) imag({v})" for v in vectors)
 
 
-def wire_loads(netlist_text, nets=WIRED_NETS):
-    """Top-level wire loads on the given nets, as capacitor lines to ground."""
+def top_wire_loads(netlist_text):
+    """Every wire load of the top level, net to capacitance; a garbled load line fails."""
     loads = {}
-    for line in netlist_text.splitlines():
+    for number, line in enumerate(netlist_text.splitlines(), 1):
+        if not line.strip().lower().startswith("xw_"):
+            continue
         match = WIRE_LOAD.match(line)
-        if match:
-            loads[match.group(1)] = match.group(2)
+        if not match or not CAPACITANCE.match(match.group(2)):
+            raise ModelError(f"circuits/onarx.sp:{number}: wire load not understood: {line.strip()}")
+        if match.group(1) in loads:
+            raise ModelError(f"circuits/onarx.sp:{number}: second wire load on {match.group(1)}")
+        loads[match.group(1)] = match.group(2)
+    return loads
+
+
+def wire_loads(netlist_text, nets):
+    """Top-level wire loads on the given nets, as capacitor lines to ground."""
+    loads = top_wire_loads(netlist_text)
     missing = [net for net in nets if net not in loads]
     if missing:
         raise ModelError(f"no wire load for {', '.join(missing)} in circuits/onarx.sp")
     return "\n".join(f"xw_{net} {net} 0 cparasitic c={loads[net]}" for net in nets)
+
+
+def core_wire_loads(netlist_text):
+    """The top level's loads on the core bench's nets; a net drawn with its block has none."""
+    loaded = top_wire_loads(netlist_text)
+    lines = wire_loads(netlist_text, [net for net in CORE_NETS if net in loaded])
+    return lines or "* no wire load of the top level on these nets"
 
 
 # ============================================================================
@@ -165,7 +199,10 @@ chin_{h}  in{h} hin_{h} {OPEN}
 vhin_{h}  hin_{h} 0 dc 0 ac 0
 chout_{h} vo_{h} hout_{h} {OPEN}
 vhout_{h} hout_{h} 0 dc 0 ac 0""")
-    top = (ROOT / "circuits" / "onarx.sp").read_text()
+    try:
+        top = (ROOT / "circuits" / "onarx.sp").read_text()
+    except OSError as error:
+        raise ModelError(f"top level not readable: {error}") from None
     return f"""core: both halves with open-able loops
 .include {header}
 .include {netlist}
@@ -196,7 +233,7 @@ cload_n outn 0 0.5p
 xdac 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd 0 vdd ina inb ib_dac ib_dac_cas vdd 0 test_dac
 
 * ---------------------------------------------------------------- wire loads of the top level
-{wire_loads(top)}
+{core_wire_loads(top)}
 
 .control
 {core_control()}
@@ -373,18 +410,69 @@ xdac code4 code3 code2 code1 code0 codeb4 codeb3 codeb2 codeb1 codeb0
 # ============================================================================
 # Whole front end on transistors, and the model
 # ============================================================================
+def point_tag(code, ambient):
+    return f"_{code}_{round(ambient * 1e6)}ua"
+
+
+def check_points():
+    """(code, ambient, band sweep) of every point held against the transistors."""
+    points = []
+    for ambient in AMBIENTS:
+        points += [(code, ambient, False) for code in CHECK_CODES]
+        points.append((BAND_CODE, ambient, True))
+    return points
+
+
+def point_control(tag, setting, levels, probe_a, probe_b):
+    """One point: its settings, a level check, Zt of each half at 100 kHz, the band sweep."""
+    lines = setting + ["op", echo_levels({f"{name}{tag}": value for name, value in levels.items()})]
+    lines += [f"ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}",
+              f"wrdata zt_a{tag}.txt {complex_columns('v(outp)-v(outn)')}",
+              f"alter {probe_a} = 0",
+              f"alter {probe_b} = 1",
+              f"ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}",
+              f"wrdata zt_b{tag}.txt {complex_columns('v(outp)-v(outn)')}",
+              f"alter {probe_b} = 0",
+              f"alter {probe_a} = 1"]
+    return lines
+
+
 def frontend_deck(header, netlist):
-    """Zt of each half at 100 kHz, dark, code 8, from the dark point of benches/ac.sp."""
-    top = (ROOT / "circuits" / "onarx.sp").read_text()
-    harness = "\n".join((ROOT / "benches" / name).read_text()
-                        for name in ("frontend.inc", "trim_pins.inc", "test_pins.inc"))
-    device = (ROOT / "benches" / "onarx_dut.inc").read_text()
-    return f"""frontend: in-band transimpedance of each half on transistors
+    """Zt of each half at the check points, and the band at the band code, on transistors.
+
+    The run follows benches/ac.sp: the dark point is reached at the band
+    code by a release from test mode, and the lit point by a DC sweep of
+    the ambient from there.  The other codes of each pass are solved from
+    that pass's node sets after alterparam and reset, which keep the run's
+    mismatch draw, and every point's TIA outputs are checked against
+    vref_dcr so that a point off the restore loop's branch fails.
+    """
+    try:
+        top = (ROOT / "circuits" / "onarx.sp").read_text()
+        harness = "\n".join((ROOT / "benches" / name).read_text()
+                            for name in ("frontend.inc", "trim_pins.inc", "test_pins.inc"))
+        device = (ROOT / "benches" / "onarx_dut.inc").read_text()
+    except OSError as error:
+        raise ModelError(f"front end not readable: {error}") from None
+    levels = {f"loop_{h}": f"v(xdut.xcore.vo_{h}) - v(xdut.xcore.vref_dcr)" for h in HALVES}
+    passes = {ambient: [] for ambient in AMBIENTS}
+    for code, ambient, sweep in check_points():
+        tag = point_tag(code, ambient)
+        setting = [f"alterparam code_a={code}", f"alterparam code_b={code}", "reset"]
+        if ambient == 0:
+            setting.append("alter vscale dc=0")
+        lines = point_control(tag, setting, levels, "@isignal_a[acmag]", "@isignal_b[acmag]")
+        if sweep:
+            lines += [f"ac {BAND_SWEEP}", f"wrdata band{tag}.txt {complex_columns('v(outp)-v(outn)')}"]
+        passes[ambient] += lines
+    dark, lit = (passes[ambient] for ambient in AMBIENTS)
+    # the band code comes last in the dark pass, so the ambient sweep runs there
+    return f"""frontend: transimpedance and band of the front end on transistors
 .include {header}
 .include {netlist}
 {top}
-.param code_a={NOMINAL_CODE} code_b={NOMINAL_CODE} dac=0 sel=0 test=0 test_end=1
-.param iamb=0 iamb_a=0 iamb_b=0
+.param code_a={BAND_CODE} code_b={BAND_CODE} dac=0 sel=0 test=0 test_end=1
+.param iamb={AMBIENTS[1]:g} iamb_a={{iamb}} iamb_b={{iamb}}
 {harness}
 isignal_a vdd ina dc 0 ac 1
 isignal_b vdd inb dc 0 ac 0
@@ -402,12 +490,16 @@ shell {sys.executable} {CONTINUATION} frontend.sp release.raw release
 source dark_pass.sp
 quit
 echo dark pass
-ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}
-wrdata zt_a.txt {complex_columns("v(outp)-v(outn)")}
-alter @isignal_a[acmag] = 0
-alter @isignal_b[acmag] = 1
-ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}
-wrdata zt_b.txt {complex_columns("v(outp)-v(outn)")}
+{chr(10).join(dark)}
+* the ambient followed up from the dark point at the band code
+dc vscale 0 1 0.05
+set filetype=ascii
+write continuation.raw all
+shell {sys.executable} {CONTINUATION} frontend.sp continuation.raw
+source pass2.sp
+quit
+echo second pass
+{chr(10).join(lit)}
 .endc
 .end
 """
@@ -419,26 +511,63 @@ def model_card(params):
     return "\n".join(lines)
 
 
-def model_deck(header, params, code_a=NOMINAL_CODE, code_b=NOMINAL_CODE):
-    return f"""model: in-band transimpedance of each half, Verilog-A model
+def model_parameter_names(source=None):
+    """Names of the model's parameters that a card must set (instance codes left out)."""
+    text = Path(source or SOURCE).read_text()
+    names = [match.group(1) for line in text.splitlines()
+             if "type=\"instance\"" not in line
+             for match in [PARAMETER.match(line)] if match]
+    if not names:
+        raise ModelError("the model declares no parameters")
+    return names
+
+
+def check_card(params, source=None):
+    """The bench's own card must set every parameter of the model and nothing else."""
+    names = set(model_parameter_names(source))
+    missing = sorted(names - set(params))
+    extra = sorted(set(params) - names)
+    if missing or extra:
+        raise ModelError(f"model card misses {', '.join(missing) or 'nothing'} "
+                         f"and has unknown {', '.join(extra) or 'nothing'}")
+
+
+def model_deck(header, params, points=None):
+    """The compiled model in the photodiode harness of the ac bench.
+
+    Without points it reads Zt of each half at code 8, dark, into
+    zt_a.txt and zt_b.txt; with points, each point's files carry its tag.
+    """
+    control = []
+    if points is None:
+        control = point_control("", [], {}, "@isignal_a[acmag]", "@isignal_b[acmag]")
+    else:
+        for code, ambient, sweep in points:
+            tag = point_tag(code, ambient)
+            setting = [f"alterparam code={code}", f"alterparam iamb={ambient:g}", "reset"]
+            control += point_control(tag, setting, {}, "@isignal_a[acmag]", "@isignal_b[acmag]")
+            if sweep:
+                control += [f"ac {BAND_SWEEP}",
+                            f"wrdata band{tag}.txt {complex_columns('v(outp)-v(outn)')}"]
+    return f"""model: transimpedance and band of the Verilog-A model
 .include {header}
+.param code={NOMINAL_CODE} iamb=0
 vsupply vdd 0 {{vdd}}
 cpd_a vdd ina {PHOTODIODE:g}
 cpd_b vdd inb {PHOTODIODE:g}
+iamb_a vdd ina dc {{iamb}}
+iamb_b vdd inb dc {{iamb}}
 isignal_a vdd ina dc 0 ac 1
 isignal_b vdd inb dc 0 ac 0
-nfe ina inb outp outn 0 onarx_fit trim_a={code_a} trim_b={code_b} dac_code=0 dac_sel=0 test=0
+nfe ina inb outp outn 0 onarx_fit trim_a={{code}} trim_b={{code}} dac_code=0 dac_sel=0 test=0
 cload_p outp 0 0.5p
 cload_n outn 0 0.5p
+* The restore loop's gain is far too high for gmin or source stepping from
+* zero, so Newton starts with the inputs at vref.
+.nodeset v(ina)={params["vref"]:.6g} v(inb)={params["vref"]:.6g} v(outp)={params["vcm_out"]:.6g} v(outn)={params["vcm_out"]:.6g}
 {model_card(params)}
 .control
-op
-ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}
-wrdata zt_a.txt {complex_columns("v(outp)-v(outn)")}
-alter @isignal_a[acmag] = 0
-alter @isignal_b[acmag] = 1
-ac lin 1 {SIGNAL_HZ:g} {SIGNAL_HZ:g}
-wrdata zt_b.txt {complex_columns("v(outp)-v(outn)")}
+{chr(10).join(control)}
 .endc
 .end
 """
@@ -458,15 +587,35 @@ def compile_model(folder):
     return target
 
 
-def transimpedances(folder):
+def transimpedances(folder, tag=""):
     """Zt of half A and half B from the two single-point AC runs (sign of B turned)."""
     found = {}
     for h, sign in (("a", 1), ("b", -1)):
-        freq, (vod,) = read_complex(Path(folder) / f"zt_{h}.txt", 1)
+        freq, (vod,) = read_complex(Path(folder) / f"zt_{h}{tag}.txt", 1)
         if len(freq) != 1 or not math.isclose(freq[0], SIGNAL_HZ, rel_tol=1e-9):
             raise ModelError(f"zt_{h}.txt must hold the one point at {SIGNAL_HZ:g} Hz")
         found[h] = sign * complex(vod[0])
     return found
+
+
+def band(folder, tag):
+    """Upper and lower -3 dB frequencies (Hz) of Vod from a band sweep, as the ac bench reads them."""
+    freq, (vod,) = read_complex(Path(folder) / f"band{tag}.txt", 1)
+    found = measure.passband(freq, np.abs(vod))
+    if found["lower_hz"] is None:
+        raise measure.MeasurementError(f"band{tag}.txt: no high-pass corner below the reference")
+    return found["upper_hz"], found["lower_hz"]
+
+
+def loop_levels(levels, points=None):
+    """Each TIA output at each point must sit at vref_dcr, where its restore loop holds it."""
+    for code, ambient, _ in points or check_points():
+        tag = point_tag(code, ambient)
+        for h in HALVES:
+            error = levels[f"loop_{h}{tag}"]
+            if abs(error) > LOOP_SETTLED:
+                raise ModelError(f"half {h} at code {code}, {ambient * 1e6:g} uA: TIA output is "
+                                 f"{error * 1e3:.0f} mV from vref_dcr, off the restore loop")
 
 
 # ============================================================================
@@ -526,14 +675,15 @@ def fit_integrator(folder, levels):
         freq, (current, sense) = read_complex(folder / f"gm_{h}.txt", 2)
         gm = float(np.interp(math.log(CONDUCTANCE_HZ), np.log(freq), (-current / sense).real))
         freq, (current, gate) = read_complex(folder / f"gate_{h}.txt", 2)
-        _, c_int = fit.fit_admittance(freq, -current / gate, CONDUCTANCE_HZ, (1.0, 1e3))
-        if gm <= 0 or c_int <= 0:
-            raise FitError(f"half {h}: integrator gm or C_int is not positive")
+        g_out, c_int = fit.fit_admittance(freq, -current / gate, CONDUCTANCE_HZ, (1.0, 1e3))
+        if gm <= 0 or c_int <= 0 or g_out <= 0:
+            raise FitError(f"half {h}: integrator gm, output conductance or C_int is not positive")
         rise = fit.slew_rate(time, gates[h], SLEW_SETTLE, SLEW_SWITCH - 1e-6)
         fall = fit.slew_rate(time, gates[h], SLEW_SWITCH + SLEW_SETTLE, SLEW_END)
         if rise <= 0 or fall >= 0:
             raise FitError(f"half {h}: integrator slews the wrong way ({rise:.3g}, {fall:.3g} V/s)")
-        found[h] = {"gm_int": gm, "c_int": c_int, "i_up": c_int * rise, "i_down": -c_int * fall,
+        found[h] = {"gm_int": gm, "g_out": g_out, "c_int": c_int,
+                    "i_up": c_int * rise, "i_down": -c_int * fall,
                     "v_off": levels[f"i_zero_{h}"] / gm}
     return found
 
@@ -573,8 +723,10 @@ def model_parameters(levels, halves, output, integrator, sink, dac, code=NOMINAL
             f"cf_{h}": at["cf"], f"cin_{h}": at["cin"],
             f"vg_dark_{h}": sink[h]["vg_dark"], f"i_dark_{h}": sink[h]["i_dark"],
             f"gm_sink_{h}": sink[h]["gm_sink"], f"k_sink_{h}": sink[h]["k_sink"],
+            f"c_sink_{h}": sink[h]["c_sink"], f"dv_lit_{h}": sink[h]["dv_lit"],
             f"vo_dark_{h}": levels["vref_dcr"] + integrator[h]["v_off"],
-            f"gm_int_{h}": integrator[h]["gm_int"], f"c_int_{h}": integrator[h]["c_int"],
+            f"gm_int_{h}": integrator[h]["gm_int"], f"g_out_{h}": integrator[h]["g_out"],
+            f"c_int_{h}": integrator[h]["c_int"],
             f"i_up_{h}": integrator[h]["i_up"], f"i_down_{h}": integrator[h]["i_down"],
             f"g_park_{h}": halves[h]["g_park"],
             f"dac_err_{h}": dac[h],
@@ -620,20 +772,43 @@ def run(header, netlist, folder):
     dac = fit_dac(levels)
 
     params = model_parameters(levels, halves, output, integrator, sink, dac)
+    check_card(params)
     (folder / "parameters.json").write_text(json.dumps(params, indent=1) + "\n")
 
+    points = check_points()
     osdi = compile_model(folder / "model")
-    run_deck(model_deck(header, params), folder / "model", "model", osdi=[osdi.resolve()])
-    model = transimpedances(folder / "model")
-
-    run_deck(frontend_deck(header, netlist), folder / "frontend", "frontend")
-    transistor = transimpedances(folder / "frontend")
-
-    figures["zt_err_pct"] = [fit.zt_error_pct(model[h], transistor[h]) for h in HALVES]
+    run_deck(model_deck(header, params, points), folder / "model", "model", osdi=[osdi.resolve()])
+    log = run_deck(frontend_deck(header, netlist), folder / "frontend", "frontend")
+    loop_levels(read_levels(log, [f"loop_{h}{point_tag(code, ambient)}" for code, ambient, _ in points
+                                  for h in HALVES]))
+    figures.update(agreement(folder / "model", folder / "frontend", points))
     figures["tia_pm_deg"] = margins(halves)
-    figures["zt_model_kohm"] = [abs(model[h]) / 1e3 for h in HALVES]
-    figures["zt_transistor_kohm"] = [abs(transistor[h]) / 1e3 for h in HALVES]
     figures.update(parameter_figures(params, halves))
+    return figures
+
+
+def agreement(model_folder, transistor_folder, points):
+    """Model against transistors: Zt at every point, band and high-pass corner at the band code."""
+    figures = {name: [] for name in ("zt_err_pct", "bw_err_pct", "hp_err_pct", "zt_model_kohm",
+                                     "zt_transistor_kohm", "bw_model_mhz", "bw_transistor_mhz",
+                                     "hp_model_khz", "hp_transistor_khz")}
+    for code, ambient, sweep in points:
+        tag = point_tag(code, ambient)
+        if sweep:
+            (bw_model, hp_model), (bw_transistor, hp_transistor) = (
+                band(model_folder, tag), band(transistor_folder, tag))
+            figures["bw_err_pct"].append(abs(bw_model / bw_transistor - 1) * 100)
+            figures["hp_err_pct"].append(abs(hp_model / hp_transistor - 1) * 100)
+            figures["bw_model_mhz"].append(bw_model / 1e6)
+            figures["bw_transistor_mhz"].append(bw_transistor / 1e6)
+            figures["hp_model_khz"].append(hp_model / 1e3)
+            figures["hp_transistor_khz"].append(hp_transistor / 1e3)
+            continue
+        model, transistor = transimpedances(model_folder, tag), transimpedances(transistor_folder, tag)
+        for h in HALVES:
+            figures["zt_err_pct"].append(fit.zt_error_pct(model[h], transistor[h]))
+            figures["zt_model_kohm"].append(abs(model[h]) / 1e3)
+            figures["zt_transistor_kohm"].append(abs(transistor[h]) / 1e3)
     return figures
 
 
@@ -656,7 +831,11 @@ def parameter_figures(params, halves):
     each("cin_pf", "cin", 1e12)
     each("gm_sink_us", "gm_sink", 1e6)
     each("i_dark_ua", "i_dark", 1e6)
+    figures["gm_lit_us"] = [1e6 * (params[f"gm_sink_{h}"] + params[f"dv_lit_{h}"]
+                                   * (2 * params[f"k_sink_{h}"] + 3 * params[f"c_sink_{h}"]
+                                      * params[f"dv_lit_{h}"])) for h in HALVES]
     each("gm_int_ns", "gm_int", 1e9)
+    each("g_out_ps", "g_out", 1e12)
     each("c_int_pf", "c_int", 1e12)
     each("i_up_na", "i_up", 1e9)
     each("i_down_na", "i_down", 1e9)

@@ -120,9 +120,6 @@ def sink_sweep(ambient, vg_dark=0.64, i_dark=1e-6, gm=11e-6, k=12e-6):
     return gate, vo, vin
 
 
-# Listed miss: the fitted gm_sink of this synthetic sweep comes out 5 % high,
-# outside the test's 2 %, and is not yet explained.
-@pytest.mark.xfail(strict=True, reason="listed miss: gm_sink of the synthetic sink law fits 5 % high")
 def test_sink_law_fitted_back():
     vo_dark = VREF + RF * 1e-6
     found = fit.fit_sink(sink_sweep(0.0), sink_sweep(AMBIENT), AMBIENT, vo_dark, RF, VREF)
@@ -230,8 +227,6 @@ def test_wire_loads_read_from_the_top_level():
         model.wire_loads(text, ("ina", "vrep"))
 
 
-# Listed miss: fails against the committed model bench, not yet examined.
-@pytest.mark.xfail(strict=True, reason="listed miss: fails against the committed model bench, not yet examined")
 def test_failed_deck_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.run_deck("broken\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n",
@@ -264,8 +259,6 @@ def simulate_model(folder, params):
     return model.transimpedances(folder)
 
 
-# Listed miss: fails against the committed model bench, not yet examined.
-@pytest.mark.xfail(strict=True, reason="listed miss: fails against the committed model bench, not yet examined")
 def test_model_gain_and_sign(tmp_path):
     # Rf at code 8 is 88 k + 8 x 1.5 k = 100 kOhm, Vod = +2 Rf I for light into either input
     found = simulate_model(tmp_path, nominal_parameters())
