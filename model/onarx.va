@@ -4,11 +4,12 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module onarx(ina, inb, outp, outn, vss);
-    inout ina, inb, outp, outn, vss;
-    electrical ina, inb, outp, outn, vss;
-    electrical vo_a, x1_a, x2_a, gate_a;
-    electrical vo_b, x1_b, x2_b, gate_b;
+// The sink gates are pins so that a deck can give them node sets and read them.
+module onarx(ina, inb, outp, outn, gate_a, gate_b, vss);
+    inout ina, inb, outp, outn, gate_a, gate_b, vss;
+    electrical ina, inb, outp, outn, gate_a, gate_b, vss;
+    electrical vo_a, x1_a, x2_a;
+    electrical vo_b, x1_b, x2_b;
     electrical xo;
 
     // ============================================================================

@@ -41,6 +41,7 @@ BAND_CODE = 15
 AMBIENTS = (0.0, 20e-6)
 BAND_SWEEP = "dec 40 10 100meg"
 LOOP_SETTLED = 0.05
+MODEL_SETTLED = 0.01
 SIGNAL_HZ = 100e3
 PHOTODIODE = 5e-12
 AMBIENT = 20e-6
@@ -539,13 +540,15 @@ def model_deck(header, params, points=None):
     zt_a.txt and zt_b.txt; with points, each point's files carry its tag.
     """
     control = []
+    levels = {f"input_{h}": f"v(in{h}) - {params['vref']:.10g}" for h in HALVES}
+    levels["common"] = f"(v(outp) + v(outn)) / 2 - {params['vcm_out']:.10g}"
     if points is None:
         control = point_control("", [], {}, "@isignal_a[acmag]", "@isignal_b[acmag]")
     else:
         for code, ambient, sweep in points:
             tag = point_tag(code, ambient)
             setting = [f"alterparam code={code}", f"alterparam iamb={ambient:g}", "reset"]
-            control += point_control(tag, setting, {}, "@isignal_a[acmag]", "@isignal_b[acmag]")
+            control += point_control(tag, setting, levels, "@isignal_a[acmag]", "@isignal_b[acmag]")
             if sweep:
                 control += [f"ac {BAND_SWEEP}",
                             f"wrdata band{tag}.txt {complex_columns('v(outp)-v(outn)')}"]
@@ -559,7 +562,7 @@ iamb_a vdd ina dc {{iamb}}
 iamb_b vdd inb dc {{iamb}}
 isignal_a vdd ina dc 0 ac 1
 isignal_b vdd inb dc 0 ac 0
-nfe ina inb outp outn 0 onarx_fit trim_a={{code}} trim_b={{code}} dac_code=0 dac_sel=0 test=0
+nfe ina inb outp outn gate_a gate_b 0 onarx_fit trim_a={{code}} trim_b={{code}} dac_code=0 dac_sel=0 test=0
 cload_p outp 0 0.5p
 cload_n outn 0 0.5p
 * The restore loop's gain is far too high for gmin or source stepping from
@@ -605,6 +608,20 @@ def band(folder, tag):
     if found["lower_hz"] is None:
         raise measure.MeasurementError(f"band{tag}.txt: no high-pass corner below the reference")
     return found["upper_hz"], found["lower_hz"]
+
+
+def model_levels(levels, points):
+    """The model's inputs must sit at vref and its outputs at their common mode at every point.
+
+    Newton has been seen to stop at a point that breaks the model's own
+    equations, with both inputs 0.6 V below vref, so every point is checked.
+    """
+    for code, ambient, _ in points:
+        tag = point_tag(code, ambient)
+        for name in [f"input_{h}" for h in HALVES] + ["common"]:
+            if abs(levels[f"{name}{tag}"]) > MODEL_SETTLED:
+                raise ModelError(f"model at code {code}, {ambient * 1e6:g} uA: {name} is "
+                                 f"{levels[f'{name}{tag}'] * 1e3:.1f} mV from its level")
 
 
 def loop_levels(levels, points=None):
@@ -777,7 +794,9 @@ def run(header, netlist, folder):
 
     points = check_points()
     osdi = compile_model(folder / "model")
-    run_deck(model_deck(header, params, points), folder / "model", "model", osdi=[osdi.resolve()])
+    log = run_deck(model_deck(header, params, points), folder / "model", "model", osdi=[osdi.resolve()])
+    model_levels(read_levels(log, [f"{name}{point_tag(code, ambient)}" for code, ambient, _ in points
+                                   for name in ("input_a", "input_b", "common")]), points)
     log = run_deck(frontend_deck(header, netlist), folder / "frontend", "frontend")
     loop_levels(read_levels(log, [f"loop_{h}{point_tag(code, ambient)}" for code, ambient, _ in points
                                   for h in HALVES]))

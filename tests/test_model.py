@@ -280,3 +280,165 @@ def test_openvaf_failure_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "SOURCE", broken)
     with pytest.raises((model.ModelError, subprocess.SubprocessError)):
         model.compile_model(tmp_path / "out")
+
+
+# ---------------------------------------------------------------- sink law to the lit point
+def cubic_sweep(ambient, vg_dark=0.64, i_dark=1e-6, gm=11e-6, k=18e-6, c=-7e-6):
+    gate = np.arange(0.3, 2.2, 0.005)
+    dv = gate - vg_dark
+    current = np.where(dv >= 0, i_dark + gm * dv + k * dv * dv + c * dv ** 3,
+                       i_dark * np.exp(np.minimum(gm * dv / i_dark, 0)))
+    vo = np.clip(VREF + RF * (current - ambient), LOW, HIGH)
+    vin = vo - RF * (current - ambient)
+    return gate, vo, vin
+
+
+def test_sink_law_meets_the_lit_slope():
+    vo_dark = VREF + RF * 1e-6
+    found = fit.fit_sink(cubic_sweep(0.0), cubic_sweep(AMBIENT), AMBIENT, vo_dark, RF, VREF)
+    # 11 dv + 18 dv^2 - 7 dv^3 = 20 (uA) at dv = 0.92363
+    step = 0.92363
+    assert found["dv_lit"] == pytest.approx(step, abs=1e-4)
+    assert found["i_lit"] == pytest.approx(21e-6, rel=1e-3)
+    assert found["gm_lit"] == pytest.approx((11 + 36 * step - 21 * step ** 2) * 1e-6, rel=1e-3)
+    assert found["k_sink"] == pytest.approx(18e-6, rel=0.01)
+    assert found["c_sink"] == pytest.approx(-7e-6, rel=0.02)
+    dv = np.array([-0.1, 0.0, 0.5, step, step + 0.2])
+    law = fit.sink_current(dv, found)
+    assert law[1] == pytest.approx(1e-6, rel=1e-3)
+    assert law[2] == pytest.approx((1 + 5.5 + 4.5 - 0.875) * 1e-6, rel=2e-3)
+    assert law[4] == pytest.approx(21e-6 + 0.2 * found["gm_lit"], rel=1e-3)
+    assert law[0] < 1e-6
+
+
+
+# ---------------------------------------------------------------- wire loads of the core
+TOP = """xw_ina    ina       vss cparasitic c=40f
+xw_voa    vo_a      vss cparasitic c=30f
+xw_park   park      vss cparasitic c=30f
+"""
+
+
+def test_core_takes_only_the_loads_the_top_level_has():
+    lines = model.core_wire_loads(TOP).splitlines()
+    assert lines == ["xw_ina ina 0 cparasitic c=40f", "xw_vo_a vo_a 0 cparasitic c=30f"]
+    assert model.core_wire_loads("* every block drawn\n").startswith("*")
+
+
+def test_garbled_or_doubled_wire_load_fails():
+    with pytest.raises(model.ModelError):
+        model.core_wire_loads(TOP + "xw_inb inb vss cparasitic 40f\n")
+    with pytest.raises(model.ModelError):
+        model.core_wire_loads(TOP + "xw_inb inb vss cparasitic c=forty\n")
+    with pytest.raises(model.ModelError):
+        model.core_wire_loads(TOP + "xw_ina2 ina vss cparasitic c=10f\n")
+
+
+def test_core_deck_fails_without_the_top_level(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    with pytest.raises(model.ModelError):
+        model.core_deck("header.spice", "cells.spice")
+    with pytest.raises(model.ModelError):
+        model.frontend_deck("header.spice", "cells.spice")
+
+
+# ---------------------------------------------------------------- points, levels and card
+def test_check_points_leave_out_the_fit_codes():
+    points = model.check_points()
+    assert {code for code, _, _ in points} == {3, 12, 15}
+    assert not {code for code, _, sweep in points if not sweep} & set(model.FIT_CODES)
+    assert sorted(ambient for code, ambient, sweep in points if sweep) == [0.0, 20e-6]
+    assert model.point_tag(12, 20e-6) == "_12_20ua"
+
+
+def test_loop_off_its_branch_fails():
+    points = [(3, 0.0, False), (3, 20e-6, False)]
+    levels = {"loop_a_3_0ua": 0.002, "loop_b_3_0ua": -0.003,
+              "loop_a_3_20ua": 0.001, "loop_b_3_20ua": 0.002}
+    model.loop_levels(levels, points)
+    levels["loop_b_3_20ua"] = -1.29
+    with pytest.raises(model.ModelError):
+        model.loop_levels(levels, points)
+
+
+def test_card_must_set_every_parameter():
+    names = model.model_parameter_names()
+    assert "g_out_a" in names and "c_sink_b" in names and "trim_a" not in names
+    card = {name: 1.0 for name in names}
+    model.check_card(card)
+    with pytest.raises(model.ModelError):
+        model.check_card({name: 1.0 for name in names[1:]})
+    with pytest.raises(model.ModelError):
+        model.check_card(dict(card, g_leak_a=1.0))
+
+
+# ---------------------------------------------------------------- band and agreement
+BAND_FREQ = np.logspace(1, 8, 281)
+
+
+def write_band(path, f_low, f_high, gain=200e3):
+    s = 1j * BAND_FREQ
+    vod = gain * (s / (s + f_low)) / (1 + s / f_high)
+    path.write_text("".join(f"{f:.10e} {v.real:.10e} {f:.10e} {v.imag:.10e}\n"
+                            for f, v in zip(BAND_FREQ, vod)))
+
+
+def write_zt(path, value):
+    path.write_text(f"1.0e5 {value.real:.10e} 1.0e5 {value.imag:.10e}\n")
+
+
+def test_band_reads_both_corners(tmp_path):
+    write_band(tmp_path / "band_15_0ua.txt", 2e3, 2.3e6)
+    upper, lower = model.band(tmp_path, "_15_0ua")
+    assert upper == pytest.approx(2.3e6, rel=0.01)
+    assert lower == pytest.approx(2e3, rel=0.01)
+    with pytest.raises(MeasurementError):
+        model.band(tmp_path, "_15_20ua")
+
+
+def test_agreement_in_either_order(tmp_path):
+    points = [(3, 0.0, False), (15, 0.0, True)]
+    for side, scale in (("model", 1.02), ("transistor", 1.0)):
+        folder = tmp_path / side
+        folder.mkdir()
+        write_zt(folder / "zt_a_3_0ua.txt", complex(190e3 * scale, 0))
+        write_zt(folder / "zt_b_3_0ua.txt", complex(-190e3 * (2 - scale), 0))
+        write_band(folder / "band_15_0ua.txt", 2e3 * scale ** 5, 2.3e6 / scale)
+    figures = model.agreement(tmp_path / "model", tmp_path / "transistor", points)
+    assert figures["zt_err_pct"] == pytest.approx([2.0, 2.0], rel=1e-6)
+    assert figures["hp_err_pct"] == pytest.approx([(1.02 ** 5 - 1) * 100], rel=0.02)
+    assert figures["bw_err_pct"] == pytest.approx([(1 / 1.02 - 1) * -100], rel=0.05)
+    swapped = model.agreement(tmp_path / "transistor", tmp_path / "model", points)
+    assert swapped["hp_err_pct"][0] == pytest.approx((1 - 1.02 ** -5) * 100, rel=0.02)
+    assert swapped["bw_err_pct"][0] == pytest.approx(2.0, rel=0.05)
+
+
+# ---------------------------------------------------------------- the model's restore loop
+def test_model_high_pass_follows_the_sink_slope(tmp_path):
+    # f_HP = Rf Gm_sink gm_int / (2 pi C_int), Rf = 88 k + 15 x 1.5 k at code 15,
+    # Gm_sink 11 uS dark and 11 + 2 x 12 x dv_lit uS with 20 uA on the input
+    # an op-amp gain near the fitted one, since 1e6 leaves no operating point at 20 uA
+    params = dict(nominal_parameters(), c_sink_a=0.0, c_sink_b=0.0, a0_a=6000.0, a0_b=6000.0)
+    step = (-11 + math.sqrt(11 ** 2 + 4 * 12 * 20)) / (2 * 12)
+    rf = 88e3 + 15 * 1.5e3
+    # the dark sink current is i_dark at code 15, so its slope there is gm_sink
+    params.update(dv_lit_a=step, dv_lit_b=step, vo_dark_a=1.2 + rf * 1e-6, vo_dark_b=1.2 + rf * 1e-6)
+    osdi = model.compile_model(tmp_path)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.3\n")
+    points = [(15, 0.0, True), (15, 20e-6, True)]
+    model.run_deck(model.model_deck(header, params, points), tmp_path, "model", osdi=[osdi.resolve()])
+    for ambient, gm in ((0.0, 11e-6), (20e-6, (11 + 24 * step) * 1e-6)):
+        _, lower = model.band(tmp_path, model.point_tag(15, ambient))
+        assert lower == pytest.approx(rf * gm * 85e-9 / (2 * math.pi * 20e-12), rel=0.03)
+        zt = model.transimpedances(tmp_path, model.point_tag(15, ambient))
+        assert abs(zt["a"]) == pytest.approx(2 * rf, rel=0.01)
+
+
+def test_model_off_its_equations_fails():
+    points = [(15, 0.0, True)]
+    levels = {"input_a_15_0ua": 1e-5, "input_b_15_0ua": -2e-5, "common_15_0ua": 1e-6}
+    model.model_levels(levels, points)
+    levels["input_b_15_0ua"] = -0.645
+    with pytest.raises(model.ModelError):
+        model.model_levels(levels, points)
