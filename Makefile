@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG  = signoff/onarx.toml
 
-.PHONY: all build gmid gds layout-image flow flow-image plots datasheet stimulus test seq signoff sim crossings acquisition clean
+.PHONY: all build gmid gds layout-image flow flow-image plots datasheet stimulus test seq signoff sim crossings acquisition model-acquisition gain-spread clean
 
 all: build test signoff
 
@@ -80,6 +80,13 @@ crossings:
 # ambient steps on transistors at tt and ss_hot, outside CI
 acquisition:
 	$(PYTHON) -m onarx.acquisition --corner tt --corner ss_hot --out build/acquisition
+
+# the fitted model's records, outside CI, written into doc/model.rst
+model-acquisition:
+	$(PYTHON) -m onarx.model_record acquisition --corner tt --corner ss_hot
+
+gain-spread:
+	$(PYTHON) -m onarx.model_record spread
 
 clean:
 	rm -rf build

@@ -46,17 +46,27 @@ module onarx(ina, inb, outp, outn, gate_a, gate_b, vss);
     parameter real v_low_b  = -1 from [0:inf);
     parameter real v_high_b = 0 from (0:inf);
 
-    // feedback and input, Rf = r_base + each segment left in or its switch
+    // feedback and input, Rf = r_base + each segment left in or its switch.
+    // Cf and Cin are their values at code 8, moved by each unit left in and
+    // each switch turned on; a card without the four steps keeps them fixed.
     parameter real r_base_a   = 0 from (0:inf);
     parameter real r_unit_a   = 0 from (0:inf);
     parameter real r_switch_a = -1 from [0:inf);
     parameter real cf_a       = -1 from (-inf:inf) exclude -1;
     parameter real cin_a      = 0 from (0:inf);
+    parameter real cf_unit_a    = 0 from (-inf:inf);
+    parameter real cf_switch_a  = 0 from (-inf:inf);
+    parameter real cin_unit_a   = 0 from (-inf:inf);
+    parameter real cin_switch_a = 0 from (-inf:inf);
     parameter real r_base_b   = 0 from (0:inf);
     parameter real r_unit_b   = 0 from (0:inf);
     parameter real r_switch_b = -1 from [0:inf);
     parameter real cf_b       = -1 from (-inf:inf) exclude -1;
     parameter real cin_b      = 0 from (0:inf);
+    parameter real cf_unit_b    = 0 from (-inf:inf);
+    parameter real cf_switch_b  = 0 from (-inf:inf);
+    parameter real cin_unit_b   = 0 from (-inf:inf);
+    parameter real cin_switch_b = 0 from (-inf:inf);
 
     // sink, exponential below its dark point, a cubic from there to the lit
     // point and straight beyond it. A card without c_sink and dv_lit keeps
@@ -162,11 +172,30 @@ module onarx(ina, inb, outp, outn, gate_a, gate_b, vss);
         end
     endfunction
 
-    real rf_a, rf_b, vod;
+    // Units left in (the code itself) and switches on, counted from code 8.
+    analog function real segments;
+        input code, at_nominal, unit, switch;
+        integer code;
+        real at_nominal, unit, switch;
+        integer bit, on;
+        begin
+            on = 0;
+            for (bit = 0; bit < 4; bit = bit + 1)
+                if (!((code >> bit) % 2))
+                    on = on + 1;
+            segments = at_nominal + (code - 8) * unit + (on - 3) * switch;
+        end
+    endfunction
+
+    real rf_a, rf_b, cf_code_a, cf_code_b, cin_code_a, cin_code_b, vod;
 
     analog begin
         rf_a = feedback(trim_a, r_base_a, r_unit_a, r_switch_a);
         rf_b = feedback(trim_b, r_base_b, r_unit_b, r_switch_b);
+        cf_code_a = segments(trim_a, cf_a, cf_unit_a, cf_switch_a);
+        cf_code_b = segments(trim_b, cf_b, cf_unit_b, cf_switch_b);
+        cin_code_a = segments(trim_a, cin_a, cin_unit_a, cin_switch_a);
+        cin_code_b = segments(trim_b, cin_b, cin_unit_b, cin_switch_b);
 
         // ---------------------------------------------------------------- half A
         I(x1_a, vss) <+ V(x1_a, vss) - clip(a0_a * (vref - V(ina, vss)), v_low_a - vref, v_high_a - vref);
@@ -175,8 +204,8 @@ module onarx(ina, inb, outp, outn, gate_a, gate_b, vss);
         I(x2_a, vss) <+ ddt(V(x2_a, vss)) / (`M_TWO_PI * p2_a);
         V(vo_a, vss) <+ vref + V(x2_a, vss);
 
-        I(vo_a, ina) <+ V(vo_a, ina) / rf_a + cf_a * ddt(V(vo_a, ina));
-        I(ina, vss) <+ cin_a * ddt(V(ina, vss));
+        I(vo_a, ina) <+ V(vo_a, ina) / rf_a + cf_code_a * ddt(V(vo_a, ina));
+        I(ina, vss) <+ cin_code_a * ddt(V(ina, vss));
         I(ina, vss) <+ sink(V(gate_a, vss) - vg_dark_a, i_dark_a, gm_sink_a, k_sink_a,
                             c_sink_a, dv_lit_a);
 
@@ -195,8 +224,8 @@ module onarx(ina, inb, outp, outn, gate_a, gate_b, vss);
         I(x2_b, vss) <+ ddt(V(x2_b, vss)) / (`M_TWO_PI * p2_b);
         V(vo_b, vss) <+ vref + V(x2_b, vss);
 
-        I(vo_b, inb) <+ V(vo_b, inb) / rf_b + cf_b * ddt(V(vo_b, inb));
-        I(inb, vss) <+ cin_b * ddt(V(inb, vss));
+        I(vo_b, inb) <+ V(vo_b, inb) / rf_b + cf_code_b * ddt(V(vo_b, inb));
+        I(inb, vss) <+ cin_code_b * ddt(V(inb, vss));
         I(inb, vss) <+ sink(V(gate_b, vss) - vg_dark_b, i_dark_b, gm_sink_b, k_sink_b,
                             c_sink_b, dv_lit_b);
 

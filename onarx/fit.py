@@ -135,6 +135,34 @@ def fit_feedback_law(resistance_by_code):
     return float(r_base), float(r_unit), float(r_switch)
 
 
+def fit_code_steps(value_by_code, nominal=8):
+    """Value at the nominal code and its step for each unit left in and each switch on.
+
+    value(code) = at_nominal + (code - nominal) unit + (switches on - those at nominal) switch,
+    fitted by least squares to three or more codes.
+    """
+    if len(value_by_code) < 3:
+        raise FitError("the code steps need values at three codes")
+    def switches(code):
+        return SEGMENT_BITS - bin(code).count("1")
+    rows, values = [], []
+    for code, value in sorted(value_by_code.items()):
+        if not 0 <= code < 1 << SEGMENT_BITS or not math.isfinite(value):
+            raise FitError(f"value {value!r} at code {code} is not usable")
+        rows.append([1.0, code - nominal, switches(code) - switches(nominal)])
+        values.append(value)
+    matrix = np.array(rows)
+    if np.linalg.matrix_rank(matrix) < 3:
+        raise FitError("the codes do not separate units and switches")
+    (at_nominal, unit, switch), *_ = np.linalg.lstsq(matrix, np.array(values), rcond=None)
+    return float(at_nominal), float(unit), float(switch)
+
+
+def code_steps_value(code, at_nominal, unit, switch, nominal=8):
+    on = SEGMENT_BITS - bin(code).count("1")
+    return at_nominal + (code - nominal) * unit + (on - (SEGMENT_BITS - bin(nominal).count("1"))) * switch
+
+
 # ---------------------------------------------------------------- sink
 def _crossing(x, y, level):
     """The one x where y rises through level, interpolated."""

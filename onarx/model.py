@@ -733,11 +733,17 @@ def model_parameters(levels, halves, output, integrator, sink, dac, code=NOMINAL
     for h in HALVES:
         at = halves[h]["codes"][code]
         law = fit.fit_feedback_law({c: halves[h]["codes"][c]["rf"] for c in FIT_CODES})
+        cf, cin = (fit.fit_code_steps({c: halves[h]["codes"][c][name] for c in FIT_CODES}, code)
+                   for name in ("cf", "cin"))
+        for name, steps in (("Cf", cf), ("Cin", cin)):
+            if min(fit.code_steps_value(c, *steps, code) for c in range(16)) <= 0:
+                raise FitError(f"half {h}: {name} of the code steps is not positive at every code")
         params.update({
             f"a0_{h}": at["a0"], f"p1_{h}": at["p1"], f"p2_{h}": at["p2"], f"tz_{h}": at["tz"],
             f"v_low_{h}": sink[h]["v_low"], f"v_high_{h}": sink[h]["v_high"],
             f"r_base_{h}": law[0], f"r_unit_{h}": law[1], f"r_switch_{h}": law[2],
-            f"cf_{h}": at["cf"], f"cin_{h}": at["cin"],
+            f"cf_{h}": cf[0], f"cf_unit_{h}": cf[1], f"cf_switch_{h}": cf[2],
+            f"cin_{h}": cin[0], f"cin_unit_{h}": cin[1], f"cin_switch_{h}": cin[2],
             f"vg_dark_{h}": sink[h]["vg_dark"], f"i_dark_{h}": sink[h]["i_dark"],
             f"gm_sink_{h}": sink[h]["gm_sink"], f"k_sink_{h}": sink[h]["k_sink"],
             f"c_sink_{h}": sink[h]["c_sink"], f"dv_lit_{h}": sink[h]["dv_lit"],
@@ -765,10 +771,9 @@ def margins(halves):
 # ============================================================================
 # The bench
 # ============================================================================
-def run(header, netlist, folder):
+def fit_model(header, netlist, folder):
+    """Every parameter of the model from block runs at the header's corner."""
     folder = Path(folder)
-    figures = {}
-
     log = run_deck(core_deck(header, netlist), folder / "core", "core")
     levels = read_levels(log, ("vref", "vref_dcr", "vrep", "vin_a", "vin_b", "vcm_out"))
     halves, output = fit_core(folder / "core")
@@ -791,6 +796,13 @@ def run(header, netlist, folder):
     params = model_parameters(levels, halves, output, integrator, sink, dac)
     check_card(params)
     (folder / "parameters.json").write_text(json.dumps(params, indent=1) + "\n")
+    return params, halves
+
+
+def run(header, netlist, folder):
+    folder = Path(folder)
+    figures = {}
+    params, halves = fit_model(header, netlist, folder)
 
     points = check_points()
     osdi = compile_model(folder / "model")

@@ -96,6 +96,20 @@ def test_feedback_law_fitted_back():
     assert fit.feedback_resistance(5, *truth) == pytest.approx(88.5e3 + 5 * 1.70e3 + 2 * 37.0)
 
 
+def test_code_steps_fitted_back():
+    # Cin of 1.01 pF at code 8, -2 fF for each unit left in, +134 fF for each switch on
+    truth = (1.01e-12, -2e-15, 134e-15)
+    values = {code: fit.code_steps_value(code, *truth) for code in (0, 15, 8)}
+    assert values[0] == pytest.approx(1.01e-12 + 16e-15 + 134e-15)
+    assert values[15] == pytest.approx(1.01e-12 - 14e-15 - 3 * 134e-15)
+    assert fit.fit_code_steps(values) == pytest.approx(truth, rel=1e-9)
+    assert fit.code_steps_value(3, *truth) == pytest.approx(1.01e-12 + 10e-15 - 134e-15)
+    with pytest.raises(FitError):
+        fit.fit_code_steps({0: 1e-12, 8: 1e-12})
+    with pytest.raises(FitError):
+        fit.fit_code_steps({0: 1e-12, 8: float("nan"), 15: 1e-12})
+
+
 def test_feedback_law_rejects_bad_input():
     with pytest.raises(FitError):
         fit.fit_feedback_law({0: 90e3, 15: 114e3})
