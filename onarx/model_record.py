@@ -79,6 +79,9 @@ cpd_b vdd inb 5p
 iamb_step_a vdd ina {ramp}
 iamb_step_b vdd inb {ramp}
 isignal     vdd ina dc 0 sin(0 100n 100k)
+* the ambient current again, into 1 Ohm, to be written beside Vod
+iamb_copy 0 ambient {ramp}
+ramb ambient 0 1
 nfe ina inb outp outn gate_a gate_b 0 onarx_fit trim_a=8 trim_b=8 dac_code=0 dac_sel=0 test=0
 cload_p outp 0 0.5p
 cload_n outn 0 0.5p
@@ -87,7 +90,7 @@ cload_n outn 0 0.5p
 .control
 option method=gear reltol=1e-4
 tran {STEP:g} {T_UP + 2 * T_HOLD:g} 0 {STEP:g}
-wrdata acquisition.txt v(outp)-v(outn) v(nfe#vo_a) v(nfe#vo_b) @iamb_step_a[current]
+wrdata acquisition.txt v(outp)-v(outn) v(nfe#vo_a) v(nfe#vo_b) v(ambient)
 wrdata gates.txt v(gate_a) v(gate_b)
 .endc
 .end
