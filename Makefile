@@ -83,9 +83,11 @@ acquisition:
 
 # the fitted model's records, outside CI, written into doc/model.rst
 model-acquisition:
+	signoff extract $(CONFIG) $(DRAWN)
 	$(PYTHON) -m onarx.model_record acquisition --corner tt --corner ss_hot
 
 gain-spread:
+	signoff extract $(CONFIG) $(DRAWN)
 	$(PYTHON) -m onarx.model_record spread
 
 clean:

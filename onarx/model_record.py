@@ -4,8 +4,9 @@
 """Records of the Verilog-A model outside CI, written into doc/model.rst.
 
 At each corner the model is fitted by the model bench's own block runs
-(onarx.model.fit_model) on the schematic of every block, then the
-compiled model is run.
+(onarx.model.fit_model) on the netlists of the sign-off: each drawn block
+as `signoff extract` wrote it into build/extracted, every other block as
+its schematic.  Then the compiled model is run.
 
     python3 -m onarx.model_record acquisition --corner tt --corner ss_hot
     python3 -m onarx.model_record spread
@@ -29,6 +30,8 @@ DOCUMENT = ROOT / "doc" / "model.rst"
 SPREAD_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 SPREAD_TEMPS = (-40, 27, 125)
 CODES = range(16)
+DRAWN = ("tia_half",)
+EXTRACTED = ROOT / "build" / "extracted"
 GATE_SETTLED = 0.01
 
 # ambient steps of benches/acquisition.sp
@@ -37,24 +40,29 @@ T_HOLD = 8e-3
 T_RISE = 1e-6
 STEP = 200e-9
 
-FAILURES = (model.ModelError, FitError, MeasurementError, CornerError, OSError)
-
-
 class RecordError(RuntimeError):
     pass
+
+
+FAILURES = (model.ModelError, FitError, MeasurementError, CornerError, RecordError, OSError)
 
 
 # ============================================================================
 # Fits
 # ============================================================================
 def fit_at(name, temp, folder):
-    """Model card at a corner and temperature, from the schematic of every block."""
+    """Model card at a corner and temperature, from the sign-off's netlists of the blocks."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = re.sub(r"^\.temp .*$", f".temp {temp}", bench.header(name), flags=re.MULTILINE)
     (folder / "header.spice").write_text(header + "\n")
-    (folder / "cells.spice").write_text(
-        "".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in bench.CELLS))
+    cells = []
+    for cell in bench.CELLS:
+        path = EXTRACTED / f"{cell}.spice" if cell in DRAWN else ROOT / "circuits" / f"{cell}.sp"
+        if not path.is_file():
+            raise RecordError(f"{path} missing; drawn blocks are extracted first by signoff extract")
+        cells.append(f".include {path}\n")
+    (folder / "cells.spice").write_text("".join(cells))
     params, _ = model.fit_model(folder / "header.spice", folder / "cells.spice", folder)
     return params, folder / "header.spice"
 
@@ -202,7 +210,7 @@ def acquisition_block(command, results):
                      f"{found['gate_dark_v']:.3f} to {found['gate_lit_v']:.3f}",
                      f"{found['slew_up_v_per_ms']:.3f}",
                      f"{found['amp_dark_mv']:.2f} / {found['amp_20ua_mv']:.2f}"])
-    body = [f"Model, fitted from the schematic of every block: ``{command}``.", ""]
+    body = [f"Model, fitted from the extracted tia_half and the schematic of every other block: ``{command}``.", ""]
     if rows:
         body.append(table(["Corner", "Lost after 0 to 20 uA (ms)", "Lost after 20 uA to 0 (ms)",
                            "Gate within 10 mV, up (ms)", "Gate within 10 mV, down (ms)",
@@ -213,7 +221,7 @@ def acquisition_block(command, results):
 
 
 def spread_block(command, results, failures):
-    body = [f"Model, fitted from the schematic of every block: ``{command}``.", ""]
+    body = [f"Model, fitted from the extracted tia_half and the schematic of every other block: ``{command}``.", ""]
     if results:
         rows = [[str(code), f"{low:.1f}", f"{middle:.1f}", f"{high:.1f}", f"{spread:.1f}"]
                 for code, low, middle, high, spread in spread_summary(results)]
