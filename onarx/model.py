@@ -5,11 +5,13 @@
 
 At the run's corner the bench simulates blocks of its own through
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits every parameter of
-model/onarx.va from them, compiles the model with OpenVAF in
-$SIGNOFF_DIR, and compares the in-band transimpedance of each half
-(100 kHz, dark, trim code 8) with that of the whole front end on
-transistors.  It also prints the phase margin of each TIA loop at trim
-codes 0 and 15 from the fitted parameters.
+model/onarx.va from them at trim codes 0, 8 and 15, and compiles the
+model with OpenVAF in $SIGNOFF_DIR.  The compiled model is then held
+against the whole front end on transistors at points that the fit never
+used: Zt of each half at 100 kHz at trim codes 3 and 12, and the band of
+Vod at code 15, each dark and with 20 uA of ambient on each input.  It
+also prints the phase margin of each TIA loop at trim codes 0 and 15
+from the fitted parameters.
 
     python3 -m onarx.model            (as a sign-off command bench)
 """
@@ -596,7 +598,7 @@ def transimpedances(folder, tag=""):
     for h, sign in (("a", 1), ("b", -1)):
         freq, (vod,) = read_complex(Path(folder) / f"zt_{h}{tag}.txt", 1)
         if len(freq) != 1 or not math.isclose(freq[0], SIGNAL_HZ, rel_tol=1e-9):
-            raise ModelError(f"zt_{h}.txt must hold the one point at {SIGNAL_HZ:g} Hz")
+            raise ModelError(f"zt_{h}{tag}.txt must hold the one point at {SIGNAL_HZ:g} Hz")
         found[h] = sign * complex(vod[0])
     return found
 
