@@ -15,6 +15,7 @@ import argparse
 import re
 import statistics
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -32,6 +33,7 @@ SPREAD_TEMPS = (-40, 27, 125)
 CODES = range(16)
 DRAWN = ("tia_half",)
 EXTRACTED = ROOT / "build" / "extracted"
+CONFIG = ROOT / "signoff" / "onarx.toml"
 GATE_SETTLED = 0.01
 
 # ambient steps of benches/acquisition.sp
@@ -50,12 +52,21 @@ FAILURES = (model.ModelError, FitError, MeasurementError, CornerError, RecordErr
 # ============================================================================
 # Fits
 # ============================================================================
+def spice_options(config=CONFIG):
+    """The options line that the sign-off gives every simulation (rshunt among them)."""
+    try:
+        options = tomllib.loads(Path(config).read_text())["spice"]["options"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"{config}: no [spice] options ({error})") from None
+    return f".option {options}"
+
+
 def fit_at(name, temp, folder):
     """Model card at a corner and temperature, from the sign-off's netlists of the blocks."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = re.sub(r"^\.temp .*$", f".temp {temp}", bench.header(name), flags=re.MULTILINE)
-    (folder / "header.spice").write_text(header + "\n")
+    (folder / "header.spice").write_text(header + "\n" + spice_options() + "\n")
     cells = []
     for cell in bench.CELLS:
         path = EXTRACTED / f"{cell}.spice" if cell in DRAWN else ROOT / "circuits" / f"{cell}.sp"

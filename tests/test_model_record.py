@@ -51,3 +51,12 @@ def test_block_replaced_once(tmp_path):
         model_record.replace_block("no markers\n", "spread", "new")
     with pytest.raises(model_record.RecordError):
         model_record.replace_block(text + text, "spread", "new")
+
+
+def test_spice_options_of_the_sign_off(tmp_path):
+    config = tmp_path / "x.toml"
+    config.write_text('[spice]\noptions = "reltol=1e-4 rshunt=1e12"\n')
+    assert model_record.spice_options(config) == ".option reltol=1e-4 rshunt=1e12"
+    config.write_text('[library]\ncells = []\n')
+    with pytest.raises(model_record.RecordError):
+        model_record.spice_options(config)
