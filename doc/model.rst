@@ -83,21 +83,113 @@ are listed in the following table.
    * - bw_err_pct
      - -3 dB bandwidth of Vod, trim code 15, 0 and 20 uA (2 values)
      - model_bandwidth
-     - 10 %
+     - 3 %
    * - hp_err_pct
      - high-pass corner of Vod, trim code 15, 0 and 20 uA (2 values)
      - model_highpass
-     - 25 %
+     - 10 %
 
-.. generated agreement begin
+The figures below were printed by ``signoff sim signoff/onarx.toml model
+--corner CORNER`` on the netlists of the sign-off (the extracted tia_half
+and the schematic of every other block). Zt is that of half A at 100 kHz,
+model against transistors, and half B reads the same to the digits given.
+The run at tt is kept as the ranges that signoff printed: Zt from 187.7 to
+218.4 kOhm (model) against 188.0 to 219.6 kOhm (transistors), zt_err_pct
+from 0.28 to 0.99, bandwidth 2.310 MHz (model) against 2.307 to 2.322 MHz
+(transistors), bw_err_pct from 0.10 to 0.52, high-pass corner 0.794 and
+1.982 kHz (model) against 0.835 and 1.971 kHz (transistors), hp_err_pct
+from 0.57 to 4.91. Zt at each point of the other corners is listed in the
+following table.
 
-.. generated agreement end
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 3, 0 uA (kOhm)
+     - Code 12, 0 uA (kOhm)
+     - Code 3, 20 uA (kOhm)
+     - Code 12, 20 uA (kOhm)
+     - Worst zt_err_pct
+   * - ss_hot
+     - 207.2 / 207.3
+     - 241.0 / 241.1
+     - 207.2 / 207.7
+     - 241.1 / 241.7
+     - 0.69
+   * - ss_cold
+     - 209.2 / 209.7
+     - 243.3 / 244.0
+     - 209.2 / 210.4
+     - 243.4 / 245.1
+     - 1.03
+   * - ff_cold
+     - 169.0 / 169.6
+     - 196.7 / 197.4
+     - 169.1 / 170.4
+     - 196.7 / 198.5
+     - 1.34
+
+The band at trim code 15 is given in the following table, model against transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth, 0 uA (MHz)
+     - Bandwidth, 20 uA (MHz)
+     - bw_err_pct
+     - High-pass, 0 uA (kHz)
+     - High-pass, 20 uA (kHz)
+     - hp_err_pct
+   * - ss_hot
+     - 1.863 / 1.877
+     - 1.863 / 1.869
+     - 0.75 / 0.32
+     - 0.486 / 0.509
+     - 1.291 / 1.277
+     - 4.46 / 1.10
+   * - ss_cold
+     - 1.861 / 1.866
+     - 1.860 / 1.851
+     - 0.27 / 0.51
+     - 1.001 / 1.060
+     - 2.262 / 2.267
+     - 5.62 / 0.23
+   * - ff_cold
+     - 2.908 / 2.917
+     - 2.908 / 2.892
+     - 0.33 / 0.53
+     - 1.190 / 1.255
+     - 2.879 / 2.881
+     - 5.21 / 0.05
+
+The model's Zt does not move with the ambient, while that of the
+transistors rises by 0.2 to 0.8 % from 0 to 20 uA at every code and corner,
+so the points at 20 uA carry the largest errors (1.3 % at most). The cause
+on the transistor side has not been found. The model's high-pass corner in
+the dark is 4 to 6 % low at every corner. At code 15 the dark sink current
+is about 0.88 uA against the 0.99 uA of code 8, where the sink law was
+fitted, and the model's exponential branch below the dark point lowers the
+sink's transconductance in proportion to its current, faster than the
+degenerated transistor does. With 20 uA the corner agrees within 1.1 %.
+
+The limits of the two rows of the model's band are tighter than the 10 %
+and 25 % first set. The band agrees within 0.8 % and the high-pass corner
+within 5.7 % at every corner, and the deliberate test patch
+tests/faults/model_second_pole.patch (the op-amp's second pole of each half
+at a third of its fitted value) moves the band by 5.3 to 5.9 % at tt, which
+the 3 % row catches (fault model_second_pole).
+
+The bench takes about 4 to 6 minutes a corner on one core, most of it in
+the core runs (about 3 minutes) and the transistor run of the front end
+(about 2 minutes).
 
 3. Acquisition after ambient steps
 ----------------------------------
 
-``make model-acquisition`` fits the model at tt and ss_hot from the
-schematic of every block, runs the ambient steps of benches/acquisition.sp
+``make model-acquisition`` fits the model at tt and ss_hot on the
+sign-off's netlists (the drawn tia_half as ``signoff extract`` writes it,
+the schematic of every other block), runs the ambient steps of benches/acquisition.sp
 on the compiled model (0 to 20 uA on both inputs at 0.2 ms, back at
 8.2 ms, 200 nA pp at 100 kHz into ina, trim code 8) and reads the lost time
 as onarx.acquisition defines it. It also gives the time that the sink gate
@@ -105,17 +197,249 @@ of half A needs to come within 10 mV of its final level.
 
 .. generated acquisition begin
 
+Model, fitted from the extracted tia_half and the schematic of every other block: ``python3 -m onarx.model_record acquisition --corner tt --corner ss_hot``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lost after 0 to 20 uA (ms)
+     - Lost after 20 uA to 0 (ms)
+     - Gate within 10 mV, up (ms)
+     - Gate within 10 mV, down (ms)
+     - Gate, dark to lit (V)
+     - Fitted slew up (V/ms)
+     - Amplitude dark / 20 uA (mV)
+   * - tt
+     - 1.59
+     - 0.41
+     - 2.71
+     - 3.02
+     - 0.640 to 1.561
+     - 0.345
+     - 20.44 / 20.45
+   * - ss_hot
+     - 2.02
+     - 1.43
+     - 3.58
+     - 4.14
+     - 0.589 to 1.666
+     - 0.311
+     - 22.57 / 22.58
+
 .. generated acquisition end
+
+The transistor figures of the same steps, from ``make acquisition``
+(the acquisition note, section 3, schematic of every block), are listed in
+the following table beside the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lost after 0 to 20 uA, model / transistors (ms)
+     - Lost after 20 uA to 0, model / transistors (ms)
+     - Gate within 10 mV, up, model / transistors (ms)
+     - Gate, dark to lit, transistors (V)
+   * - tt
+     - 1.59 / 1.80
+     - 0.41 / 0.97
+     - 2.71 / 2.7
+     - 0.64 to 1.56
+   * - ss_hot
+     - 2.02 / 2.54
+     - 1.43 / 2.09
+     - 3.58 / 3.5
+     - 0.59 to 1.66
+
+The sink gate moves as on transistors: the model's gate levels agree
+within 10 mV and its fitted slew (0.345 and 0.311 V/ms) with the
+transistors' 0.35 and 0.31 V/ms, so the gate settles within 0.1 ms of the
+transistor figure. The lost time differs. The model gives the output back
+0.2 to 0.5 ms early after the step up and 0.6 ms early after the step
+down. The model's op-amp is a clipped linear stage with no slewing or
+saturation recovery of its own, which is the likely cause; the difference
+was not examined further. The transistor figures stand for the datasheet:
+1.80 and 0.97 ms at tt, 2.54 and 2.09 ms at ss_hot.
 
 4. Gain spread before trim
 --------------------------
 
 ``make gain-spread`` fits the model at each sign-off corner's process,
-supply and passives, at -40, 27 and 125 C, from the schematic of every
-block, and reads Zt of each half at 100 kHz in the dark at every trim code
+supply and passives, at -40, 27 and 125 C, on the same netlists, and reads Zt of each half at 100 kHz in the dark at every trim code
 with the compiled model. The spread is (max - min) over the median of the
 runs' values at each code.
 
 .. generated spread begin
 
+Model, fitted from the extracted tia_half and the schematic of every other block: ``python3 -m onarx.model_record spread``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Min (kOhm)
+     - Median (kOhm)
+     - Max (kOhm)
+     - Spread (%)
+   * - 0
+     - 157.2
+     - 187.5
+     - 198.0
+     - 21.8
+   * - 1
+     - 160.1
+     - 191.0
+     - 201.7
+     - 21.8
+   * - 2
+     - 163.1
+     - 194.6
+     - 205.5
+     - 21.8
+   * - 3
+     - 166.1
+     - 198.1
+     - 209.2
+     - 21.8
+   * - 4
+     - 169.2
+     - 201.8
+     - 213.1
+     - 21.8
+   * - 5
+     - 172.1
+     - 205.3
+     - 216.7
+     - 21.8
+   * - 6
+     - 175.1
+     - 208.9
+     - 220.5
+     - 21.8
+   * - 7
+     - 178.0
+     - 212.4
+     - 224.2
+     - 21.8
+   * - 8
+     - 181.2
+     - 216.2
+     - 228.2
+     - 21.7
+   * - 9
+     - 184.2
+     - 219.7
+     - 231.9
+     - 21.7
+   * - 10
+     - 187.2
+     - 223.2
+     - 235.7
+     - 21.7
+   * - 11
+     - 190.1
+     - 226.7
+     - 239.4
+     - 21.7
+   * - 12
+     - 193.2
+     - 230.4
+     - 243.3
+     - 21.7
+   * - 13
+     - 196.1
+     - 233.9
+     - 247.0
+     - 21.7
+   * - 14
+     - 199.2
+     - 237.5
+     - 250.8
+     - 21.7
+   * - 15
+     - 202.1
+     - 241.0
+     - 254.5
+     - 21.7
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code 8, A (kOhm)
+     - Code 8, B (kOhm)
+     - Code 0, A (kOhm)
+     - Code 15, A (kOhm)
+   * - tt -40 C
+     - 206.2
+     - 206.2
+     - 178.8
+     - 230.1
+   * - tt 27 C
+     - 204.8
+     - 204.8
+     - 177.6
+     - 228.4
+   * - tt 125 C
+     - 203.6
+     - 203.6
+     - 176.6
+     - 226.9
+   * - ss_hot -40 C
+     - 228.2
+     - 228.2
+     - 198.0
+     - 254.5
+   * - ss_hot 27 C
+     - 227.0
+     - 227.0
+     - 196.9
+     - 253.0
+   * - ss_hot 125 C
+     - 226.1
+     - 226.1
+     - 196.3
+     - 251.9
+   * - ss_cold -40 C
+     - 228.2
+     - 228.2
+     - 198.0
+     - 254.5
+   * - ss_cold 27 C
+     - 227.0
+     - 227.0
+     - 196.9
+     - 253.0
+   * - ss_cold 125 C
+     - 226.1
+     - 226.1
+     - 196.3
+     - 251.9
+   * - ff_cold -40 C
+     - 184.4
+     - 184.4
+     - 159.9
+     - 205.8
+   * - ff_cold 27 C
+     - 182.8
+     - 182.8
+     - 158.5
+     - 204.0
+   * - ff_cold 125 C
+     - 181.2
+     - 181.2
+     - 157.2
+     - 202.1
+
 .. generated spread end
+
+ss_hot and ss_cold differ only in temperature, so at one temperature they
+are the same case and read the same. At 27 C the model spans 182.8 kOhm
+(ff_cold) to 227.0 kOhm (ss) at code 8, and the transistors of the
+datasheet's spread before trim (code 8, 27 C, test mode, trim bench of the
+sign-off) span 182.6 to 226.7 kOhm, within 0.2 % of the model at both ends.
+From -40 C to 125 C the model's Zt falls by 1.2 to 1.3 % at every corner
+and code. Code 15 lifts the lowest case to 202.1 kOhm and code 0 brings the
+highest to 198.0 kOhm, so every case can reach 200 kOhm inside the trim
+range.
