@@ -93,13 +93,7 @@ The figures below were printed by ``signoff sim signoff/onarx.toml model
 --corner CORNER`` on the netlists of the sign-off (the extracted tia_half
 and the schematic of every other block). Zt is that of half A at 100 kHz,
 model against transistors, and half B reads the same to the digits given.
-The run at tt is kept as the ranges that signoff printed: Zt from 187.7 to
-218.4 kOhm (model) against 188.0 to 219.6 kOhm (transistors), zt_err_pct
-from 0.28 to 0.99, bandwidth 2.310 MHz (model) against 2.307 to 2.322 MHz
-(transistors), bw_err_pct from 0.10 to 0.52, high-pass corner 0.794 and
-1.982 kHz (model) against 0.835 and 1.971 kHz (transistors), hp_err_pct
-from 0.57 to 4.91. Zt at each point of the other corners is listed in the
-following table.
+Zt at each point is listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +104,12 @@ following table.
      - Code 3, 20 uA (kOhm)
      - Code 12, 20 uA (kOhm)
      - Worst zt_err_pct
+   * - tt
+     - 187.7 / 188.0
+     - 218.3 / 218.7
+     - 187.7 / 188.6
+     - 218.4 / 219.6
+     - 0.99
    * - ss_hot
      - 207.2 / 207.3
      - 241.0 / 241.1
@@ -141,6 +141,13 @@ The band at trim code 15 is given in the following table, model against transist
      - High-pass, 0 uA (kHz)
      - High-pass, 20 uA (kHz)
      - hp_err_pct
+   * - tt
+     - 2.310 / 2.322
+     - 2.309 / 2.307
+     - 0.52 / 0.10
+     - 0.794 / 0.835
+     - 1.982 / 1.971
+     - 4.91 / 0.57
    * - ss_hot
      - 1.863 / 1.877
      - 1.863 / 1.869
@@ -173,12 +180,13 @@ fitted, and the model's exponential branch below the dark point lowers the
 sink's transconductance in proportion to its current, faster than the
 degenerated transistor does. With 20 uA the corner agrees within 1.1 %.
 
-The limits of the two rows of the model's band are tighter than the 10 %
-and 25 % first set. The band agrees within 0.8 % and the high-pass corner
-within 5.7 % at every corner, and the deliberate test patch
+The rows of the model's band hold the bandwidth to 3 % and the high-pass
+corner to 10 %, because the band agrees within 0.8 % and the corner within
+5.7 % at every corner. With the deliberate test patch
 tests/faults/model_second_pole.patch (the op-amp's second pole of each half
-at a third of its fitted value) moves the band by 5.3 to 5.9 % at tt, which
-the 3 % row catches (fault model_second_pole).
+at a third of its fitted value) the model's bandwidth is 5.3 to 5.9 % off
+the transistors' at tt, which the 3 % row catches (fault
+model_second_pole). A 10 % row would pass it.
 
 The bench takes about 4 to 6 minutes a corner on one core, most of it in
 the core runs (about 3 minutes) and the transistor run of the front end
