@@ -491,7 +491,10 @@ column shows how far each sink gate sits from vrep 0.5 us after test_en
 falls, which is the state in which each restore loop restarts, and the
 settling column the longest time that Vod took to come within 0.1 % of
 each step of the 27 C run, against the 9 us between a code change and its
-strobe.
+strobe. The project's rows trim_return_gate hold each gate within 50 mV
+of vrep at every corner, temperature and sample, and trim_headroom keeps
+at least one code between each picked code and the nearer end of the
+range (design review R20 and R21).
 
 The runs of the trim bench in the sign-off run are listed below.
 
@@ -613,8 +616,10 @@ The runs of the trim bench in the sign-off run are listed below.
 
 The spread of the gain of one half before and after trim over the same
 runs is given below. Before trim it covers the corners and the mismatch
-samples at 27 C. The spread over code and temperature before trim, a record
-for the model outside CI, has not been run yet.
+samples at 27 C. The spread over code, corner and temperature before trim
+comes from the model (``make gain-spread``, the model note, section 3):
+181.2 to 228.2 kOhm at code 8, against 182.6 to 226.7 kOhm on the
+transistors of the sign-off corners at 27 C.
 
 .. generated spread begin
 
@@ -651,8 +656,12 @@ milliseconds after a step. The transistor figures come from ``make
 acquisition`` (the acquisition note, section 1), which steps the ambient current of both
 inputs from 0 to 20 uA and back. The output counts as lost until the
 100 kHz signal is back within 1 dB of its settled amplitude. The same
-record with the model, whose integrator current is clipped at its fitted
-slew limits, has not been run yet, so only the transistor figures stand.
+steps with the fitted model (``make model-acquisition``, the model note)
+settle the sink gates in the same time as the transistors (2.71 against
+2.7 ms at tt, 3.58 against 3.5 ms at ss_hot), but give the output back
+earlier (1.59 and 0.41 ms at tt). The model's output recovers before its
+gate has settled, so the transistor figures below are the ones that
+stand.
 
 .. list-table::
    :header-rows: 1
@@ -717,10 +726,15 @@ the DC-restore loop as an integrator whose current is clipped at its fitted
 slew limits, into the sink's transconductance, the output stage as Ad with
 one pole, and the DAC as code x LSB x (1 + error). The model bench
 (``python3 -m onarx.model``) fits every parameter at each corner from block
-runs of the extracted half and the schematic blocks, and compares the
-model's Zt at 100 kHz with that of the transistors at the same corner
-(zt_err_pct). It also prints the TIA loop phase margin of its fitted
-parameters at codes 0 and 15 (tia_pm_deg). The figures below are those
+runs of the netlists that the sign-off simulates (the extracted drawn
+blocks and the schematic of the rest), and holds the compiled model against
+the whole front end on transistors at points the fit never used: Zt at
+100 kHz at trim codes 3 and 12 with 0 and 20 uA of ambient (zt_err_pct,
+locked at 3 %), and the bandwidth and high-pass corner at code 15 with 0
+and 20 uA (bw_err_pct, held at 3 %, and hp_err_pct, held at 10 %, rows of
+the project's own; design review R19). It also prints the TIA loop phase
+margin of its fitted parameters at codes 0 and 15 (tia_pm_deg). The model
+and its fits are described in the model note. The figures below are those
 that the model bench printed in the sign-off run, one column per corner.
 
 .. generated model begin
@@ -854,14 +868,18 @@ that the model bench printed in the sign-off run, one column per corner.
 10. Area
 --------
 
-The drawn tia_half is 149.4 um by 150 um (22410 um2, run ``signoff run
-signoff/tia_half.toml``). The other blocks are not drawn, so the whole
-front end is estimated from the terms of its devices (MIM plates with
-20 % for spacing, rppd strips with a 1 um gap, transistors as W x L), scaled
-by the ratio of the drawn half's area to its own device terms. That ratio
-carries the wiring and spacing of a block of many small devices, so the
-estimate is high for blocks of a few large ones. The sequencer's area is
-that of its routed die (section 8).
+Three blocks are drawn, and their areas are the CELL.area_um2 figures of
+their own sign-off runs (``signoff run signoff/BLOCK.toml``): tia_half
+22410 um2, dcr_integrator 20294 um2 and output_stage 7774 um2. The bias
+mirror, the test DAC and the level shifters are estimated from the terms
+of their devices (MIM plates with 20 % for spacing, rppd strips with a 1 um
+gap, transistors as W x L), each class scaled by its own factor, which
+carries wiring and spacing. The factors (1.2 for capacitors, 2.0 for
+resistors, 4.0 for transistors) put the drawn integrator and output stage
+13 % above their measured areas. The drawn half, laid out with room to
+spare, measures 1.75 times its estimate. The whole front end is
+budgeted at 0.25 mm2. The sequencer's area is that of its routed die
+(section 8).
 
 .. generated area begin
 
