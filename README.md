@@ -57,11 +57,12 @@ own configuration, as the worst value over that row's runs at the typical
 corner (tt, 3.3 V, 27 C) and over every sign-off corner, with the run
 where the latter was read. Every figure comes from the run `signoff run
 signoff/onarx.toml` of this commit, and the table is written from that
-run's values by `python3 -m onarx.results`. In every bench that holds
-tia_half, that half is its extracted layout (drawn, capacitance only),
-and the other blocks are schematic (transistors with estimated wire
-loads). signoff labels the values of this configuration 'schematic' (the
-Netlist column), extracted half included. Rows whose part is not built
+run's values by `python3 -m onarx.results`. In every bench, tia_half,
+dcr_integrator and output_stage are their extracted layouts (drawn,
+capacitance only), and the bias mirror, test DAC and level shifters are
+schematic (transistors), with the estimated wire loads between blocks.
+signoff labels the values of this configuration 'schematic' (the Netlist
+column), extracted blocks included. Rows whose part is not built
 yet read 'not built', and a row some of whose runs gave no value says so.
 signoff/pending lists every item that is not met yet with its reason.
 
@@ -98,11 +99,16 @@ signoff/pending lists every item that is not met yet with its reason.
 | model_tia_phase_margin | model.tia_pm_deg | at least 50 | 79.09 | 77.67 | ff_cold | deg | met | schematic |
 <!-- results end -->
 
-The drawn tia_half measures 149.4 um by 150 um (tia_half.area_um2 =
-22410 um2, 691 fF of wiring) in the run `signoff run
-signoff/tia_half.toml`, which ends SIGNOFF PASS with zero DRC errors, an
-LVS match and its phase-margin row met on the extracted half at every
-corner (doc/layout.rst, doc/tia_half_layout.png).
+Three blocks are drawn, each signed off in a configuration of its own
+that runs DRC, LVS and extraction and holds the drawn block to one row
+on that block alone, at every corner (doc/layout.rst). Each of these runs
+ends SIGNOFF PASS with zero DRC errors and an LVS match.
+
+| Block | Configuration | Size (um) | Area (um2) | Row on the block alone |
+|---|---|---|---|---|
+| tia_half | signoff/tia_half.toml | 149.4 x 150 | 22410 | tia_half_phase_margin, tia.pm_deg 50 deg or more |
+| dcr_integrator | signoff/dcr_integrator.toml | 119.8 x 169.4 | 20294 | dcr_integrator_phase_margin, restore_loop.pm_deg 50 deg or more |
+| output_stage | signoff/output_stage.toml | 96.0 x 81.0 | 7774 | output_stage_pole, outstage.pole_mhz 8 MHz or more |
 
 The following notes apply to the benches.
 
@@ -155,17 +161,18 @@ The following notes apply to the benches.
   and at 10 ns one ff_cold sample stopped at a code edge with 'timestep
   too small' (failure note 25).
 
-Listed misses: three tests of the model bench in tests/test_model.py
-fail against the committed bench and are marked as expected failures
-(failure note 30), so they are run and reported but do not stop CI. The
-model records outside CI (acquisition and gain spread with the model)
-have not been run yet.
+The model bench holds the compiled Verilog-A model against the whole
+front end on transistors at points its fit never used (trim codes 3 and
+12 with and without ambient, and the band at code 15), and its records
+outside CI (acquisition after ambient steps, gain spread over code,
+corner and temperature) are in doc/model.rst. The three model tests that
+were listed misses (failure note 30) now pass.
 
 ## 4 Use
 
 `signoff` is a required tool: it runs the benches at every corner and
-holds each figure to the specification, and for the drawn tia_half it
-runs DRC, LVS and extraction (signoff/tia_half.toml). Only a last line of SIGNOFF PASS
+holds each figure to the specification, and for each drawn block it
+runs DRC, LVS and extraction (signoff/BLOCK.toml). Only a last line of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failing item is on the list
 in signoff/pending, which CI prints.
 
@@ -181,9 +188,9 @@ whole sign-off):
 
     python3 -m pip install -r requirements.txt && make all
 
-`make build` builds the gm/ID tables and draws the tia_half GDS
-(build/gds/tia_half.gds). Run the tests (this is what .ci/run calls,
-followed by the sign-off of both configurations):
+`make build` builds the gm/ID tables and draws the GDS of every drawn
+block (build/gds/BLOCK.gds). Run the tests (this is what .ci/run calls,
+followed by `make signoff`, the sign-off of every configuration):
 
     make test
 
@@ -192,7 +199,9 @@ While designing, one bench runs at one corner with
 `python3 -m onarx.bench benches/blocks/NAME_tb.sp --corner tt`. `make seq` runs the sequencer's testbench and reset test in Icarus, and
 `make flow` takes the sequencer through the stock OpenROAD flow into
 build/flow. Runs outside CI: `make crossings` (every block at the
-crossings, doc/crossings.rst) and `make acquisition` (doc/acquisition.rst);
+crossings and the trim at both transistor and passive crossings with
+mismatch, doc/crossings.rst), `make acquisition` (doc/acquisition.rst),
+and `make model-acquisition` and `make gain-spread` (doc/model.rst);
 `make layout-image` and `make flow-image` redraw the layout pictures, and
 `make datasheet` redraws the curves and rewrites the generated tables of
 doc/datasheet.rst from the last sign-off run.
@@ -202,7 +211,7 @@ doc/datasheet.rst from the last sign-off run.
 | Folder | Contents |
 |---|---|
 | circuits | the blocks and the top level |
-| layout | the tia_half drawing scripts (kit PCells, then gdstk placement and wiring) |
+| layout | the drawing scripts of tia_half, dcr_integrator and output_stage (kit PCells, then gdstk placement and wiring) |
 | benches | sign-off decks; benches/blocks holds the block testbenches |
 | onarx | gm/ID tables, bench measurements, trim procedure, model bench, sequencer and flow benches, datasheet tables and curves |
 | logic | the test-mode sequencer and its testbenches |
