@@ -1,66 +1,11 @@
 # ----------------------------------------------------------------------------
 # tia_half.py: placement and wiring of the transimpedance half
 # ----------------------------------------------------------------------------
-import argparse
+from drawing import NWELL, TGO, VIA, Drawing
 
-import gdstk
-
-parser = argparse.ArgumentParser()
-parser.add_argument("devices")
-parser.add_argument("out")
-args = parser.parse_args()
-
-devices = gdstk.read_gds(args.devices)
-cells = {cell.name: cell for cell in devices.cells}
-top = gdstk.Cell("tia_half")
-library = gdstk.Library(unit=1e-6, precision=1e-9)
-
-# ---------------------------------------------------------------- layers
-POLY, CONT, NWELL, TGO = (5, 0), (6, 0), (31, 0), (44, 0)
-METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67, 6: 126}
-VIA = {1: 19, 2: 29, 3: 49, 4: 66, 5: 125}
-PAD = {1: 0.31, 2: 0.40, 3: 0.40, 4: 0.40, 5: 0.40}
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                            layer=layer[0], datatype=layer[1]))
-
-
-def metal(level, x0, y0, x1, y1):
-    rect((METAL[level], 0), x0, y0, x1, y1)
-
-
-def wire(level, width, *points):
-    half = width / 2
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if x0 != x1 and y0 != y1:
-            raise ValueError(f"diagonal wire {points}")
-        metal(level, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
-
-
-def stack(x, y, low, high):
-    """Vias from metal low up to metal high at one point, with landing pads."""
-    for level in range(low, high + 1):
-        if level <= 5:
-            size = PAD[level] / 2
-            metal(level, x - size, y - size, x + size, y + size)
-    for level in range(low, min(high, 5)):
-        rect((VIA[level], 0), x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    if high == 6:
-        rect((VIA[5], 0), x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-        metal(5, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
-        metal(6, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-
-
-def place(name, x, y):
-    top.add(gdstk.Reference(cells[name], (x, y)))
-
-
-def pin(level, name, x0, y0, x1, y1):
-    rect((METAL[level], 0), x0, y0, x1, y1)
-    rect((METAL[level], 2), x0, y0, x1, y1)
-    top.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=METAL[level], texttype=25))
+drawing = Drawing("tia_half")
+top, rect, metal, wire = drawing.top, drawing.rect, drawing.metal, drawing.wire
+stack, place, pin = drawing.stack, drawing.place, drawing.pin
 
 
 # ---------------------------------------------------------------- transistors
@@ -70,22 +15,13 @@ def mos(name, x, y, length, fingers, width, columns, gate, straps, dummies=False
     draws no gate contact, so the strap is drawn here. With dummies, the end
     fingers stay off the strap and their gates are tied to the outer columns.
     Returns the gate strap's ends and each strap's ends and y."""
-    place(name, x, y)
-    pitch = length + 0.38
-    first, last = x + 0.34, x + 0.34 + (fingers - 1) * pitch
-    for finger in range(fingers):
-        left = first + finger * pitch
-        rect(POLY, left, y + width, left + length, y + width + 0.53)
-        centre = left + length / 2
-        rect(CONT, centre - 0.08, y + width + 0.30, centre + 0.08, y + width + 0.46)
+    pitch, first, last = drawing.transistor(name, x, y, length, fingers, width)
     if dummies:
         for centre, column in ((first + length / 2, x + 0.15), (last + length / 2, x + 0.15 + fingers * pitch)):
             metal(1, min(centre, column) - 0.13, y + width + 0.25, max(centre, column) + 0.13, y + width + 0.51)
             bridge(column, y + width, y + width + 0.38)
         first, last = first + pitch, last - pitch
-    rect(POLY, first, y + width + 0.23, last + length, y + width + 0.53)
-    gate_left, gate_right = first + length / 2 - 0.13, last + length / 2 + 0.13
-    metal(1, gate_left, y + width + 0.25, gate_right, y + width + 0.51)
+    gate_left, gate_right = drawing.gate_strap(first, last, length, y + width)
     rows = {}
     for net, height in straps.items():
         xs = [x + 0.15 + index * pitch for index, column in enumerate(columns) if column == net]
@@ -446,5 +382,4 @@ stack(115.0, 75.0, 1, 2)
 wire(2, 0.4, (115.0, 75.0), (115.0, 65.72))
 
 # ---------------------------------------------------------------- write
-library.add(top, *top.dependencies(True))
-library.write_gds(args.out)
+drawing.write()

@@ -124,10 +124,10 @@ VREF, RF, AMBIENT = 1.2, 100e3, 20e-6
 LOW, HIGH = 0.01, 3.28
 
 
-def sink_sweep(ambient, vg_dark=0.64, i_dark=1e-6, gm=11e-6, k=12e-6):
-    gate = np.arange(0.3, 2.0, 0.005)
+def sink_sweep(ambient, vg_dark=0.64, i_dark=1e-6, gm=11e-6, k=12e-6, c=0.0, top=2.0):
+    gate = np.arange(0.3, top, 0.005)
     dv = gate - vg_dark
-    current = np.where(dv >= 0, i_dark + gm * dv + k * dv * dv,
+    current = np.where(dv >= 0, i_dark + gm * dv + k * dv * dv + c * dv ** 3,
                        i_dark * np.exp(np.minimum(gm * dv / i_dark, 0)))
     vo = np.clip(VREF + RF * (current - ambient), LOW, HIGH)
     vin = vo - RF * (current - ambient)
@@ -297,14 +297,8 @@ def test_openvaf_failure_fails(tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------- sink law to the lit point
-def cubic_sweep(ambient, vg_dark=0.64, i_dark=1e-6, gm=11e-6, k=18e-6, c=-7e-6):
-    gate = np.arange(0.3, 2.2, 0.005)
-    dv = gate - vg_dark
-    current = np.where(dv >= 0, i_dark + gm * dv + k * dv * dv + c * dv ** 3,
-                       i_dark * np.exp(np.minimum(gm * dv / i_dark, 0)))
-    vo = np.clip(VREF + RF * (current - ambient), LOW, HIGH)
-    vin = vo - RF * (current - ambient)
-    return gate, vo, vin
+def cubic_sweep(ambient):
+    return sink_sweep(ambient, k=18e-6, c=-7e-6, top=2.2)
 
 
 def test_sink_law_meets_the_lit_slope():
