@@ -77,7 +77,8 @@ sim:
 
 # block benches and the trim at the crossings, outside CI
 crossings:
-	$(PYTHON) -m onarx.bench --crossings --out build/crossings
+	status=0; $(PYTHON) -m onarx.bench --crossings --jobs 3 --out build/crossings || status=1; \
+	$(PYTHON) -m onarx.crossings_doc build/crossings/summary.json doc/crossings.rst && exit $$status
 
 # ambient steps on transistors at tt and ss_hot, outside CI
 acquisition:
