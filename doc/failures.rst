@@ -394,8 +394,12 @@ a failed deck that is not reported as a failure, and the model's gain
 and sign in a small deck, which read 0 in place of 200 kOhm. They were
 written alongside a later version of the bench that was not finished in
 time, and that version read a 15 % model error at tt, so the committed
-bench was kept. The tests stay in as listed misses (strict xfail) until
-the cause is found.
+bench was kept. The tests stayed in as listed misses (strict xfail) until
+the bench was mended: the sink law is now fitted with its dark slope from
+points above the dark gate only, a deck whose operating point falls back
+to a transient one or prints a missing vector now fails, and the model's
+sink gates are pins with the integrator's output conductance on them, so
+the small deck has a DC path there. All three pass as written.
 
 31. The model's transistor deck lost its logic pins
 ---------------------------------------------------
@@ -466,3 +470,35 @@ header left out the options of signoff/onarx.toml (reltol=1e-4 and the
 the normal-mode run (singular matrix at an rppd node of the output stage,
 gmin and source stepping failed, then 'timestep too small'). The header
 now carries the sign-off's options, read from the configuration.
+
+38. The drawn output stage broke two well rules
+-----------------------------------------------
+
+The first output-stage drawing gave six NW.e1 errors, because its well
+ties sat 0.5 um inside their wells where thick oxide needs 0.62 um, and
+five LU.a errors, because parts of the 53 um wide tail and of each pair
+half lay more than 20 um from an N tie. The ties moved 0.7 um inward, and
+tie rows were added below the tail and above its gate strap and on both
+sides of every pair well, which cost about 2 um of height.
+
+39. The model's sink law was 25 % steep at the lit point
+--------------------------------------------------------
+
+The first model fitted the sink current as a quadratic above the dark
+gate voltage. At tt it gave 32.3 uS at the lit point (20 uA) against
+25.8 uS on transistors, which moves the high-pass corner at 20 uA by the
+same ratio and which the model's old agreement point (dark, code 8) could
+not see. The law is now a cubic that meets the current and the slope at
+both the dark and the lit point. The model's high-pass corner at 20 uA
+agrees within 1.1 % at every corner (row model_highpass).
+
+40. The model records ran without the sign-off's options
+--------------------------------------------------------
+
+The first run of the model records (acquisition and gain spread) used the
+schematic half and no simulator options. Its core deck fell back to a
+transient operating point without a word, and another run was still in
+its core deck after 10 minutes, against about 3 with the 1 TOhm rshunt of
+note 16. The records now fit on the extraction that signoff writes and
+with the [spice] options of signoff/onarx.toml, and the model bench's
+deck runner fails on a transient fall-back.
