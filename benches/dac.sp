@@ -65,11 +65,11 @@ xls_en  a_en  en    enb    vddd vdd 0 level_shifter
 save i(vouta) i(voutb)
 let stop = 65 * tstep
 let tprint = tstep / 20
-let tlimit = tstep / 133
-* Gear with a step limit of 15 ns. Each code edge carries a small chance of
-* a 'timestep too small' stop that no tolerance moves: a limit of 20 ns or
-* 10 ns stopped one ff_cold sample at a bit-0 edge, and a truncation
-* tolerance of 1 two ss_cold samples (failure note 25).
+let tlimit = tstep / 200
+* Gear with a step limit of 10 ns. Each code edge carries a small chance of
+* a 'timestep too small' stop that no tolerance moves (failure notes 25
+* and 41): with the bias mirror of today a 15 ns or 20 ns limit stops two
+* ff_cold samples at the code 5 to 4 edge, where 10 ns runs through.
 tran $&tprint $&stop 0 $&tlimit
 linearize i(vouta) i(voutb)
 

@@ -502,3 +502,25 @@ its core deck after 10 minutes, against about 3 with the 1 TOhm rshunt of
 note 16. The records now fit on the extraction that signoff writes and
 with the [spice] options of signoff/onarx.toml, and the model bench's
 deck runner fails on a transient fall-back.
+
+41. The DAC bench stopped again at a code edge
+----------------------------------------------
+
+With the shrunk bias mirror, two ff_cold mismatch samples of the DAC bench
+(6 and 7) stopped with 'timestep too small' at the code 5 to 4 edge
+(54 us, trouble at node iref), so dac_dnl, dac_full_scale and dac_step
+had no value there. Run alone, both samples also stopped with a 20 ns
+step limit and with gmin at 1e-11, and ran through with a 10 ns limit.
+The bench now uses 10 ns, which note 25 had found to stop one sample of
+the earlier circuit, so the limit stays a matter of trial.
+
+42. The trim range sits half a code low at fast transistors with wcs passives
+-----------------------------------------------------------------------------
+
+``make crossings`` with 8 samples at each crossing picks codes 0 and 1 with
+fast transistors and wcs passives, and code 0 in four of eight samples,
+while slow transistors with bcs passives pick code 13. The drawn output
+stage's unit resistors set 2Rs to 8.75 kOhm against 8.8 kOhm, so Ad rose
+0.49 %, which moved every pick down by about 0.3 code. The crossing is
+outside the sign-off corners, where the row trim_headroom is met, and it
+stays open in the crossing note (section 5) with its remedy.
