@@ -170,8 +170,10 @@ and the maximum over all of its runs (corners, ambient, temperatures and
 mismatch samples). Every figure comes from the run ``signoff run
 signoff/onarx.toml`` of the code of this commit, and the table is written
 from that run by ``python3 -m onarx.datasheet``. The View column names what
-was simulated: transistors means the drawn tia_half extracted (capacitance
-only) with every other block as its schematic with estimated wire loads,
+was simulated: transistors means the drawn tia_half, dcr_integrator and
+output_stage extracted (capacitance only) with the bias mirror, test DAC
+and level shifters as schematic and the estimated wire loads between
+blocks,
 model means the Verilog-A model fitted at that corner, RTL the sequencer in
 Icarus and routed the sequencer after the stock OpenROAD flow.
 

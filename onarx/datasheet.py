@@ -148,7 +148,7 @@ def device_areas_um2(circuit):
     """Drawn-area terms of one subcircuit file, in um2.
 
     Capacitors count their plate and resistors their strip with its gap;
-    transistors count W x L x m, to be scaled by the drawn half's ratio,
+    transistors count W x L x m. Each class is scaled by its own factor,
     which also carries the wiring.
     """
     areas = {"capacitor": 0.0, "resistor": 0.0, "transistor": 0.0}
