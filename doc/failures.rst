@@ -511,8 +511,15 @@ With the shrunk bias mirror, two ff_cold mismatch samples of the DAC bench
 (54 us, trouble at node iref), so dac_dnl, dac_full_scale and dac_step
 had no value there. Run alone, both samples also stopped with a 20 ns
 step limit and with gmin at 1e-11, and ran through with a 10 ns limit.
-The bench now uses 10 ns, which note 25 had found to stop one sample of
-the earlier circuit, so the limit stays a matter of trial.
+The CI run on 10 ns then stopped ff_cold sample 5 at the code 1 to 0
+edge of input B (126 us), again at node iref, while the other 63
+samples gave their values. Run alone, sample 5 ran through with 8 ns and
+6.7 ns, but 8 ns then stopped sample 7 in a run of all 16 ff_cold
+samples. The stops are not monotonic in the limit, and their cause at
+node iref (the cascode gate line that the iref pin drives, which the
+short-channel outputs of note 33 load further) was not found. The bench
+keeps 10 ns, where one sample of 64 gives no value, and the three DAC
+rows stay in signoff/pending for that sample.
 
 42. The trim range sits half a code low at fast transistors with wcs passives
 -----------------------------------------------------------------------------
