@@ -157,9 +157,11 @@ The following notes apply to the benches.
 - Every simulation carries a 1 TOhm shunt on each node (rshunt), because
   the extracted rppd bodies are otherwise tied to ground only through
   1e15 Ohm, which slows every solve about fivefold (failure note 16).
-- The DAC bench integrates with Gear and a 15 ns step limit. At 20 ns
-  and at 10 ns one ff_cold sample stopped at a code edge with 'timestep
-  too small' (failure note 25).
+- The DAC bench integrates with Gear and a 10 ns step limit. Every limit
+  tried (20 to 6.7 ns) stops some ff_cold mismatch sample at a code edge
+  with 'timestep too small' at node iref; at 10 ns it is sample 5 of 64,
+  so the three DAC rows stay in signoff/pending for that sample (failure
+  notes 25 and 41).
 
 The model bench holds the compiled Verilog-A model against the whole
 front end on transistors at points its fit never used (trim codes 3 and
