@@ -168,7 +168,9 @@ The table gives every row of the specification and of the project's own
 sign-off configuration, with the minimum, the typical value (worst at tt)
 and the maximum over all of its runs (corners, ambient, temperatures and
 mismatch samples). Every figure comes from the run ``signoff run
-signoff/onarx.toml`` of the code of this commit, and the table is written
+signoff/onarx.toml`` inside a fresh-clone run of .ci/run on the code of
+this commit (only the pending list and the documents changed after it),
+and the table is written
 from that run by ``python3 -m onarx.datasheet``. The View column names what
 was simulated: transistors means the drawn tia_half, dcr_integrator and
 output_stage extracted (capacitance only) with the bias mirror, test DAC
@@ -195,19 +197,19 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - zt_trimmed_27c
      - differential transimpedance after trim, at 27 C
      - 6
-     - 200.8
-     - 201.6
-     - 201.6
+     - 199.1
+     - 199.1
+     - 201.7
      - at least 196, at most 204
      - kOhm
      - transistors
      - met
    * - zt_trimmed_temperature
      - differential transimpedance trimmed at 27 C, at -40 C and 125 C
-     - 11
-     - 199.3
-     - 203.3
-     - 203.5
+     - 12
+     - 197.2
+     - 197.6
+     - 203.1
      - at least 192, at most 208
      - kOhm
      - transistors
@@ -215,9 +217,9 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - zt_trimmed_27c_mismatch
      - differential transimpedance after trim, at 27 C, with mismatch
      - 16
-     - 198.9
-     - 201.9
-     - 201.9
+     - 198.8
+     - 198.8
+     - 200.2
      - at least 196, at most 204
      - kOhm
      - transistors
@@ -225,9 +227,9 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - bandwidth
      - -3 dB bandwidth, at zero and 20 uA ambient
      - 8
-     - 1.851
-     - 2.307
-     - 2.917
+     - 1.848
+     - 2.302
+     - 2.909
      - at least 1.5
      - MHz
      - transistors
@@ -235,9 +237,9 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - highpass_corner
      - high-pass corner of the DC-restore loop, at zero and 20 uA ambient
      - 8
-     - 0.5091
-     - 1.971
-     - 2.881
+     - 0.5092
+     - 1.97
+     - 2.88
      - at most 5
      - kHz
      - transistors
@@ -245,9 +247,9 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - noise
      - input-referred noise, 1 kHz to 2 MHz, no ambient, photodiode shot noise excluded
      - 4
-     - 1.652
+     - 1.651
      - 1.919
-     - 2.331
+     - 2.33
      - at most 6
      - nA
      - transistors
@@ -255,9 +257,9 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - noise_stretch
      - input-referred noise, stretch
      - 4
-     - 1.652
+     - 1.651
      - 1.919
-     - 2.331
+     - 2.33
      - at most 4
      - nA
      - transistors
@@ -265,49 +267,49 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - ambient_rejection
      - output change with 20 uA ambient on each input, 200 nA pp at 100 kHz
      - 4
-     - 0.02007
-     - 0.03147
-     - 0.04596
+     - 0.02034
+     - 0.03184
+     - 0.04684
      - at most 1
      - dB
      - transistors
      - met
    * - dac_dnl
      - test DAC differential nonlinearity, with mismatch
-     - 123
-     - 0.009672
-     - 0.04427
-     - 0.04828
+     - 126
+     - 0.005585
+     - 0.0419
+     - 0.04238
      - at most 0.5
      - LSB
      - transistors
      - met
    * - dac_full_scale
      - test DAC full-scale error, with mismatch
-     - 124
-     - 0.003726
-     - 0.272
-     - 0.3208
+     - 126
+     - 0.0005288
+     - 0.1864
+     - 0.2476
      - at most 1
      - %
      - transistors
      - met
    * - tia_phase_margin
      - phase margin of each transimpedance loop, at zero and 20 uA ambient
-     - 29
-     - 79.45
-     - 81.13
-     - 98.61
+     - 32
+     - 79.76
+     - 81.55
+     - 99.12
      - at least 50
      - deg
      - transistors
      - met
    * - dcr_phase_margin
      - phase margin of each DC-restore loop, at zero and 20 uA ambient
-     - 17
-     - 88.66
-     - 88.81
-     - 89.67
+     - 16
+     - 88.55
+     - 88.71
+     - 89.63
      - at least 50
      - deg
      - transistors
@@ -315,9 +317,9 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - startup
      - largest difference of a bias current, the test DAC's own bias included, between the end of a power-up transient from 0 V and the operating point
      - 4
-     - 3.946e-05
-     - 3.946e-05
-     - 0.00188
+     - 4.815e-05
+     - 0.0001551
+     - 0.001842
      - at most 5
      - %
      - transistors
@@ -325,9 +327,9 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - power
      - supply power, no ambient
      - 1
-     - 1.813
-     - 1.813
-     - 1.813
+     - 1.824
+     - 1.824
+     - 1.824
      - at most 5
      - mW
      - transistors
@@ -335,9 +337,9 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - function_typical
      - differential eye height, 1 Mb/s Manchester data of 200 nA pp over 20 uA ambient, at typical
      - 1
-     - 40.92
-     - 40.92
-     - 40.92
+     - 41.1
+     - 41.1
+     - 41.1
      - at least 20
      - mV
      - transistors
@@ -345,19 +347,19 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - function
      - differential eye height, 1 Mb/s Manchester data of 200 nA pp over 20 uA ambient
      - 4
-     - 36.86
-     - 40.92
-     - 45.62
+     - 37.05
+     - 41.1
+     - 45.82
      - at least 20
      - mV
      - transistors
      - met
    * - model_agreement
      - model against transistors, in-band transimpedance
-     - 8
-     - 0.2423
-     - 0.3692
-     - 0.5195
+     - 32
+     - 0.153
+     - 1.053
+     - 1.431
      - at most 3
      - %
      - model
@@ -415,19 +417,19 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - cmrr_stretch
      - common-mode photocurrent rejection at 100 kHz after trim, with mismatch, stretch
      - 8
-     - 58.55
-     - 58.55
-     - 73.82
+     - 58.67
+     - 58.67
+     - 72.5
      - at least 40
      - dB
      - transistors
      - met (stretch)
    * - dac_step
      - error of the test DAC step from code 4 to code 28, which enters the trimmed gain one for one
-     - 122
-     - 0.000317
-     - 0.3112
-     - 0.3575
+     - 126
+     - 0.0004646
+     - 0.2136
+     - 0.272
      - at most 0.5
      - %
      - transistors
@@ -445,8 +447,8 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - sink_gate_vrep
      - each sink gate against the replica gate at trim code 0: near zero in the dark, 21 uA through the sink with Rs at 20 uA, and far outside either bound when a restore loop is latched at a rail
      - 12
-     - 8.764
-     - 9.905
+     - 8.811
+     - 9.943
      - 1081
      - at least -100, at most 1500
      - mV
@@ -455,9 +457,9 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - dcr_loop_sign_typical
      - phase margin of each DC-restore loop at the typical corner, read against negative feedback, so that a loop of the wrong sign reads near -90 deg; the short run at which the swapped-integrator fault is aimed
      - 4
-     - 88.81
-     - 88.81
-     - 89.59
+     - 88.71
+     - 88.71
+     - 89.56
      - at least 50
      - deg
      - transistors
@@ -465,12 +467,82 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - model_tia_phase_margin
      - phase margin of each transimpedance loop at trim codes 0 and 15, computed from the parameters that the model bench fits at that corner, so that a fault of the circuit shows in a figure of the model
      - 16
-     - 77.67
-     - 79.09
-     - 95.32
+     - 78.02
+     - 79.55
+     - 95.88
      - at least 50
      - deg
      - model
+     - met
+   * - model_bandwidth
+     - -3 dB bandwidth of the compiled model against the front end on transistors, trim code 15, AC into ina through the photodiode model, with 0 and 20 uA of ambient, one value for each
+     - 8
+     - 0.2036
+     - 0.4218
+     - 0.6553
+     - at most 3
+     - %
+     - model
+     - met
+   * - model_highpass
+     - high-pass corner of the compiled model against the front end on transistors, trim code 15, with 0 and 20 uA of ambient, one value for each; it holds the model's restore loop and the sink's slope at the lit point
+     - 8
+     - 0.09477
+     - 4.878
+     - 5.602
+     - at most 10
+     - %
+     - model
+     - met
+   * - trim_headroom
+     - trim codes left between each half's picked code and the nearer end of the range, so that a slightly larger spread is still trimmed
+     - 9
+     - 1
+     - 6
+     - 6
+     - at least 1
+     - 
+     - transistors
+     - met
+   * - trim_headroom_mismatch
+     - trim codes left at the nearer end of the range, with mismatch
+     - 8
+     - 6
+     - 6
+     - 6
+     - at least 1
+     - 
+     - transistors
+     - met
+   * - trim_return_gate
+     - each sink gate against vrep 0.5 us after test_en falls at the end of the trim sequence, so that leaving test mode kicks no sink current
+     - 18
+     - 0.6771
+     - 2.252
+     - 2.252
+     - at most 50
+     - mV
+     - transistors
+     - met
+   * - trim_return_gate_typical
+     - each sink gate against vrep 0.5 us after test_en falls, at the typical corner and 27 C; the short run at which the C_int fault is aimed
+     - 2
+     - 2.123
+     - 2.148
+     - 2.148
+     - at most 50
+     - mV
+     - transistors
+     - met
+   * - trim_return_gate_mismatch
+     - each sink gate against vrep 0.5 us after test_en falls, with mismatch
+     - 16
+     - 1.67
+     - 2.373
+     - 2.373
+     - at most 50
+     - mV
+     - transistors
      - met
 
 .. generated characteristics end
@@ -512,107 +584,107 @@ The runs of the trim bench in the sign-off run are listed below.
      - Gate to vrep after test mode, A / B (mV)
      - Test-mode settling to 0.1 % (us)
    * - ff_cold -40
-     - 182.6 / 182.6
-     - 14 / 14
-     - 203.5 / 203.5
-     - 0.485 / 1.728
+     - 183.5 / 183.5
+     - 13 / 13
+     - 201.4 / 201.4
+     - 0.6771 / 1.674
      - 0.5982
    * - ff_cold 125
-     - 182.6 / 182.6
-     - 14 / 14
-     - 199.3 / 199.3
-     - 1.26 / 1.827
+     - 183.5 / 183.5
+     - 13 / 13
+     - 197.2 / 197.2
+     - 1.201 / 1.573
      - 0.5982
    * - ff_cold 27
-     - 182.6 / 182.6
-     - 14 / 14
-     - 201.4 / 201.4
-     - 0.8475 / 1.79
+     - 183.5 / 183.5
+     - 13 / 13
+     - 199.3 / 199.3
+     - 0.8262 / 1.526
      - 0.5982
    * - ss_hot -40
-     - 226.7 / 226.7
+     - 227.6 / 227.6
      - 1 / 1
-     - 202.2 / 202.2
-     - 1.142 / 1.25
+     - 203.1 / 203.1
+     - 1.738 / 1.859
      - 0.5782
    * - ss_hot 125
-     - 226.7 / 226.7
+     - 227.6 / 227.6
      - 1 / 1
-     - 199.9 / 199.9
-     - 1.39 / 1.473
+     - 200.7 / 200.7
+     - 2.02 / 2.118
      - 0.5782
    * - ss_hot 27
-     - 226.7 / 226.7
+     - 227.6 / 227.6
      - 1 / 1
-     - 200.8 / 200.8
-     - 1.224 / 1.32
+     - 201.7 / 201.7
+     - 1.833 / 1.943
      - 0.5782
    * - tt -40
-     - 204.5 / 204.5
-     - 7 / 7
-     - 203.3 / 203.3
-     - 1.121 / 1.488
-     - 0.5782
-   * - tt 125
-     - 204.5 / 204.5
-     - 7 / 7
-     - 200.1 / 200.1
-     - 1.57 / 1.757
-     - 0.5782
-   * - tt 27
-     - 204.5 / 204.5
-     - 7 / 7
-     - 201.6 / 201.6
-     - 1.298 / 1.572
-     - 0.5782
-   * - tt 27 sample 1
-     - 204.8 / 204.8
-     - 7 / 7
-     - 201.9 / 201.8
-     - 0.8627 / 1.572
-     - 0.4975
-   * - tt 27 sample 2
-     - 204.6 / 204.6
-     - 7 / 7
-     - 201.8 / 201.8
-     - 1.05 / 1.59
-     - 0.6182
-   * - tt 27 sample 3
-     - 206 / 205.9
+     - 205.4 / 205.4
      - 6 / 6
-     - 199.2 / 199.2
-     - 1.333 / 1.579
+     - 200.8 / 200.8
+     - 1.969 / 2.252
+     - 0.499
+   * - tt 125
+     - 205.4 / 205.4
+     - 6 / 6
+     - 197.6 / 197.6
+     - 2.186 / 2.121
+     - 0.499
+   * - tt 27
+     - 205.4 / 205.4
+     - 6 / 6
+     - 199.1 / 199.1
+     - 2.123 / 2.148
+     - 0.499
+   * - tt 27 sample 1
+     - 205.9 / 206
+     - 6 / 6
+     - 199.6 / 199.7
+     - 2.237 / 2.355
+     - 0.6182
+   * - tt 27 sample 2
+     - 206.6 / 206.8
+     - 6 / 6
+     - 200.1 / 200.2
+     - 1.759 / 2.373
+     - 2.138
+   * - tt 27 sample 3
+     - 206.7 / 206.7
+     - 6 / 6
+     - 200 / 199.8
+     - 2.195 / 2.37
      - 0.5769
    * - tt 27 sample 4
-     - 204.7 / 205
-     - 7 / 7
-     - 201.7 / 201.9
-     - 1.272 / 1.549
-     - 0.6182
-   * - tt 27 sample 5
-     - 205.5 / 205.4
+     - 206.3 / 206.4
      - 6 / 6
-     - 199 / 199
-     - 1.474 / 1.582
+     - 199.9 / 199.8
+     - 1.955 / 2.362
      - 0.5769
-   * - tt 27 sample 6
-     - 205.3 / 205.4
+   * - tt 27 sample 5
+     - 206.3 / 206.1
      - 6 / 6
-     - 198.9 / 199
-     - 1.284 / 1.597
+     - 199.6 / 199.5
+     - 2.255 / 2.372
+     - 0.6382
+   * - tt 27 sample 6
+     - 205.4 / 205.5
+     - 6 / 6
+     - 198.8 / 199
+     - 1.67 / 2.356
      - 0.6182
    * - tt 27 sample 7
-     - 204.6 / 204.5
-     - 7 / 7
-     - 201.9 / 201.8
-     - 1.467 / 1.526
-     - 0.6782
-   * - tt 27 sample 8
-     - 206 / 206.1
+     - 206.3 / 206.2
      - 6 / 6
-     - 199.5 / 199.4
-     - 1.483 / 1.566
-     - 0.5769
+     - 200 / 199.8
+     - 2.108 / 1.802
+     - 0.5003
+   * - tt 27 sample 8
+     - 206.3 / 206.3
+     - 6 / 6
+     - 199.8 / 199.8
+     - 2.239 / 2.369
+     - 3.318
 
 .. generated trim end
 
@@ -636,16 +708,16 @@ transistors of the sign-off corners at 27 C.
      - Spread (% of median)
    * - before trim (code 8, 27 C, test mode)
      - 34
-     - 182.6
-     - 204.8
-     - 226.7
-     - 21.5
+     - 183.5
+     - 206.2
+     - 227.6
+     - 21.4
    * - after trim (normal mode, run temperature)
      - 34
-     - 198.9
-     - 201.4
-     - 203.5
-     - 2.29
+     - 197.2
+     - 199.8
+     - 203.1
+     - 2.96
 
 .. generated spread end
 
@@ -715,7 +787,7 @@ flow bench of the sign-off run.
    * - fast corner
      - setup slack 799.4616 ns, hold slack 0.1818 ns
    * - run time
-     - 67 s
+     - 160 s
 
 .. generated flow end
 
@@ -750,45 +822,75 @@ that the model bench printed in the sign-off run, one column per corner.
      - ss_hot
      - tt
    * - zt_err_pct
-     - 0.5195 / 0.5195
-     - 0.4328 / 0.4329
-     - 0.2423 / 0.2423
-     - 0.3692 / 0.3692
-   * - tia_pm_deg
-     - 77.67 / 82.45 / 77.67 / 82.44
-     - 90.58 / 95.27 / 90.63 / 95.32
-     - 77.68 / 82.82 / 77.73 / 82.87
-     - 79.09 / 83.86 / 79.11 / 83.89
+     - 0.5014 / 0.501 / 0.5991 / 0.5987 / 1.161 / 1.161 / 1.431 / 1.431
+     - 0.3886 / 0.3882 / 0.4893 / 0.4889 / 0.8702 / 0.8699 / 1.104 / 1.104
+     - 0.1535 / 0.153 / 0.2597 / 0.2591 / 0.5309 / 0.5304 / 0.7307 / 0.7301
+     - 0.3211 / 0.3206 / 0.4172 / 0.4168 / 0.827 / 0.8266 / 1.053 / 1.053
+   * - bw_err_pct
+     - 0.2236 / 0.6463
+     - 0.2325 / 0.5656
+     - 0.6553 / 0.217
+     - 0.4218 / 0.2036
+   * - hp_err_pct
+     - 5.199 / 0.1121
+     - 5.602 / 0.09477
+     - 4.423 / 1.257
+     - 4.878 / 0.7338
    * - zt_model_kohm
-     - 184.4 / 184.4
-     - 228.2 / 228.2
-     - 226.1 / 226.1
-     - 204.8 / 204.8
+     - 169.8 / 169.8 / 197.6 / 197.6 / 169.9 / 169.9 / 197.7 / 197.7
+     - 210 / 210 / 244.3 / 244.3 / 210.1 / 210.1 / 244.4 / 244.4
+     - 207.9 / 207.9 / 241.8 / 241.8 / 207.9 / 207.9 / 241.9 / 241.9
+     - 188.4 / 188.4 / 219.2 / 219.2 / 188.5 / 188.5 / 219.3 / 219.3
    * - zt_transistor_kohm
-     - 185.1 / 185.1
-     - 228.8 / 228.8
-     - 226.2 / 226.2
-     - 205.1 / 205.1
+     - 170.5 / 170.5 / 198.4 / 198.4 / 171.3 / 171.3 / 199.6 / 199.6
+     - 210.7 / 210.7 / 245.1 / 245.1 / 211.4 / 211.4 / 246.2 / 246.2
+     - 208.1 / 208.1 / 242 / 242 / 208.5 / 208.5 / 242.6 / 242.6
+     - 188.8 / 188.8 / 219.7 / 219.7 / 189.5 / 189.5 / 220.6 / 220.6
+   * - bw_model_mhz
+     - 2.902 / 2.902
+     - 1.859 / 1.859
+     - 1.862 / 1.861
+     - 2.307 / 2.307
+   * - bw_transistor_mhz
+     - 2.909 / 2.884
+     - 1.864 / 1.848
+     - 1.874 / 1.865
+     - 2.317 / 2.302
+   * - hp_model_khz
+     - 1.191 / 2.884
+     - 1.001 / 2.263
+     - 0.4867 / 1.292
+     - 0.7946 / 1.984
+   * - hp_transistor_khz
+     - 1.256 / 2.88
+     - 1.06 / 2.265
+     - 0.5092 / 1.276
+     - 0.8354 / 1.97
+   * - tia_pm_deg
+     - 78.31 / 83.09 / 78.31 / 83.09
+     - 91.12 / 95.83 / 91.17 / 95.88
+     - 78.02 / 83.17 / 78.08 / 83.23
+     - 79.55 / 84.34 / 79.58 / 84.37
    * - a0
-     - 6361 / 6361
-     - 7490 / 7490
-     - 5433 / 5433
-     - 6151 / 6151
+     - 6307 / 6307
+     - 7433 / 7433
+     - 5346 / 5346
+     - 6073 / 6073
    * - p1_khz
-     - 7.751 / 7.751
-     - 5.2 / 5.2
-     - 4.839 / 4.839
-     - 5.992 / 5.992
+     - 7.823 / 7.823
+     - 5.237 / 5.237
+     - 4.918 / 4.918
+     - 6.069 / 6.069
    * - p2_mhz
-     - 60.68 / 60.68
-     - 53.82 / 53.82
-     - 39.99 / 39.99
-     - 51.16 / 51.16
+     - 64.94 / 65.03
+     - 57.25 / 57.32
+     - 41.76 / 41.81
+     - 54.06 / 54.13
    * - zero_mhz
-     - 18.69 / 18.69
-     - 12.28 / 12.28
-     - 12.21 / 12.21
-     - 14.97 / 14.97
+     - 18.52 / 18.52
+     - 12.22 / 12.22
+     - 12.16 / 12.16
+     - 14.89 / 14.89
    * - rf0_kohm
      - 79.29 / 79.29
      - 96.57 / 96.57
@@ -805,65 +907,75 @@ that the model bench printed in the sign-off run, one column per corner.
      - 114.5 / 114.5
      - 102.2 / 102.2
    * - r_switch_ohm
-     - 21.39 / 21.39
-     - 47.7 / 47.7
-     - 87.91 / 87.91
-     - 37.3 / 37.3
+     - 19.64 / 19.64
+     - 46.48 / 46.48
+     - 87.68 / 87.68
+     - 36.31 / 36.31
    * - cf_pf
-     - 0.6753 / 0.6753
-     - 0.834 / 0.834
-     - 0.834 / 0.834
-     - 0.7548 / 0.7548
+     - 0.6761 / 0.6761
+     - 0.8345 / 0.8345
+     - 0.8343 / 0.8343
+     - 0.7553 / 0.7553
    * - cin_pf
-     - 1.01 / 1.01
-     - 1.032 / 1.023
-     - 1.053 / 1.041
-     - 0.9999 / 0.9951
+     - 1.002 / 1.002
+     - 1.025 / 1.016
+     - 1.048 / 1.036
+     - 0.9935 / 0.9886
    * - gm_sink_us
-     - 12.8 / 12.8
-     - 11.64 / 11.64
-     - 9.079 / 9.079
-     - 11.07 / 11.07
+     - 13.47 / 13.47
+     - 12.09 / 12.09
+     - 9.395 / 9.395
+     - 11.54 / 11.54
    * - i_dark_ua
-     - 0.9941 / 0.9941
-     - 0.9863 / 0.9863
-     - 0.997 / 0.997
-     - 0.9916 / 0.9916
+     - 0.9947 / 0.9947
+     - 0.9868 / 0.9868
+     - 0.9971 / 0.9971
+     - 0.992 / 0.992
+   * - gm_lit_us
+     - 29.21 / 29.21
+     - 24.48 / 24.48
+     - 22.37 / 22.37
+     - 25.8 / 25.8
    * - gm_int_ns
-     - 109.3 / 109.3
-     - 102.9 / 102.9
-     - 62.62 / 62.62
-     - 84.72 / 84.72
+     - 109.8 / 109.8
+     - 103.2 / 103.2
+     - 62.82 / 62.82
+     - 85.02 / 85.02
+   * - g_out_ps
+     - 83.77 / 83.77
+     - 74.87 / 74.87
+     - 56.64 / 56.64
+     - 57.1 / 57.1
    * - c_int_pf
-     - 18.02 / 18.02
-     - 22.02 / 22.02
-     - 22.03 / 22.03
-     - 20.03 / 20.03
+     - 18.08 / 18.08
+     - 22.07 / 22.07
+     - 22.09 / 22.09
+     - 20.08 / 20.08
    * - i_up_na
-     - 7.066 / 7.066
-     - 6.891 / 6.891
-     - 6.852 / 6.852
-     - 6.917 / 6.917
+     - 7.102 / 7.102
+     - 6.913 / 6.913
+     - 6.875 / 6.875
+     - 6.944 / 6.944
    * - i_down_na
-     - 6.61 / 6.61
-     - 6.593 / 6.593
-     - 6.434 / 6.434
-     - 6.563 / 6.563
+     - 6.638 / 6.638
+     - 6.605 / 6.605
+     - 6.441 / 6.441
+     - 6.578 / 6.578
    * - dac_err_pct
      - 0.006797 / 0.006797
      - -0.0275 / -0.0275
-     - -0.01615 / -0.01615
-     - -0.02443 / -0.02443
+     - -0.01617 / -0.01617
+     - -0.02445 / -0.02445
    * - ad
-     - -2.016
-     - -2.05
-     - -1.976
-     - -2.003
+     - -2.026
+     - -2.059
+     - -1.983
+     - -2.011
    * - f_out_mhz
-     - 24.18
-     - 20.6
-     - 19.53
-     - 21.8
+     - 27.73
+     - 23.27
+     - 22.1
+     - 24.84
 
 .. generated model end
 
@@ -893,13 +1005,15 @@ budgeted at 0.25 mm2. The sequencer's area is that of its routed die
      - Capacitors (um2)
      - Resistors (um2)
      - Transistors W x L (um2)
+     - Estimate (capacitor x 1.2, resistor x 2, transistor x 4) (um2)
      - Area each (um2)
      - Basis
    * - tia_half
      - 2
      - 1556
      - 2863
-     - 1300
+     - 1308
+     - 12824
      - 22410
      - drawn and extracted
    * - dcr_integrator
@@ -907,43 +1021,49 @@ budgeted at 0.25 mm2. The sequencer's area is that of its routed die
      - 15981
      - 0
      - 947
-     - 66337
-     - estimate
+     - 22965
+     - 20294
+     - drawn and extracted
    * - output_stage
      - 1
      - 0
-     - 666
+     - 649
      - 1872
-     - 9946
-     - estimate
+     - 8785
+     - 7774
+     - drawn and extracted
    * - bias_mirror
      - 1
-     - 27245
-     - 19708
-     - 30292
-     - 302713
+     - 6442
+     - 15500
+     - 9756
+     - 77755
+     - 77755
      - estimate
    * - test_dac
      - 1
      - 0
      - 0
      - 9347
-     - 36631
+     - 37389
+     - 37389
      - estimate
    * - level_shifter
      - 15
      - 0
      - 0
      - 13
-     - 50
+     - 51
+     - 51
      - estimate
    * - front end
      - 
      - 
      - 
      - 
-     - 527531
-     - estimate, device terms x 3.92
+     - 
+     - 209088
+     - 3 of 6 blocks measured, the rest estimated
 
 .. generated area end
 
