@@ -531,3 +531,15 @@ stage's unit resistors set 2Rs to 8.75 kOhm against 8.8 kOhm, so Ad rose
 0.49 %, which moved every pick down by about 0.3 code. The crossing is
 outside the sign-off corners, where the row trim_headroom is met, and it
 stays open in the crossing note (section 5) with its remedy.
+
+43. The Cf fault no longer reaches the model's margin
+-----------------------------------------------------
+
+The model bench now fits how Cf and Cin change with the trim code and
+fails when a fitted step is not positive. With Cf removed the step fit
+fails at every corner, the bench prints no figure, and the fault entry
+cf_removed_model gives no value where it read 6.7 to 11.5 deg before
+(CI run of this issue). signoff counts no value as no catch, so the entry
+stays in signoff/pending. The same patch still fails tia_phase_margin on
+transistors. The mend is to print the margin of the per-code fits before
+the code-step law is fitted, which was not done in this issue.
