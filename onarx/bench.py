@@ -154,6 +154,10 @@ def run_trim(corner_name, temp, folder, seed=None):
 # Block budgets
 # ============================================================================
 # (figure, min, max, basis); a figure without a limit is only reported
+TRIM_ROWS = [
+    ("headroom_codes", 1, None, "trim_headroom row, 1 code"),
+    ("gate_vrep_mv", None, 50, "trim_return_gate row, 50 mV"),
+]
 BUDGETS = {
     "level_shifter_tb": [
         ("delay_rise_ns", None, 20, "shifter row, 20 ns"),
@@ -201,19 +205,9 @@ BUDGETS = {
         ("code_a", None, None, ""),
         ("code_b", None, None, ""),
         ("zt_kohm", 196, 204, "specification, 200 kOhm within 2 %"),
-        ("headroom_codes", 1, None, "trim_headroom row, 1 code"),
-        ("gate_vrep_mv", None, 50, "trim_return_gate row, 50 mV"),
-    ],
-    "trim_-40": [
-        ("zt_kohm", 192, 208, "specification, 200 kOhm within 4 %"),
-        ("headroom_codes", 1, None, "trim_headroom row, 1 code"),
-        ("gate_vrep_mv", None, 50, "trim_return_gate row, 50 mV"),
-    ],
-    "trim_125": [
-        ("zt_kohm", 192, 208, "specification, 200 kOhm within 4 %"),
-        ("headroom_codes", 1, None, "trim_headroom row, 1 code"),
-        ("gate_vrep_mv", None, 50, "trim_return_gate row, 50 mV"),
-    ],
+    ] + TRIM_ROWS,
+    "trim_-40": [("zt_kohm", 192, 208, "specification, 200 kOhm within 4 %")] + TRIM_ROWS,
+    "trim_125": [("zt_kohm", 192, 208, "specification, 200 kOhm within 4 %")] + TRIM_ROWS,
 }
 
 
