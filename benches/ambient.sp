@@ -14,6 +14,10 @@ isignal vdd ina dc 0 sin(0 100n 100k)
 
 .include benches/onarx_dut.inc
 
+* Both runs keep a 100 ns step limit, 100 points in each period of the
+* signal; with 20 ns dev_db read 0.03184 dB at tt against 0.03180 dB and the
+* run took about twice as long (failure note 45).
+
 
 .control
 * first pass: the dark point as a tester reaches it. The run starts from the
@@ -36,7 +40,7 @@ option method=gear reltol=1e-4
 * dark run from the released operating point
 alter vscale dc=0
 save outp outn
-tran 10n 60u 0 20n
+tran 10n 60u 0 100n
 let vod = v(outp) - v(outn)
 wrdata ambient_0.txt vod
 
@@ -52,7 +56,7 @@ quit
 echo second pass
 option method=gear reltol=1e-4
 save outp outn
-tran 10n 60u 0 20n
+tran 10n 60u 0 100n
 let vod = v(outp) - v(outn)
 wrdata ambient_20.txt vod
 .endc

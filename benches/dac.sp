@@ -1,20 +1,27 @@
 dac: test DAC codes on both outputs and the leak with en = 0
 * ----------------------------------------------------------------------------
-* dac.sp: code sweep of the test DAC through its level shifters
+* dac.sp: static code sweep of the test DAC
 * ----------------------------------------------------------------------------
-* Codes step downward, 31 to 0 with sel = 0 and again with sel = 1, so the
-* bit pulses simply run on and the last step (en = 0) holds code 31 with every
-* unit on the bus side. Each step settles within half of its 2 us.
+* The figures of this bench (DNL, full scale, the step from code 4 to 28)
+* are static, so the bench solves one operating point for each code and
+* output in a DC sweep rather than stepping the codes in a transient: the
+* transient stopped a few mismatch samples with 'timestep too small' at a
+* code edge, at a different sample for each step limit (failure notes 25,
+* 41 and 44).
+*
+* Step k of the sweep sets sel to bit 5 of k and the code to the Gray code
+* of k's low bits, so that one switch pair moves at each step and every
+* step starts from its neighbour's point; steps 0 to 31 give each code into
+* outa, 32 to 63 each code into outb. The bench drives the switch gates at
+* the rails, the static levels that the level shifters give: driven through
+* the shifters the sweep gives the same currents to six digits, but each
+* latch that flips costs a gmin-stepping search (failure note 44). The
+* shifters have a bench of their own and carry the codes in the trim bench.
 .include circuits/bias_mirror.sp
 .include circuits/test_dac.sp
-.include circuits/level_shifter.sp
-
-.param tstep=2u
-.csparam tstep={tstep}
 
 * ---------------------------------------------------------------- supplies and bias
 vsupply vdd  0 {vdd}
-vlogic  vddd 0 {vddd}
 
 * ---------------------------------------------------------------- reference current
 * A tester's 10 uA source cannot drive its pin above its own supply. The
@@ -34,69 +41,41 @@ voutb outb 0 1.2
 xdac code4 code3 code2 code1 code0 codeb4 codeb3 codeb2 codeb1 codeb0
 + sel selb en enb outa outb ib_dac ib_dac_cas vdd 0 test_dac
 
-* ---------------------------------------------------------------- logic at vddd, through 1 kOhm
-vc4  sc4  0 pulse({vddd} 0 {16*tstep} 1n 1n {16*tstep - 1n} {32*tstep})
-vc3  sc3  0 pulse({vddd} 0 {8*tstep}  1n 1n {8*tstep - 1n}  {16*tstep})
-vc2  sc2  0 pulse({vddd} 0 {4*tstep}  1n 1n {4*tstep - 1n}  {8*tstep})
-vc1  sc1  0 pulse({vddd} 0 {2*tstep}  1n 1n {2*tstep - 1n}  {4*tstep})
-vc0  sc0  0 pulse({vddd} 0 {tstep}    1n 1n {tstep - 1n}    {2*tstep})
-vsel ssel 0 pwl(0 0 {32*tstep} 0 {32*tstep + 1n} {vddd})
-ven  sen  0 pwl(0 {vddd} {64*tstep} {vddd} {64*tstep + 1n} 0)
-
-rc4  sc4  a_c4  1k
-rc3  sc3  a_c3  1k
-rc2  sc2  a_c2  1k
-rc1  sc1  a_c1  1k
-rc0  sc0  a_c0  1k
-rsel ssel a_sel 1k
-ren  sen  a_en  1k
-
-xls_c4  a_c4  code4 codeb4 vddd vdd 0 level_shifter
-xls_c3  a_c3  code3 codeb3 vddd vdd 0 level_shifter
-xls_c2  a_c2  code2 codeb2 vddd vdd 0 level_shifter
-xls_c1  a_c1  code1 codeb1 vddd vdd 0 level_shifter
-xls_c0  a_c0  code0 codeb0 vddd vdd 0 level_shifter
-xls_sel a_sel sel   selb   vddd vdd 0 level_shifter
-xls_en  a_en  en    enb    vddd vdd 0 level_shifter
-
-.option method=gear reltol=1e-4
+* ---------------------------------------------------------------- codes
+* vstep is the step number k, voff turns en off for the leak point
+vstep k   0 0
+voff  off 0 0
+.func step(x) {floor(x + 0.5)}
+.func bit(x, i) {floor(step(x) / 2**i) - 2 * floor(step(x) / 2**(i + 1))}
+.func gray(x, i) {bit(x, i) + bit(x, i + 1) - 2 * bit(x, i) * bit(x, i + 1)}
+bc4  code4  0 v = {vdd} * gray(v(k), 4)
+bc3  code3  0 v = {vdd} * gray(v(k), 3)
+bc2  code2  0 v = {vdd} * gray(v(k), 2)
+bc1  code1  0 v = {vdd} * gray(v(k), 1)
+bc0  code0  0 v = {vdd} * gray(v(k), 0)
+bcb4 codeb4 0 v = {vdd} * (1 - gray(v(k), 4))
+bcb3 codeb3 0 v = {vdd} * (1 - gray(v(k), 3))
+bcb2 codeb2 0 v = {vdd} * (1 - gray(v(k), 2))
+bcb1 codeb1 0 v = {vdd} * (1 - gray(v(k), 1))
+bcb0 codeb0 0 v = {vdd} * (1 - gray(v(k), 0))
+bsel sel    0 v = {vdd} * bit(v(k), 5)
+bslb selb   0 v = {vdd} * (1 - bit(v(k), 5))
+ben  en     0 v = {vdd} * (1 - v(off))
+benb enb    0 v = {vdd} * v(off)
 
 .control
 save i(vouta) i(voutb)
-let stop = 65 * tstep
-let tprint = tstep / 20
-let tlimit = tstep / 200
-* Gear with a step limit of 10 ns. Each code edge carries a small chance of
-* a 'timestep too small' stop that no tolerance moves (failure notes 25
-* and 41): with the bias mirror of today a 15 ns or 20 ns limit stops two
-* ff_cold samples at the code 5 to 4 edge, where 10 ns runs through.
-tran $&tprint $&stop 0 $&tlimit
-linearize i(vouta) i(voutb)
+dc vstep 0 63 1
+set wr_singlescale
+wrdata dac.txt i(vouta) i(voutb)
 
-* one sample 5 % before the end of each step, step k holds code 31 - (k mod 32)
+* the leak: step 21 (code 31 into outa) with en turned off
+alter vstep dc = 21
+dc voff 0 1 1
 let ia = i(vouta)
 let ib = i(voutb)
-let i_outa = vector(32)
-let i_outb = vector(32)
-let k = 0
-while k < 32
-  let code = 31 - k
-  let i_outa[code] = ia[20 * (k + 1) - 1]
-  let i_outb[code] = ib[20 * (k + 33) - 1]
-  let k = k + 1
-end
-
-let last = 20 * 65 - 1
+let last = length(ia) - 1
 let dac_leak_na = max(abs(ia[last]), abs(ib[last])) * 1e9
 echo "dac_leak_na = $&dac_leak_na"
-
-set data = $curplot
-setplot new
-let code = vector(32)
-let i_outa = {$data}.i_outa
-let i_outb = {$data}.i_outb
-setscale code
-set wr_singlescale
-wrdata dac.txt i_outa i_outb
 .endc
 .end

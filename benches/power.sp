@@ -15,9 +15,10 @@ power: supply power of the front end in normal mode, no ambient
 
 
 .control
+* the supply currents are read as averages, so a 100 ns step limit serves
 option method=gear reltol=1e-4
 save vsupply#branch vlogic#branch vdd vddd
-tran 10n 20u 0 20n
+tran 10n 20u 0 100n
 let i_vdd = -i(vsupply)
 let i_vddd = -i(vlogic)
 wrdata power.txt i_vdd i_vddd v(vdd) v(vddd)

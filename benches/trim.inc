@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * trim.inc: the test-mode sequencer on the DAC and test pins
 * ----------------------------------------------------------------------------
-* Expects .param hold force_end amp_a amp_b signal_start, and the compiled
+* Expects .param hold force_end amp_a amp_b signal_start burst, and the compiled
 * sequencer as 'sequencer' in the run folder. The tester's clock, reset and
 * start reach the sequencer through input bridges. Its registered outputs
 * drive the pins with the 1 ns edges and 1 kOhm of the static benches.
@@ -54,9 +54,10 @@ rd0    qcode0 dac_code0 1k
 rsel   qsel   dac_sel   1k
 
 * ---------------------------------------------------------------- signal
-* Five periods on input A, then five on input B. Each burst is ended by a
+* A burst on input A, then one on input B, each of a whole number of
+* periods (the trim procedure sets burst). Each burst is ended by a
 * second source in antiphase, which starts a whole number of periods later.
-.param signal_hz=100k burst={5/signal_hz}
+.param signal_hz=100k
 isignal_a  vdd ina dc 0 sin(0 {amp_a}  {signal_hz} {signal_start})
 istop_a    vdd ina dc 0 sin(0 {-amp_a} {signal_hz} {signal_start+burst})
 isignal_b  vdd inb dc 0 sin(0 {amp_b}  {signal_hz} {signal_start+burst})

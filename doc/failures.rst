@@ -541,5 +541,72 @@ fails at every corner, the bench prints no figure, and the fault entry
 cf_removed_model gives no value where it read 6.7 to 11.5 deg before
 (CI run of this issue). signoff counts no value as no catch, so the entry
 stays in signoff/pending. The same patch still fails tia_phase_margin on
-transistors. The mend is to print the margin of the per-code fits before
-the code-step law is fitted, which was not done in this issue.
+transistors.
+
+Fix: the model bench computes each loop's margin from the per-code fits
+before the code-step law. When no model card can be fitted it prints
+those margins alone and says why on its error stream; every figure of the
+compiled model stays unprinted, so the rows that read them have no value
+and fail. With the patch applied, the model bench at tt printed
+tia_pm_deg of 7.1 to 11.8 deg and no other figure (a patched-copy run of
+``signoff sim signoff/onarx.toml model --corner tt``). The entry is now
+aimed at the typical-corner row model_tia_phase_margin_typical.
+
+44. The DAC bench's code steps became a static sweep
+----------------------------------------------------
+
+The transient of notes 25 and 41 kept stopping one mismatch sample or
+another at a code edge. Every figure of the DAC bench (DNL, full scale,
+the step from code 4 to 28) is static, so the bench now solves the
+operating point of each code in a DC sweep: step k sets sel to bit 5 of k
+and the code to the Gray code of its low bits, so that one switch pair
+moves at each step. The first try drove the switch gates through the
+level shifters; each latch that flipped needed a gmin-stepping search,
+and the sweep took 116 s for one sample. Driving the gates at the rails,
+the static levels that the shifters give, took 6.5 s and gave the same
+currents to six digits (ff_cold sample 5, the sample that the transient
+stopped, run both ways from the sign-off's deck). The 16 ff_cold samples
+now all give values (worst DNL 0.042 LSB, full scale 0.25 %, step
+0.27 %), and the cause at node iref was left alone, as no bench now steps
+the DAC's codes through the bias mirror in a transient but the trim,
+which never stopped there.
+
+45. The trim, ambient and power benches ran at a 20 ns step limit
+-----------------------------------------------------------------
+
+Each trim run took about 9 minutes in CI, 17 runs in the sign-off, with
+a 20 ns step limit that gave 500 points in each period of the 100 kHz
+signal. With 100 ns the run at tt and 27 C took 218 s against 352 s, and
+Zt moved from 199.133 to 199.087 kOhm and the common-mode rejection from
+101.4 to 100.8 dB (one run each way on the same code). The limit is now
+100 ns. The settling figure test_settle_us is read on the run's own time
+points and so comes out coarser (0.58 us against 0.50 us); no row holds
+it. The normal-mode bursts were cut from five periods to three, with Zt
+read from the last two in place of four: with a 100 ns limit both ways
+Zt read 199.087 and 199.088 kOhm at tt (the second run also had a hold of
+six cycles, which was not kept). The ambient bench's two 60 us runs of the same 100 kHz signal take
+the same limit (dev_db 0.03180 dB at tt against 0.03184 dB in the CI run
+of the 20 ns bench, in 97 s), and so does the power bench, whose supply
+currents are averages (1.82414 mW at tt either way). The func bench keeps
+20 ns: with 50 and 100 ns its run at tt took as long (194 s against
+206 s), since its data edges set the steps, and the eye moved from
+41.096 to 41.135 mV.
+
+46. The sign-off took 81 minutes
+--------------------------------
+
+The CI run of the last issue took 81 minutes on 8 cores against the 30
+that the plan allows: the onarx spec check 54 minutes and its faults 25.
+Summed over runs, the DAC bench's 64 transients took 7656 s, the 17 trim
+runs about 8700 s, the four model benches about 2500 s and the func
+bench 1900 s. The DAC bench became a static sweep (note 44, about 8 s a
+sample), the trim, ambient and power benches a 100 ns step limit and the
+trim shorter bursts (note 45). The model bench's core deck re-solved the
+operating point before each of its 27 AC runs from a cold start, each a
+gmin-stepping search of 5 to 10 s: each fit code now has a deck of its
+own that solves its point once and gives the node sets to every AC run
+after it, and the three core decks, the sink sweeps and the transistor
+front end run at once, each ngspice single-threaded in its own folder.
+The faults aimed at rows of every corner (the Cf and second-pole patches)
+are aimed at typical-corner rows, as the integrator fault was (note 26),
+so each builds one or two runs in place of four to eight.

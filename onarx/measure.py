@@ -48,6 +48,38 @@ def read_table(path, columns):
 
 
 # ---------------------------------------------------------------- test DAC
+def gray_code(step):
+    """Gray code of a sweep step: one bit moves from each step to the next."""
+    if isinstance(step, bool) or not isinstance(step, int) or step < 0:
+        raise MeasurementError(f"step {step!r} is not a whole number from 0")
+    return step ^ (step >> 1)
+
+
+def dac_sweep_currents(table):
+    """Each output's current by code, from the DAC bench's static sweep.
+
+    Row k of the table is step k, I(outa) and I(outb).  Step k sets sel to
+    bit 5 of k and the code to the Gray code of its low five bits, so steps
+    0 to 31 give each code into outa and steps 32 to 63 each code into outb.
+    Returns (outa by code, outb by code, the largest current on the side
+    that sel turned away, in A).
+    """
+    table = np.asarray(table, dtype=float)
+    sweep = 2 * DAC_CODES
+    if table.shape != (sweep, 3) or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"the DAC sweep needs {sweep} rows of step, I(outa), I(outb)")
+    if not np.array_equal(table[:, 0], np.arange(sweep)):
+        raise MeasurementError("the DAC sweep's steps are not 0 to 63 in order")
+    by_output = [np.full(DAC_CODES, np.nan), np.full(DAC_CODES, np.nan)]
+    away = 0.0
+    for step, current_a, current_b in table:
+        code = gray_code(int(step)) % DAC_CODES
+        select = int(step) // DAC_CODES
+        by_output[select][code] = (current_a, current_b)[select]
+        away = max(away, abs((current_b, current_a)[select]))
+    return by_output[0], by_output[1], away
+
+
 def dac_figures(currents):
     """DNL (LSB), full-scale error (%) and step error (%) of 32 output currents.
 

@@ -21,6 +21,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -81,6 +82,21 @@ FAILURES = ("error", "aborted", "not available", "no such vector", "unrecognized
 
 class ModelError(RuntimeError):
     pass
+
+
+class NoCard(RuntimeError):
+    """The blocks were fitted, but no model card could be made from them.
+
+    It carries the figures read before the card (each TIA loop's margin,
+    from the fits at codes 0 and 15), which the bench still prints: a
+    circuit whose Cf is gone has no Cf law to fit, and its margin is the
+    figure that says why.  Every figure of the compiled model stays
+    unprinted, so the rows that read them have no value and fail.
+    """
+
+    def __init__(self, figures, cause):
+        super().__init__(f"no model card: {cause}")
+        self.figures = figures
 
 
 # ============================================================================
@@ -182,8 +198,9 @@ TRIM_BITS = """.param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)}
 .param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}"""
 
 
-def core_deck(header, netlist):
-    """Both halves, their parked integrators, the output stage and the idle DAC.
+def core_deck(header, netlist, code, control=None):
+    """Both halves at one trim code, their parked integrators, the output
+    stage and the idle DAC.
 
     Each input and each TIA output has a switchable AC hold: a capacitor
     of 1 aF, altered to 1 F, in series with an AC source to ground.  The
@@ -206,10 +223,10 @@ vhout_{h} hout_{h} 0 dc 0 ac 0""")
         top = (ROOT / "circuits" / "onarx.sp").read_text()
     except OSError as error:
         raise ModelError(f"top level not readable: {error}") from None
-    return f"""core: both halves with open-able loops
+    return f"""core: both halves with open-able loops at trim code {code}
 .include {header}
 .include {netlist}
-.param code={NOMINAL_CODE}
+.param code={code}
 {TRIM_BITS}
 .option method=gear
 
@@ -239,59 +256,77 @@ xdac 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd 0 vdd ina inb ib_dac ib_dac_cas vdd 0 t
 {core_wire_loads(top)}
 
 .control
-{core_control()}
+{core_control(code) if control is None else control}
 .endc
 .end
 """
 
 
-def core_control():
-    lines = ["op", echo_levels({
-        "vref": "v(vref)", "vref_dcr": "v(vref_dcr)", "vrep": "v(vrep)",
-        "vin_a": "v(ina)", "vin_b": "v(inb)", "vcm_out": "(v(outp)+v(outn))/2"})]
-    for code in FIT_CODES:
-        lines += [f"alterparam code={code}", "reset"]
-        for h in HALVES:
-            other = "b" if h == "a" else "a"
+def core_name(code):
+    """Folder of the core deck at one trim code."""
+    return f"core_{code}"
+
+
+def core_control(code):
+    """Every AC run solves the operating point again, and from a cold start
+    each needed a gmin-stepping search; the first point's node sets spare
+    them that (onarx/continuation.py)."""
+    lines = ["op"]
+    if code == NOMINAL_CODE:
+        lines.append(echo_levels({
+            "vref": "v(vref)", "vref_dcr": "v(vref_dcr)", "vrep": "v(vrep)",
+            "vin_a": "v(ina)", "vin_b": "v(inb)", "vcm_out": "(v(outp)+v(outn))/2"}))
+    lines += ["set filetype=ascii", "write op.raw all",
+              f"shell {sys.executable} {CONTINUATION} core.sp op.raw",
+              "source pass2.sp", "quit", "echo second pass"]
+    for h in HALVES:
+        other = "b" if h == "a" else "a"
+        lines += [
+            "* feedback admittance and output stage: input held, output driven",
+            f"alter chin_{h} capacitance = {HOLD}",
+            f"alter chout_{h} capacitance = {HOLD}",
+            f"alter vhout_{h} acmag = 1",
+            f"ac {AC_SWEEP}",
+            f"wrdata feedback_{h}{code}.txt "
+            + complex_columns(f"i(vhin_{h})", f"v(vo_{h})", f"v(in{h})", "v(outp)", "v(outn)",
+                              f"v(vo_{other})"),
+            f"alter vhout_{h} acmag = 0",
+            f"alter chout_{h} capacitance = {OPEN}",
+            "* open-loop gain: input held, reference driven",
+            f"alter vref_{h} acmag = 1",
+            f"ac {AC_SWEEP}",
+            f"wrdata open_{h}{code}.txt "
+            + complex_columns(f"v(vo_{h})", f"v(vref_{h})", f"v(in{h})"),
+            f"alter vref_{h} acmag = 0",
+            "* input admittance: output held, input driven",
+            f"alter chout_{h} capacitance = {HOLD}",
+            f"alter vhin_{h} acmag = 1",
+            f"ac {AC_SWEEP}",
+            f"wrdata input_{h}{code}.txt "
+            + complex_columns(f"i(vhin_{h})", f"v(in{h})", f"v(vo_{h})"),
+            f"alter vhin_{h} acmag = 0",
+            f"alter chout_{h} capacitance = {OPEN}",
+        ]
+        if code == NOMINAL_CODE:
             lines += [
-                "* feedback admittance and output stage: input held, output driven",
-                f"alter chin_{h} capacitance = {HOLD}",
-                f"alter chout_{h} capacitance = {HOLD}",
-                f"alter vhout_{h} acmag = 1",
+                "* park admittance: input held, sink gate driven",
+                f"alter vgate_{h} acmag = 1",
                 f"ac {AC_SWEEP}",
-                f"wrdata feedback_{h}{code}.txt "
-                + complex_columns(f"i(vhin_{h})", f"v(vo_{h})", f"v(in{h})", "v(outp)", "v(outn)",
-                                  f"v(vo_{other})"),
-                f"alter vhout_{h} acmag = 0",
-                f"alter chout_{h} capacitance = {OPEN}",
-                "* open-loop gain: input held, reference driven",
-                f"alter vref_{h} acmag = 1",
-                f"ac {AC_SWEEP}",
-                f"wrdata open_{h}{code}.txt "
-                + complex_columns(f"v(vo_{h})", f"v(vref_{h})", f"v(in{h})"),
-                f"alter vref_{h} acmag = 0",
-                "* input admittance: output held, input driven",
-                f"alter chout_{h} capacitance = {HOLD}",
-                f"alter vhin_{h} acmag = 1",
-                f"ac {AC_SWEEP}",
-                f"wrdata input_{h}{code}.txt "
-                + complex_columns(f"i(vhin_{h})", f"v(in{h})", f"v(vo_{h})"),
-                f"alter vhin_{h} acmag = 0",
-                f"alter chout_{h} capacitance = {OPEN}",
+                f"wrdata park_{h}.txt " + complex_columns(f"i(vgate_{h})", f"v(gate_{h})"),
+                f"alter vgate_{h} acmag = 0",
             ]
-            if code == NOMINAL_CODE:
-                lines += [
-                    "* park admittance: input held, sink gate driven",
-                    f"alter vgate_{h} acmag = 1",
-                    f"ac {AC_SWEEP}",
-                    f"wrdata park_{h}.txt " + complex_columns(f"i(vgate_{h})", f"v(gate_{h})"),
-                    f"alter vgate_{h} acmag = 0",
-                ]
-            lines.append(f"alter chin_{h} capacitance = {OPEN}")
+        lines.append(f"alter chin_{h} capacitance = {OPEN}")
+    return "\n".join(lines)
+
+
+def sink_control():
+    """The sink law of each half at the nominal code: its gate swept, dark
+    and with ambient light, from a cold start (node sets slowed these
+    sweeps about threefold)."""
     start, stop, step = GATE_SWEEP
+    lines = []
     for h in HALVES:
         lines += [
-            "* sink law: gate swept dark and with ambient light",
             f"dc vgate_{h} {start} {stop} {step}",
             f"wrdata sink_dark_{h}.txt v(gate_sink_{h}) v(vo_{h}) v(in{h})",
             f"alter iin_{h} dc = {AMBIENT}",
@@ -300,6 +335,23 @@ def core_control():
             f"alter iin_{h} dc = 0",
         ]
     return "\n".join(lines)
+
+
+def run_decks(jobs):
+    """Run independent decks at once, each ngspice process single-threaded
+    in a folder of its own; every one ends before the first failure is
+    raised.  jobs: (text, folder, name) each; returns the logs in order."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(run_deck, *job) for job in jobs]
+    logs, failures = [], []
+    for future in futures:
+        try:
+            logs.append(future.result())
+        except (ModelError, OSError, subprocess.SubprocessError) as error:
+            failures.append(error)
+    if failures:
+        raise failures[0]
+    return logs
 
 
 def bias_only(pins):
@@ -644,12 +696,13 @@ def fit_core(folder):
     """Op-amp, feedback, input, output stage and park of each half, at each fit code."""
     folder = Path(folder)
     halves = {}
+    at = {code: folder / core_name(code) for code in FIT_CODES}
     gains = []
     for h in HALVES:
         codes = {}
         for code in FIT_CODES:
             freq, (i_hold, vo, vin, outp, outn, vo_other) = read_complex(
-                folder / f"feedback_{h}{code}.txt", 6)
+                at[code] / f"feedback_{h}{code}.txt", 6)
             feedback = i_hold / (vo - vin)
             g_f, c_f = fit.fit_admittance(freq, feedback, SIGNAL_HZ, CAP_BAND)
             if h == "a":
@@ -659,10 +712,10 @@ def fit_core(folder):
             if code == NOMINAL_CODE:
                 gains.append(fit.fit_single_pole(freq, gain, OUTPUT_FMAX))
 
-            freq_open, (vo, vref, vin) = read_complex(folder / f"open_{h}{code}.txt", 3)
+            freq_open, (vo, vref, vin) = read_complex(at[code] / f"open_{h}{code}.txt", 3)
             amplifier = fit.fit_open_loop(freq_open, vo / (vref - vin), OPEN_LOOP_FMAX)
 
-            freq_in, (i_hold, vin, vo) = read_complex(folder / f"input_{h}{code}.txt", 3)
+            freq_in, (i_hold, vin, vo) = read_complex(at[code] / f"input_{h}{code}.txt", 3)
             if not np.array_equal(freq_in, freq):
                 raise ModelError(f"runs of half {h} at code {code} are not on one sweep")
             other_admittance = (-i_hold - feedback * (vin - vo)) / vin
@@ -671,7 +724,7 @@ def fit_core(folder):
                 raise FitError(f"half {h}, code {code}: Rf or Cin is not positive")
             codes[code] = {"rf": 1 / g_f, "cf": c_f, "cin": c_in, **amplifier}
 
-        freq, (i_probe, gate) = read_complex(folder / f"park_{h}.txt", 2)
+        freq, (i_probe, gate) = read_complex(at[NOMINAL_CODE] / f"park_{h}.txt", 2)
         park = i_probe / gate
         g_park = float(np.interp(math.log(CONDUCTANCE_HZ), np.log(freq), park.real))
         if g_park <= 0:
@@ -773,12 +826,19 @@ def margins(halves):
 # ============================================================================
 # The bench
 # ============================================================================
-def fit_model(header, netlist, folder):
-    """Every parameter of the model from block runs at the header's corner."""
+def fit_model(header, netlist, folder, also=()):
+    """Every parameter of the model from block runs at the header's corner.
+
+    The core decks of the fit codes, the sink sweeps and the decks in
+    `also` (text, folder, name) run at once; returns the parameters, the
+    fits of each half and the logs of `also`."""
     folder = Path(folder)
-    log = run_deck(core_deck(header, netlist), folder / "core", "core")
-    levels = read_levels(log, ("vref", "vref_dcr", "vrep", "vin_a", "vin_b", "vcm_out"))
-    halves, output = fit_core(folder / "core")
+    jobs = [(core_deck(header, netlist, code), folder / core_name(code), "core") for code in FIT_CODES]
+    jobs.append((core_deck(header, netlist, NOMINAL_CODE, sink_control()), folder / "sink", "sink"))
+    logs = run_decks(jobs + list(also))
+    nominal = logs[FIT_CODES.index(NOMINAL_CODE)]
+    levels = read_levels(nominal, ("vref", "vref_dcr", "vrep", "vin_a", "vin_b", "vcm_out"))
+    halves, output = fit_core(folder)
 
     gate_level = {h: levels["vrep"] for h in HALVES}
     log = run_deck(integrator_deck(header, netlist, gate_level), folder / "integrator", "integrator")
@@ -788,30 +848,35 @@ def fit_model(header, netlist, folder):
 
     rf = {h: halves[h]["codes"][NOMINAL_CODE]["rf"] for h in HALVES}
     vo_dark = {h: levels["vref_dcr"] + integrator[h]["v_off"] for h in HALVES}
-    sink = fit_sink_law(folder / "core", rf, vo_dark, levels["vref"])
+    sink = fit_sink_law(folder / "sink", rf, vo_dark, levels["vref"])
 
     log = run_deck(dac_deck(header, netlist, {h: levels[f"vin_{h}"] for h in HALVES}),
                    folder / "dac", "dac")
     levels.update(read_levels(log, [f"i_{h}{code}" for h in HALVES for code in DAC_STEP]))
     dac = fit_dac(levels)
 
-    params = model_parameters(levels, halves, output, integrator, sink, dac)
+    try:
+        params = model_parameters(levels, halves, output, integrator, sink, dac)
+    except FitError as error:
+        raise NoCard({"tia_pm_deg": margins(halves)}, error) from None
     check_card(params)
     (folder / "parameters.json").write_text(json.dumps(params, indent=1) + "\n")
-    return params, halves
+    return params, halves, logs[len(jobs):]
 
 
 def run(header, netlist, folder):
     folder = Path(folder)
     figures = {}
-    params, halves = fit_model(header, netlist, folder)
+    # the whole front end on transistors needs no fit, so it runs beside the fit's decks
+    params, halves, (frontend_log,) = fit_model(
+        header, netlist, folder, also=[(frontend_deck(header, netlist), folder / "frontend", "frontend")])
 
     points = check_points()
     osdi = compile_model(folder / "model")
     log = run_deck(model_deck(header, params, points), folder / "model", "model", osdi=[osdi.resolve()])
     model_levels(read_levels(log, [f"{name}{point_tag(code, ambient)}" for code, ambient, _ in points
                                    for name in ("input_a", "input_b", "common")]), points)
-    log = run_deck(frontend_deck(header, netlist), folder / "frontend", "frontend")
+    log = frontend_log
     loop_levels(read_levels(log, [f"loop_{h}{point_tag(code, ambient)}" for code, ambient, _ in points
                                   for h in HALVES]))
     figures.update(agreement(folder / "model", folder / "frontend", points))
@@ -888,6 +953,11 @@ def main():
         return 2
     try:
         figures = run(header, netlist, folder)
+    except NoCard as error:
+        # every simulation ran; only the figures of the fit are printed
+        measure.print_figures(error.figures)
+        print(f"model: {error}; printed {', '.join(error.figures)} only", file=sys.stderr)
+        return 0
     except (ModelError, FitError, measure.MeasurementError, OSError,
             subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)

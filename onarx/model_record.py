@@ -74,7 +74,7 @@ def fit_at(name, temp, folder):
             raise RecordError(f"{path} missing; drawn blocks are extracted first by signoff extract")
         cells.append(f".include {path}\n")
     (folder / "cells.spice").write_text("".join(cells))
-    params, _ = model.fit_model(folder / "header.spice", folder / "cells.spice", folder)
+    params, _, _ = model.fit_model(folder / "header.spice", folder / "cells.spice", folder)
     return params, folder / "header.spice"
 
 

@@ -128,13 +128,12 @@ def func(folder):
 
 
 def dac(folder):
-    table = measure.read_table(folder / "dac.txt", 3)
-    if not np.array_equal(table[:, 0], np.arange(measure.DAC_CODES)):
-        raise MeasurementError("dac.txt must hold codes 0 to 31 in order")
+    outa, outb, away = measure.dac_sweep_currents(measure.read_table(folder / "dac.txt", 3))
     figures = {}
-    for column in (1, 2):
-        for name, value in measure.dac_figures(table[:, column]).items():
+    for currents in (outa, outb):
+        for name, value in measure.dac_figures(currents).items():
             figures.setdefault(name, []).append(value)
+    figures["off_side_na"] = away * 1e9
     return figures
 
 

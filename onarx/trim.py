@@ -46,8 +46,15 @@ SEQUENCE_END = FIRST_CODE + len(SEQUENCE) * HOLD_CYCLES * CLOCK
 READ_END = SEQUENCE_END - CLOCK / 2
 GATE_DELAY = 0.5e-6
 SIGNAL_START = 50e-6
-BURST = 5 / SIGNAL_HZ
+# three periods on each input, Zt read from the last two; with five and four
+# Zt agreed to 1 Ohm at tt (failure note 45)
+BURST_PERIODS = 3
+READ_PERIODS = 2
+BURST = BURST_PERIODS / SIGNAL_HZ
 RUN_END = SIGNAL_START + 2 * BURST + CLOCK
+# largest time step: 100 points in each period of the 100 kHz signal. With
+# 20 ns the run took 1.6 times as long and Zt moved by 0.02 % (failure note 45).
+MAX_STEP = 100e-9
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -144,7 +151,7 @@ def deck_text(header, netlist, code_a, code_b, amplitude):
 .include {ROOT / "circuits" / "onarx.sp"}
 .param code_a={code_a} code_b={code_b} iamb_a=0 iamb_b=0
 .param hold={HOLD_CYCLES} force_end={FORCE_END:g}
-.param amp_a={amplitude:g} amp_b={amplitude:g} signal_start={SIGNAL_START:g}
+.param amp_a={amplitude:g} amp_b={amplitude:g} signal_start={SIGNAL_START:g} burst={BURST:g}
 .include {ROOT / "benches" / "frontend.inc"}
 .include {ROOT / "benches" / "trim_pins.inc"}
 .include {ROOT / "benches" / "trim.inc"}
@@ -240,7 +247,7 @@ def sequence_run(header, netlist, folder, name, temp, code_a, code_b, amplitude,
     session = Session(deck.name, folder, log=f"{name}.log")
     try:
         session.command(f"option temp={temp}")
-        session.command(f"tran 10n {end:g} 0 20n")
+        session.command(f"tran 10n {end:g} 0 {MAX_STEP:g}")
         session.command(f"wrdata {name}.txt {LOGIC}")
     finally:
         session.close()
@@ -255,9 +262,9 @@ def sequence_run(header, netlist, folder, name, temp, code_a, code_b, amplitude,
 
 
 def transimpedance(time, vod, start):
-    """Zt at 100 kHz, as a phasor, from the last four periods of a burst."""
+    """Zt at 100 kHz, as a phasor, from the last periods of a burst."""
     stop = start + BURST
-    voltage = measure.sine_phasor(time, vod, SIGNAL_HZ, stop - 4 / SIGNAL_HZ, stop)
+    voltage = measure.sine_phasor(time, vod, SIGNAL_HZ, stop - READ_PERIODS / SIGNAL_HZ, stop)
     # each burst starts a whole number of periods after t = 0
     return voltage / SIGNAL_AMPLITUDE
 

@@ -63,6 +63,57 @@ def test_dac_rejects_garbage():
         measure.dac_figures(bad)
 
 
+def sweep_table(outa, outb, leak=1e-12):
+    """The DAC bench's 64 steps: sel is bit 5 of the step, the code its Gray code."""
+    rows = []
+    for step in range(64):
+        code = (step ^ (step >> 1)) % 32
+        if step < 32:
+            rows.append([step, outa[code], leak])
+        else:
+            rows.append([step, leak, outb[code]])
+    return np.array(rows)
+
+
+def test_gray_code_moves_one_bit_a_step():
+    assert [measure.gray_code(k) for k in range(6)] == [0, 1, 3, 2, 6, 7]
+    for k in range(63):
+        assert bin(measure.gray_code(k) ^ measure.gray_code(k + 1)).count("1") == 1
+    with pytest.raises(MeasurementError):
+        measure.gray_code(-1)
+
+
+def test_dac_sweep_puts_each_code_in_its_place():
+    # outa reads the ideal DAC, outb 2 % more: each output must land on its own codes
+    outa, outb = ideal_dac(), ideal_dac(1.02)
+    found_a, found_b, away = measure.dac_sweep_currents(sweep_table(outa, outb, leak=3e-12))
+    assert np.allclose(found_a, outa, rtol=0, atol=1e-18)
+    assert np.allclose(found_b, outb, rtol=0, atol=1e-18)
+    assert away == pytest.approx(3e-12)
+    assert measure.dac_figures(found_b)["fs_err_pct"] == pytest.approx(2.0, rel=1e-6)
+    # a current left on the far side is found whichever output it is on
+    table = sweep_table(outa, outb)
+    table[5, 2] = 2e-9
+    assert measure.dac_sweep_currents(table)[2] == pytest.approx(2e-9)
+    table = sweep_table(outa, outb)
+    table[40, 1] = -4e-9
+    assert measure.dac_sweep_currents(table)[2] == pytest.approx(4e-9)
+
+
+def test_dac_sweep_rejects_garbage():
+    table = sweep_table(ideal_dac(), ideal_dac())
+    with pytest.raises(MeasurementError):
+        measure.dac_sweep_currents(table[:63])
+    shuffled = table.copy()
+    shuffled[[3, 4]] = shuffled[[4, 3]]
+    with pytest.raises(MeasurementError):
+        measure.dac_sweep_currents(shuffled)
+    bad = table.copy()
+    bad[10, 1] = math.nan
+    with pytest.raises(MeasurementError):
+        measure.dac_sweep_currents(bad)
+
+
 # ---------------------------------------------------------------- frequency response
 def band_pass(freq, low, high, gain):
     s = 1j * freq

@@ -345,7 +345,7 @@ def test_garbled_or_doubled_wire_load_fails():
 def test_core_deck_fails_without_the_top_level(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "ROOT", tmp_path)
     with pytest.raises(model.ModelError):
-        model.core_deck("header.spice", "cells.spice")
+        model.core_deck("header.spice", "cells.spice", model.NOMINAL_CODE)
     with pytest.raises(model.ModelError):
         model.frontend_deck("header.spice", "cells.spice")
 
@@ -450,3 +450,69 @@ def test_model_off_its_equations_fails():
     levels["input_b_15_0ua"] = -0.645
     with pytest.raises(model.ModelError):
         model.model_levels(levels, points)
+
+
+# ---------------------------------------------------------------- no card, margin still printed
+def test_card_fails_on_a_cf_law_that_crosses_zero():
+    # Cf read 20 fF at code 0, 5 fF at 8 and -3 fF at 15, as with the capacitor gone
+    halves = {}
+    for h in model.HALVES:
+        codes = {}
+        for code, cf in ((0, 20e-15), (model.NOMINAL_CODE, 5e-15), (15, -3e-15)):
+            switches_on = 4 - bin(code).count("1")
+            codes[code] = {"rf": 88e3 + 1.5e3 * code + 100.0 * switches_on, "cf": cf, "cin": 1e-12,
+                           "a0": 1e6, "p1": 1e3, "p2": 1e9, "tz": 0.0}
+        halves[h] = {"codes": codes, "g_park": 1e-5}
+    with pytest.raises(FitError, match="Cf of the code steps"):
+        model.model_parameters({"vref": 1.2, "vrep": 0.64, "vcm_out": 1.0, "vref_dcr": 1.3},
+                               halves, {"ad": 2.0, "f_out": 20e6}, {}, {}, {})
+
+
+def test_no_card_prints_only_the_margins(monkeypatch, capsys):
+    def no_card(header, netlist, folder):
+        raise model.NoCard({"tia_pm_deg": [12.5, 11.0, 12.75, 11.25]}, FitError("Cf crosses zero"))
+    monkeypatch.setattr(model, "run", no_card)
+    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n")
+    monkeypatch.setenv("SIGNOFF_DIR", "d")
+    assert model.main() == 0
+    out, err = capsys.readouterr()
+    assert out.splitlines() == ["tia_pm_deg = 12.5", "tia_pm_deg = 11", "tia_pm_deg = 12.75",
+                                "tia_pm_deg = 11.25"]
+    assert "Cf crosses zero" in err and "zt_err_pct" not in out
+
+
+def test_other_fit_failures_still_fail(monkeypatch, capsys):
+    def bad_fit(header, netlist, folder):
+        raise FitError("park conductance is not positive")
+    monkeypatch.setattr(model, "run", bad_fit)
+    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n")
+    monkeypatch.setenv("SIGNOFF_DIR", "d")
+    assert model.main() == 1
+    out, _ = capsys.readouterr()
+    assert out == ""
+
+
+def test_core_decks_one_code_each():
+    # each deck sets its own code; only the nominal one prints levels and the park runs
+    for code in model.FIT_CODES:
+        control = model.core_control(code)
+        assert f"wrdata feedback_a{code}.txt" in control and f"wrdata input_b{code}.txt" in control
+        assert "alterparam" not in control and "reset" not in control.split()
+        assert "core.sp op.raw" in control and "sink_" not in control
+        assert ("level vref" in control) == (code == model.NOMINAL_CODE)
+        assert ("park_a.txt" in control) == (code == model.NOMINAL_CODE)
+    assert len({model.core_name(code) for code in model.FIT_CODES}) == len(model.FIT_CODES)
+    sweeps = model.sink_control()
+    assert sweeps.count("dc vgate_a") == 2 and sweeps.count("dc vgate_b") == 2
+
+
+def test_decks_at_once_all_end_before_a_failure(tmp_path):
+    good = "good\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho level a = 1\n.endc\n.end\n"
+    bad = "bad\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
+    logs = model.run_decks([(good, tmp_path / "one", "one"), (good, tmp_path / "two", "two")])
+    assert len(logs) == 2 and all("level a = 1" in log for log in logs)
+    with pytest.raises(model.ModelError, match="three"):
+        model.run_decks([(good, tmp_path / "x", "x"), (bad, tmp_path / "three", "three")])
+    assert (tmp_path / "x" / "x.log").is_file()

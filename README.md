@@ -166,11 +166,12 @@ The following notes apply to the benches.
 - Every simulation carries a 1 TOhm shunt on each node (rshunt), because
   the extracted rppd bodies are otherwise tied to ground only through
   1e15 Ohm, which slows every solve about fivefold (failure note 16).
-- The DAC bench integrates with Gear and a 10 ns step limit. Every limit
-  tried (20 to 6.7 ns) stops some ff_cold mismatch sample at a code edge
-  with 'timestep too small' at node iref; at 10 ns it is sample 5 of 64,
-  so the three DAC rows stay in signoff/pending for that sample (failure
-  notes 25 and 41).
+- The DAC bench solves each code's operating point in a DC sweep, in Gray
+  order so that one switch pair moves at each step, with the switch gates
+  at the rails that the level shifters give. Its transient of code steps
+  stopped some ff_cold mismatch sample at a code edge with 'timestep too
+  small' at node iref, whatever the step limit (failure notes 25, 41
+  and 44).
 
 The model bench holds the compiled Verilog-A model against the whole
 front end on transistors at points its fit never used (trim codes 3 and
