@@ -40,9 +40,11 @@ shell python3 $ROOT/onarx/continuation.py run.sp continuation.raw
 source pass2.sp
 quit
 echo second pass
+* a 50 ns step limit: 40 % fewer points than at 20 ns, and the eye moved
+* from 41.096 to 41.115 mV at tt (failure note 45)
 option method=gear reltol=1e-4
 save outp outn
-tran 10n 138u 0 20n
+tran 10n 138u 0 50n
 let vod = v(outp) - v(outn)
 wrdata func.txt vod
 .endc

@@ -4,7 +4,9 @@ stab: loop gain of each transimpedance and DC-restore loop
 * ----------------------------------------------------------------------------
 * The TIA loop is driven at each op-amp's reference pin, where V(in)/V(vref)
 * is T/(1 + T). The DC-restore loop is opened at the sink gate by a series
-* voltage probe and a current probe (two AC runs).
+* voltage probe and a current probe (two AC runs). Ten points a decade:
+* every margin of the CI run at twenty points a decade read within 0.1 deg
+* from every other point of its own sweeps (failure note 46).
 .include benches/cells.inc
 
 .param code_a=0 code_b=0 dac=0 sel=0 test=0 test_end=1
@@ -59,27 +61,27 @@ alterparam code_a=0
 alterparam code_b=0
 reset
 alter @vinj_a[acmag] = 1
-ac dec 20 1 300meg
+ac dec 10 1 300meg
 wrdata tia_a0.txt real(v(ina)) imag(v(ina)) real(v(vref_a)) imag(v(vref_a))
 alter @vinj_a[acmag] = 0
 alter @vprobe_a[acmag] = 1
-ac dec 20 1 300meg
+ac dec 10 1 300meg
 wrdata dcrv_a0.txt real(v(gate_a)) imag(v(gate_a)) real(v(gate_sink_a)) imag(v(gate_sink_a))
 alter @vprobe_a[acmag] = 0
 alter @iprobe_a[acmag] = 1
-ac dec 20 1 300meg
+ac dec 10 1 300meg
 wrdata dcri_a0.txt real(i(vprobe_a)) imag(i(vprobe_a))
 alter @iprobe_a[acmag] = 0
 alter @vinj_b[acmag] = 1
-ac dec 20 1 300meg
+ac dec 10 1 300meg
 wrdata tia_b0.txt real(v(inb)) imag(v(inb)) real(v(vref_b)) imag(v(vref_b))
 alter @vinj_b[acmag] = 0
 alter @vprobe_b[acmag] = 1
-ac dec 20 1 300meg
+ac dec 10 1 300meg
 wrdata dcrv_b0.txt real(v(gate_b)) imag(v(gate_b)) real(v(gate_sink_b)) imag(v(gate_sink_b))
 alter @vprobe_b[acmag] = 0
 alter @iprobe_b[acmag] = 1
-ac dec 20 1 300meg
+ac dec 10 1 300meg
 wrdata dcri_b0.txt real(i(vprobe_b)) imag(i(vprobe_b))
 alter @iprobe_b[acmag] = 0
 
@@ -88,27 +90,27 @@ alterparam code_a=15
 alterparam code_b=15
 reset
 alter @vinj_a[acmag] = 1
-ac dec 20 1 300meg
+ac dec 10 1 300meg
 wrdata tia_a15.txt real(v(ina)) imag(v(ina)) real(v(vref_a)) imag(v(vref_a))
 alter @vinj_a[acmag] = 0
 alter @vprobe_a[acmag] = 1
-ac dec 20 1 300meg
+ac dec 10 1 300meg
 wrdata dcrv_a15.txt real(v(gate_a)) imag(v(gate_a)) real(v(gate_sink_a)) imag(v(gate_sink_a))
 alter @vprobe_a[acmag] = 0
 alter @iprobe_a[acmag] = 1
-ac dec 20 1 300meg
+ac dec 10 1 300meg
 wrdata dcri_a15.txt real(i(vprobe_a)) imag(i(vprobe_a))
 alter @iprobe_a[acmag] = 0
 alter @vinj_b[acmag] = 1
-ac dec 20 1 300meg
+ac dec 10 1 300meg
 wrdata tia_b15.txt real(v(inb)) imag(v(inb)) real(v(vref_b)) imag(v(vref_b))
 alter @vinj_b[acmag] = 0
 alter @vprobe_b[acmag] = 1
-ac dec 20 1 300meg
+ac dec 10 1 300meg
 wrdata dcrv_b15.txt real(v(gate_b)) imag(v(gate_b)) real(v(gate_sink_b)) imag(v(gate_sink_b))
 alter @vprobe_b[acmag] = 0
 alter @iprobe_b[acmag] = 1
-ac dec 20 1 300meg
+ac dec 10 1 300meg
 wrdata dcri_b15.txt real(i(vprobe_b)) imag(i(vprobe_b))
 alter @iprobe_b[acmag] = 0
 .endc

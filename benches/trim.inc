@@ -7,7 +7,10 @@
 * drive the pins with the 1 ns edges and 1 kOhm of the static benches.
 
 * ---------------------------------------------------------------- tester
-vclock  sclock  0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u)
+* The clock's 50 ns edges cross the bridge's threshold at 0.5 us + k us.
+* With 1 ns edges their breakpoints set the run's time steps (failure
+* note 48).
+vclock  sclock  0 pulse(0 {vddd} 0.475u 50n 50n 450n 1u)
 vreset  sreset  0 pwl(0 0 0.3u 0 0.301u {vddd})
 vstart  sstart  0 pwl(0 0 1.2u 0 1.201u {vddd} 2.2u {vddd} 2.201u 0)
 vramp   sramp   0 0

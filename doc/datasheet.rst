@@ -560,7 +560,8 @@ segment table, Rf(code) = (52 + code) x 1.7 kOhm. The trim bench runs the
 sequencer RTL inside ngspice through d_cosim, so the codes, order and
 strobes are those of the logic. A second run at the row's temperature,
 with the picked codes, goes through the sequence again, and Zt is read at
-100 kHz in normal mode after the sequencer has dropped test_en. The gate
+100 kHz in normal mode after the sequencer has dropped test_en, from the
+last two periods of a three-period burst on each input. The gate
 column shows how far each sink gate sits from vrep 0.5 us after test_en
 falls, which is the state in which each restore loop restarts, and the
 settling column the longest time that Vod took to come within 0.1 % of

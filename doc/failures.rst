@@ -571,8 +571,8 @@ now all give values (worst DNL 0.042 LSB, full scale 0.25 %, step
 the DAC's codes through the bias mirror in a transient but the trim,
 which never stopped there.
 
-45. The trim, ambient and power benches ran at a 20 ns step limit
------------------------------------------------------------------
+45. The trim, ambient, power and func benches ran at a 20 ns step limit
+-----------------------------------------------------------------------
 
 Each trim run took about 9 minutes in CI, 17 runs in the sign-off, with
 a 20 ns step limit that gave 500 points in each period of the 100 kHz
@@ -587,10 +587,10 @@ Zt read 199.087 and 199.088 kOhm at tt (the second run also had a hold of
 six cycles, which was not kept). The ambient bench's two 60 us runs of the same 100 kHz signal take
 the same limit (dev_db 0.03180 dB at tt against 0.03184 dB in the CI run
 of the 20 ns bench, in 97 s), and so does the power bench, whose supply
-currents are averages (1.82414 mW at tt either way). The func bench keeps
-20 ns: with 50 and 100 ns its run at tt took as long (194 s against
-206 s), since its data edges set the steps, and the eye moved from
-41.096 to 41.135 mV.
+currents are averages (1.82414 mW at tt either way). The func bench's
+138 us data run takes 50 ns: its median step had been the 20 ns limit,
+and with 50 ns it took 4995 points against 8436, with the eye at 41.115
+against 41.096 mV at tt (with 100 ns, 4251 points and 41.135 mV).
 
 46. The sign-off took 81 minutes
 --------------------------------
@@ -610,3 +610,39 @@ front end run at once, each ngspice single-threaded in its own folder.
 The faults aimed at rows of every corner (the Cf and second-pole patches)
 are aimed at typical-corner rows, as the integrator fault was (note 26),
 so each builds one or two runs in place of four to eight.
+
+47. The power bench's operating point fell back to a transient
+--------------------------------------------------------------
+
+The power bench solved its dark operating point directly. At tt, dynamic
+and true gmin stepping and source stepping all failed, and ngspice
+ended in its transient operating point, which signoff notes as a point
+that may float or be unsettled; the search took about two thirds of the
+bench's 202 s in the CI run of this issue. The bench now reaches the
+point as the other whole-front-end benches do, released from test mode
+(note 24): 46 s at tt, no fall-back, and 1.8237 mW against 1.8241 mW.
+
+48. The tester's clock set the trim's time steps
+------------------------------------------------
+
+The trim bench drove the sequencer's 1 MHz clock from an analog pulse
+source with 1 ns edges through an input bridge. Each edge is a pair of
+breakpoints, after which ngspice cuts its step to a tenth of the gap to
+the next one, and with the event-driven devices of the co-simulation it
+holds the truncation tolerance at 1: the normal-mode run had a median
+step of 1.3 ns, clustered at the clock edges, although the signal needs
+100 ns. Tried, each on ``signoff sim`` of the trim bench:
+
+- A digital oscillator (d_osc) as the clock, with no analog breakpoint:
+  114 s at tt and 27 C against 220 s, but at tt and -40 C the run stopped
+  with 'timestep too small' at node iref where sel and the code switch
+  together, and with the pins' edges at 10 ns six of the 17 sign-off runs
+  stopped with 'time reversal in Icarus Shim VPI': the analog solver took
+  back a step after the co-simulation had passed a clock event.
+- The analog clock with 50 ns edges (rising through the threshold where
+  the 1 ns edge did, at 0.5 us + k us) and a relative tolerance of 1e-3
+  in the trim's runs: all 17 runs of the sign-off's trim points give
+  values and meet their rows (Zt 199.09 kOhm at tt and 27 C), and the run
+  at tt and 27 C took 185 s alone. Run eight at a time, the 17 took
+  9.3 minutes, about 260 s each, against 276 s in the CI run of this
+  issue. This is the bench now; the cause at node iref is still open.

@@ -55,6 +55,8 @@ RUN_END = SIGNAL_START + 2 * BURST + CLOCK
 # largest time step: 100 points in each period of the 100 kHz signal. With
 # 20 ns the run took 1.6 times as long and Zt moved by 0.02 % (failure note 45).
 MAX_STEP = 100e-9
+# relative tolerance of the trim's runs (failure note 48)
+RELTOL = 1e-3
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -247,6 +249,7 @@ def sequence_run(header, netlist, folder, name, temp, code_a, code_b, amplitude,
     session = Session(deck.name, folder, log=f"{name}.log")
     try:
         session.command(f"option temp={temp}")
+        session.command(f"option reltol={RELTOL:g}")
         session.command(f"tran 10n {end:g} 0 {MAX_STEP:g}")
         session.command(f"wrdata {name}.txt {LOGIC}")
     finally:
