@@ -196,20 +196,20 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
      - Status
    * - zt_trimmed_27c
      - differential transimpedance after trim, at 27 C
-     - 6
+     - 5
      - 199.1
      - 199.1
-     - 201.7
+     - 201.6
      - at least 196, at most 204
      - kOhm
      - transistors
      - met
    * - zt_trimmed_temperature
      - differential transimpedance trimmed at 27 C, at -40 C and 125 C
-     - 12
-     - 197.2
-     - 197.6
-     - 203.1
+     - 11
+     - 197.1
+     - 197.5
+     - 203
      - at least 192, at most 208
      - kOhm
      - transistors
@@ -267,16 +267,16 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - ambient_rejection
      - output change with 20 uA ambient on each input, 200 nA pp at 100 kHz
      - 4
-     - 0.02034
-     - 0.03184
-     - 0.04684
+     - 0.02031
+     - 0.0318
+     - 0.04677
      - at most 1
      - dB
      - transistors
      - met
    * - dac_dnl
      - test DAC differential nonlinearity, with mismatch
-     - 126
+     - 119
      - 0.005585
      - 0.0419
      - 0.04238
@@ -286,8 +286,8 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
      - met
    * - dac_full_scale
      - test DAC full-scale error, with mismatch
-     - 126
-     - 0.0005288
+     - 125
+     - 0.0005306
      - 0.1864
      - 0.2476
      - at most 1
@@ -297,8 +297,8 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - tia_phase_margin
      - phase margin of each transimpedance loop, at zero and 20 uA ambient
      - 32
-     - 79.76
-     - 81.55
+     - 79.79
+     - 81.6
      - 99.12
      - at least 50
      - deg
@@ -306,9 +306,9 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
      - met
    * - dcr_phase_margin
      - phase margin of each DC-restore loop, at zero and 20 uA ambient
-     - 16
-     - 88.55
-     - 88.71
+     - 17
+     - 88.54
+     - 88.7
      - 89.63
      - at least 50
      - deg
@@ -337,9 +337,9 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - function_typical
      - differential eye height, 1 Mb/s Manchester data of 200 nA pp over 20 uA ambient, at typical
      - 1
-     - 41.1
-     - 41.1
-     - 41.1
+     - 41.12
+     - 41.12
+     - 41.12
      - at least 20
      - mV
      - transistors
@@ -347,9 +347,9 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - function
      - differential eye height, 1 Mb/s Manchester data of 200 nA pp over 20 uA ambient
      - 4
-     - 37.05
-     - 41.1
-     - 45.82
+     - 37.08
+     - 41.12
+     - 45.81
      - at least 20
      - mV
      - transistors
@@ -419,15 +419,15 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
      - 8
      - 58.67
      - 58.67
-     - 72.5
+     - 72.3
      - at least 40
      - dB
      - transistors
      - met (stretch)
    * - dac_step
      - error of the test DAC step from code 4 to code 28, which enters the trimmed gain one for one
-     - 126
-     - 0.0004646
+     - 118
+     - 0.0004644
      - 0.2136
      - 0.272
      - at most 0.5
@@ -457,9 +457,19 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - dcr_loop_sign_typical
      - phase margin of each DC-restore loop at the typical corner, read against negative feedback, so that a loop of the wrong sign reads near -90 deg; the short run at which the swapped-integrator fault is aimed
      - 4
-     - 88.71
-     - 88.71
-     - 89.56
+     - 88.7
+     - 88.7
+     - 89.55
+     - at least 50
+     - deg
+     - transistors
+     - met
+   * - tia_phase_margin_typical
+     - phase margin of each transimpedance loop at the typical corner, at zero and 20 uA ambient; the short run at which the Cf fault is aimed on transistors
+     - 8
+     - 81.6
+     - 81.6
+     - 87.11
      - at least 50
      - deg
      - transistors
@@ -474,12 +484,32 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
      - deg
      - model
      - met
+   * - model_tia_phase_margin_typical
+     - phase margin of each transimpedance loop at trim codes 0 and 15 from the model bench's fits, at the typical corner; the short run at which the Cf fault is aimed on the model
+     - 4
+     - 79.55
+     - 79.55
+     - 84.36
+     - at least 50
+     - deg
+     - model
+     - met
    * - model_bandwidth
      - -3 dB bandwidth of the compiled model against the front end on transistors, trim code 15, AC into ina through the photodiode model, with 0 and 20 uA of ambient, one value for each
      - 8
-     - 0.2036
-     - 0.4218
-     - 0.6553
+     - 0.2035
+     - 0.4219
+     - 0.6552
+     - at most 3
+     - %
+     - model
+     - met
+   * - model_bandwidth_typical
+     - -3 dB bandwidth of the compiled model against the transistors at the typical corner; the short run at which the second-pole fault is aimed
+     - 2
+     - 0.2035
+     - 0.4219
+     - 0.4219
      - at most 3
      - %
      - model
@@ -517,7 +547,7 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - trim_return_gate
      - each sink gate against vrep 0.5 us after test_en falls at the end of the trim sequence, so that leaving test mode kicks no sink current
      - 18
-     - 0.6771
+     - 0.6749
      - 2.252
      - 2.252
      - at most 50
@@ -527,9 +557,9 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - trim_return_gate_typical
      - each sink gate against vrep 0.5 us after test_en falls, at the typical corner and 27 C; the short run at which the C_int fault is aimed
      - 2
-     - 2.123
-     - 2.148
-     - 2.148
+     - 2.122
+     - 2.147
+     - 2.147
      - at most 50
      - mV
      - transistors
@@ -537,7 +567,7 @@ Icarus and routed the sequencer after the stock OpenROAD flow.
    * - trim_return_gate_mismatch
      - each sink gate against vrep 0.5 us after test_en falls, with mismatch
      - 16
-     - 1.67
+     - 1.669
      - 2.373
      - 2.373
      - at most 50
@@ -588,104 +618,104 @@ The runs of the trim bench in the sign-off run are listed below.
      - 183.5 / 183.5
      - 13 / 13
      - 201.4 / 201.4
-     - 0.6771 / 1.674
-     - 0.5982
+     - 0.6749 / 1.672
+     - 0.5775
    * - ff_cold 125
      - 183.5 / 183.5
      - 13 / 13
-     - 197.2 / 197.2
-     - 1.201 / 1.573
-     - 0.5982
+     - 197.1 / 197.1
+     - 1.2 / 1.571
+     - 0.5775
    * - ff_cold 27
      - 183.5 / 183.5
      - 13 / 13
      - 199.3 / 199.3
-     - 0.8262 / 1.526
-     - 0.5982
+     - 0.8241 / 1.524
+     - 0.5775
    * - ss_hot -40
      - 227.6 / 227.6
      - 1 / 1
-     - 203.1 / 203.1
+     - 203 / 203
      - 1.738 / 1.859
-     - 0.5782
+     - 0.6415
    * - ss_hot 125
      - 227.6 / 227.6
      - 1 / 1
-     - 200.7 / 200.7
-     - 2.02 / 2.118
-     - 0.5782
+     - 200.6 / 200.6
+     - 2.019 / 2.118
+     - 0.6415
    * - ss_hot 27
      - 227.6 / 227.6
      - 1 / 1
-     - 201.7 / 201.7
-     - 1.833 / 1.943
-     - 0.5782
+     - 201.6 / 201.6
+     - 1.832 / 1.942
+     - 0.6415
    * - tt -40
      - 205.4 / 205.4
      - 6 / 6
      - 200.8 / 200.8
      - 1.969 / 2.252
-     - 0.499
+     - 0.6415
    * - tt 125
      - 205.4 / 205.4
      - 6 / 6
-     - 197.6 / 197.6
-     - 2.186 / 2.121
-     - 0.499
+     - 197.5 / 197.5
+     - 2.186 / 2.12
+     - 0.6415
    * - tt 27
      - 205.4 / 205.4
      - 6 / 6
      - 199.1 / 199.1
-     - 2.123 / 2.148
-     - 0.499
+     - 2.122 / 2.147
+     - 0.6415
    * - tt 27 sample 1
      - 205.9 / 206
      - 6 / 6
      - 199.6 / 199.7
-     - 2.237 / 2.355
-     - 0.6182
+     - 2.236 / 2.355
+     - 0.6415
    * - tt 27 sample 2
      - 206.6 / 206.8
      - 6 / 6
-     - 200.1 / 200.2
-     - 1.759 / 2.373
-     - 2.138
+     - 200 / 200.2
+     - 1.758 / 2.373
+     - 2.141
    * - tt 27 sample 3
      - 206.7 / 206.7
      - 6 / 6
-     - 200 / 199.8
-     - 2.195 / 2.37
-     - 0.5769
+     - 199.9 / 199.8
+     - 2.194 / 2.369
+     - 0.6415
    * - tt 27 sample 4
      - 206.3 / 206.4
      - 6 / 6
-     - 199.9 / 199.8
-     - 1.955 / 2.362
-     - 0.5769
+     - 199.8 / 199.8
+     - 1.955 / 2.361
+     - 0.6415
    * - tt 27 sample 5
      - 206.3 / 206.1
      - 6 / 6
-     - 199.6 / 199.5
-     - 2.255 / 2.372
-     - 0.6382
+     - 199.5 / 199.4
+     - 2.255 / 2.371
+     - 0.6415
    * - tt 27 sample 6
      - 205.4 / 205.5
      - 6 / 6
      - 198.8 / 199
-     - 1.67 / 2.356
-     - 0.6182
+     - 1.669 / 2.355
+     - 0.6415
    * - tt 27 sample 7
      - 206.3 / 206.2
      - 6 / 6
-     - 200 / 199.8
-     - 2.108 / 1.802
-     - 0.5003
+     - 199.9 / 199.7
+     - 2.107 / 1.8
+     - 0.6415
    * - tt 27 sample 8
      - 206.3 / 206.3
      - 6 / 6
-     - 199.8 / 199.8
-     - 2.239 / 2.369
-     - 3.318
+     - 199.7 / 199.8
+     - 2.238 / 2.368
+     - 3.241
 
 .. generated trim end
 
@@ -715,9 +745,9 @@ transistors of the sign-off corners at 27 C.
      - 21.4
    * - after trim (normal mode, run temperature)
      - 34
-     - 197.2
+     - 197.1
      - 199.8
-     - 203.1
+     - 203
      - 2.96
 
 .. generated spread end
@@ -788,7 +818,7 @@ flow bench of the sign-off run.
    * - fast corner
      - setup slack 799.4616 ns, hold slack 0.1818 ns
    * - run time
-     - 160 s
+     - 184 s
 
 .. generated flow end
 
@@ -828,10 +858,10 @@ that the model bench printed in the sign-off run, one column per corner.
      - 0.1535 / 0.153 / 0.2597 / 0.2591 / 0.5309 / 0.5304 / 0.7307 / 0.7301
      - 0.3211 / 0.3206 / 0.4172 / 0.4168 / 0.827 / 0.8266 / 1.053 / 1.053
    * - bw_err_pct
-     - 0.2236 / 0.6463
-     - 0.2325 / 0.5656
-     - 0.6553 / 0.217
-     - 0.4218 / 0.2036
+     - 0.2237 / 0.6462
+     - 0.2325 / 0.5655
+     - 0.6552 / 0.2169
+     - 0.4219 / 0.2035
    * - hp_err_pct
      - 5.199 / 0.1121
      - 5.602 / 0.09477
@@ -868,10 +898,10 @@ that the model bench printed in the sign-off run, one column per corner.
      - 0.5092 / 1.276
      - 0.8354 / 1.97
    * - tia_pm_deg
-     - 78.31 / 83.09 / 78.31 / 83.09
+     - 78.31 / 83.09 / 78.32 / 83.1
      - 91.12 / 95.83 / 91.17 / 95.88
      - 78.02 / 83.17 / 78.08 / 83.23
-     - 79.55 / 84.34 / 79.58 / 84.37
+     - 79.55 / 84.34 / 79.58 / 84.36
    * - a0
      - 6307 / 6307
      - 7433 / 7433
@@ -918,10 +948,10 @@ that the model bench printed in the sign-off run, one column per corner.
      - 0.8343 / 0.8343
      - 0.7553 / 0.7553
    * - cin_pf
-     - 1.002 / 1.002
+     - 1.002 / 1.003
      - 1.025 / 1.016
      - 1.048 / 1.036
-     - 0.9935 / 0.9886
+     - 0.9936 / 0.9885
    * - gm_sink_us
      - 13.47 / 13.47
      - 12.09 / 12.09

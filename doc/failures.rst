@@ -595,21 +595,31 @@ against 41.096 mV at tt (with 100 ns, 4251 points and 41.135 mV).
 46. The sign-off took 81 minutes
 --------------------------------
 
-The CI run of the last issue took 81 minutes on 8 cores against the 30
-that the plan allows: the onarx spec check 54 minutes and its faults 25.
-Summed over runs, the DAC bench's 64 transients took 7656 s, the 17 trim
-runs about 8700 s, the four model benches about 2500 s and the func
-bench 1900 s. The DAC bench became a static sweep (note 44, about 8 s a
-sample), the trim, ambient and power benches a 100 ns step limit and the
-trim shorter bursts (note 45). The model bench's core deck re-solved the
-operating point before each of its 27 AC runs from a cold start, each a
-gmin-stepping search of 5 to 10 s: each fit code now has a deck of its
-own that solves its point once and gives the node sets to every AC run
-after it, and the three core decks, the sink sweeps and the transistor
-front end run at once, each ngspice single-threaded in its own folder.
-The faults aimed at rows of every corner (the Cf and second-pole patches)
-are aimed at typical-corner rows, as the integrator fault was (note 26),
-so each builds one or two runs in place of four to eight.
+The CI run that ended the previous stop of this issue took 81 minutes on
+8 cores against the 30 that the plan allows: the onarx spec check 54
+minutes and its faults 25. Summed over runs, the DAC bench's 64
+transients took 7656 s, the 17 trim runs about 8700 s, the four model
+benches about 2500 s and the func bench 1900 s. The DAC bench became a
+static sweep (note 44), the trim, ambient, power and func benches took
+wider step limits and the trim shorter bursts (note 45), the trim's clock
+slower edges and its runs a looser tolerance (note 48), the power bench a
+start from test mode (note 47), and the stab bench ten points a decade.
+The model bench's core deck re-solved the operating point before each of
+its 27 AC runs from a cold start, each a gmin-stepping search of 5 to
+10 s: each fit code now has a deck of its own that solves its point once
+and gives the node sets to every AC run after it, and the three core
+decks, the sink sweeps and the transistor front end run at once, each
+ngspice single-threaded in its own folder. The faults aimed at rows of
+every corner (the Cf and second-pole patches) are aimed at typical-corner
+rows, as the integrator fault was (note 26), so each runs one or two
+benches in place of four to eight.
+
+The final .ci/run took 28.5 minutes: the spec check 1284 s and the faults
+297 s, pytest 16 s and the three drawn blocks about a minute. Summed over
+runs of the spec check: trim 3120 s (17 runs, longest 217 s), func
+1404 s, model 1392 s, stab 998 s, dac 767 s (64 runs), ac 417 s, restore
+378 s, startup 358 s, ambient 357 s, noise 318 s, flow 185 s, shifter
+50 s, power 41 s. Each fault took 223 to 294 s with its build.
 
 47. The power bench's operating point fell back to a transient
 --------------------------------------------------------------
@@ -644,5 +654,5 @@ step of 1.3 ns, clustered at the clock edges, although the signal needs
   in the trim's runs: all 17 runs of the sign-off's trim points give
   values and meet their rows (Zt 199.09 kOhm at tt and 27 C), and the run
   at tt and 27 C took 185 s alone. Run eight at a time, the 17 took
-  9.3 minutes, about 260 s each, against 276 s in the CI run of this
-  issue. This is the bench now; the cause at node iref is still open.
+  9.3 minutes, about 260 s each, against 276 s in the CI run that ended
+  the previous stop. This is the bench now; the cause at node iref is still open.
