@@ -83,7 +83,11 @@ mode at its own temperature. Its header carries the simulator options of
 signoff/onarx.toml, as the sign-off's does (failure note 37). The command
 ends non-zero when a run fails or a budgeted figure misses. The tables of
 section 3 are written from summary.json by ``python3 -m
-onarx.crossings_doc``.
+onarx.crossings_doc``. They come from ``python3 -m onarx.bench --crossings
+--jobs 8`` on the trim bench of the final CI run of issue 12 (50 ns clock
+edges, a relative tolerance of 1e-3 in the trim's runs, three-period
+bursts; failure notes 45 and 48), which took 12 minutes on 8 cores and
+ended non-zero on the 21 missed headroom figures of section 5.
 
 The benches drive each block as follows.
 
@@ -426,25 +430,25 @@ more) and the largest sink gate offset from vrep 0.5 us after test mode
      - 27
      - 8 of 8
      - 0, 1
-     - 198.4 to 202.7
+     - 198.3 to 202.6
      - 0
-     - 1.792
+     - 1.791
      - missed
    * - ff_cold_wcs
      - -40
      - 8 of 8
      - 0, 1
-     - 199.7 to 204.1
+     - 199.7 to 204
      - 0
-     - 1.697
+     - 1.695
      - missed
    * - ff_cold_wcs
      - 125
      - 8 of 8
      - 0, 1
-     - 197.3 to 201.6
+     - 197.3 to 201.5
      - 0
-     - 1.995
+     - 1.994
      - missed
    * - ss_hot_bcs
      - 27
@@ -452,7 +456,7 @@ more) and the largest sink gate offset from vrep 0.5 us after test mode
      - 13
      - 198.9 to 199.6
      - 2
-     - 1.393
+     - 1.392
      - met
    * - ss_hot_bcs
      - -40
@@ -460,15 +464,15 @@ more) and the largest sink gate offset from vrep 0.5 us after test mode
      - 13
      - 201 to 201.7
      - 2
-     - 1.32
+     - 1.319
      - met
    * - ss_hot_bcs
      - 125
      - 8 of 8
      - 13
-     - 196.9 to 197.5
+     - 196.8 to 197.5
      - 2
-     - 1.506
+     - 1.505
      - met
 
 .. generated crossings end

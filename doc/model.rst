@@ -27,7 +27,8 @@ read them.
 
 The parameters come from the block runs listed below, all at the run's
 corner and on the netlists that the sign-off simulates (the extracted
-tia_half and the schematic of every other block).
+tia_half, dcr_integrator and output_stage and the schematic of every other
+block).
 
 .. list-table::
    :header-rows: 1
@@ -89,10 +90,12 @@ are listed in the following table.
      - model_highpass
      - 10 %
 
-The figures below were printed by ``signoff sim signoff/onarx.toml model
---corner CORNER`` on the netlists of the sign-off (the extracted tia_half
-and the schematic of every other block). Zt is that of half A at 100 kHz,
-model against transistors, and half B reads the same to the digits given.
+The figures below were printed by the model bench in the sign-off run
+inside the final .ci/run of this issue, on the netlists of the sign-off
+(the extracted tia_half, dcr_integrator and output_stage and the
+schematic of every other block); the datasheet's model section lists
+every figure of that run. Zt is that of half A at 100 kHz, model
+against transistors, and half B reads the same to the digits given.
 Zt at each point is listed in the following table.
 
 .. list-table::
@@ -105,29 +108,29 @@ Zt at each point is listed in the following table.
      - Code 12, 20 uA (kOhm)
      - Worst zt_err_pct
    * - tt
-     - 187.7 / 188.0
-     - 218.3 / 218.7
-     - 187.7 / 188.6
-     - 218.4 / 219.6
-     - 0.99
+     - 188.4 / 188.8
+     - 219.2 / 219.7
+     - 188.5 / 189.5
+     - 219.3 / 220.6
+     - 1.05
    * - ss_hot
-     - 207.2 / 207.3
-     - 241.0 / 241.1
-     - 207.2 / 207.7
-     - 241.1 / 241.7
-     - 0.69
+     - 207.9 / 208.1
+     - 241.8 / 242.0
+     - 207.9 / 208.5
+     - 241.9 / 242.6
+     - 0.73
    * - ss_cold
-     - 209.2 / 209.7
-     - 243.3 / 244.0
-     - 209.2 / 210.4
-     - 243.4 / 245.1
-     - 1.03
+     - 210.0 / 210.7
+     - 244.3 / 245.1
+     - 210.1 / 211.4
+     - 244.4 / 246.2
+     - 1.10
    * - ff_cold
-     - 169.0 / 169.6
-     - 196.7 / 197.4
-     - 169.1 / 170.4
-     - 196.7 / 198.5
-     - 1.34
+     - 169.8 / 170.5
+     - 197.6 / 198.4
+     - 169.9 / 171.3
+     - 197.7 / 199.6
+     - 1.43
 
 The band at trim code 15 is given in the following table, model against transistors.
 
@@ -142,61 +145,64 @@ The band at trim code 15 is given in the following table, model against transist
      - High-pass, 20 uA (kHz)
      - hp_err_pct
    * - tt
-     - 2.310 / 2.322
-     - 2.309 / 2.307
-     - 0.52 / 0.10
-     - 0.794 / 0.835
-     - 1.982 / 1.971
-     - 4.91 / 0.57
+     - 2.307 / 2.317
+     - 2.307 / 2.302
+     - 0.42 / 0.20
+     - 0.795 / 0.835
+     - 1.984 / 1.970
+     - 4.88 / 0.73
    * - ss_hot
-     - 1.863 / 1.877
-     - 1.863 / 1.869
-     - 0.75 / 0.32
-     - 0.486 / 0.509
-     - 1.291 / 1.277
-     - 4.46 / 1.10
+     - 1.862 / 1.874
+     - 1.861 / 1.865
+     - 0.66 / 0.22
+     - 0.487 / 0.509
+     - 1.292 / 1.276
+     - 4.42 / 1.26
    * - ss_cold
-     - 1.861 / 1.866
-     - 1.860 / 1.851
-     - 0.27 / 0.51
+     - 1.859 / 1.864
+     - 1.859 / 1.848
+     - 0.23 / 0.57
      - 1.001 / 1.060
-     - 2.262 / 2.267
-     - 5.62 / 0.23
+     - 2.263 / 2.265
+     - 5.60 / 0.09
    * - ff_cold
-     - 2.908 / 2.917
-     - 2.908 / 2.892
-     - 0.33 / 0.53
-     - 1.190 / 1.255
-     - 2.879 / 2.881
-     - 5.21 / 0.05
+     - 2.902 / 2.909
+     - 2.902 / 2.884
+     - 0.22 / 0.65
+     - 1.191 / 1.256
+     - 2.884 / 2.880
+     - 5.20 / 0.11
 
 The model's Zt does not move with the ambient, while that of the
-transistors rises by 0.2 to 0.8 % from 0 to 20 uA at every code and corner,
-so the points at 20 uA carry the largest errors (1.3 % at most). The cause
+transistors rises by 0.2 to 0.7 % from 0 to 20 uA at every code and corner,
+so the points at 20 uA carry the largest errors (1.4 % at most). The cause
 on the transistor side has not been found. The model's high-pass corner in
 the dark is 4 to 6 % low at every corner. At code 15 the dark sink current
 is about 0.88 uA against the 0.99 uA of code 8, where the sink law was
 fitted, and the model's exponential branch below the dark point lowers the
 sink's transconductance in proportion to its current, faster than the
-degenerated transistor does. With 20 uA the corner agrees within 1.1 %.
+degenerated transistor does. With 20 uA the corner agrees within 1.3 %.
 
 The rows of the model's band hold the bandwidth to 3 % and the high-pass
-corner to 10 %, because the band agrees within 0.8 % and the corner within
-5.7 % at every corner. With the deliberate test patch
+corner to 10 %, because the band agrees within 0.7 % and the corner within
+5.6 % at every corner. With the deliberate test patch
 tests/faults/model_second_pole.patch (the op-amp's second pole of each half
 at a third of its fitted value) the model's bandwidth is 5.3 to 5.9 % off
 the transistors' at tt, which the 3 % row catches (fault
 model_second_pole). A 10 % row would pass it.
 
-The bench takes about 4 to 6 minutes a corner on one core, most of it in
-the core runs (about 3 minutes) and the transistor run of the front end
-(about 2 minutes).
+The bench runs its three core decks (one for each fit code, each solving
+its operating point once and handing it to its AC runs as node sets), the
+sink sweeps and the transistor run of the front end at once, each ngspice
+single-threaded in its own folder. Alone at tt it took 3.3 minutes (the
+front end 2.4 minutes of it); in the CI run, eight runs at a time, about
+6 minutes a corner.
 
 3. Acquisition after ambient steps
 ----------------------------------
 
 ``make model-acquisition`` fits the model at tt and ss_hot on the
-sign-off's netlists (the drawn tia_half as ``signoff extract`` writes it,
+sign-off's netlists (the drawn blocks as ``signoff extract`` writes them,
 the schematic of every other block), runs the ambient steps of benches/acquisition.sp
 on the compiled model (0 to 20 uA on both inputs at 0.2 ms, back at
 8.2 ms, 200 nA pp at 100 kHz into ina, trim code 8) and reads the lost time

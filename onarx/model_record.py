@@ -31,7 +31,6 @@ DOCUMENT = ROOT / "doc" / "model.rst"
 SPREAD_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 SPREAD_TEMPS = (-40, 27, 125)
 CODES = range(16)
-DRAWN = ("tia_half",)
 EXTRACTED = ROOT / "build" / "extracted"
 CONFIG = ROOT / "signoff" / "onarx.toml"
 GATE_SETTLED = 0.01
@@ -61,6 +60,18 @@ def spice_options(config=CONFIG):
     return f".option {options}"
 
 
+def drawn_blocks(config=CONFIG):
+    """The blocks that the sign-off simulates as extracted layouts: its [[cell]] entries."""
+    try:
+        cells = tomllib.loads(Path(config).read_text()).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"{config}: {error}") from None
+    drawn = tuple(entry["name"] for entry in cells if "layout" in entry)
+    if not drawn:
+        raise RecordError(f"{config}: no drawn block is listed")
+    return drawn
+
+
 def fit_at(name, temp, folder):
     """Model card at a corner and temperature, from the sign-off's netlists of the blocks."""
     folder = Path(folder).resolve()
@@ -68,8 +79,9 @@ def fit_at(name, temp, folder):
     header = re.sub(r"^\.temp .*$", f".temp {temp}", bench.header(name), flags=re.MULTILINE)
     (folder / "header.spice").write_text(header + "\n" + spice_options() + "\n")
     cells = []
+    drawn = drawn_blocks()
     for cell in bench.CELLS:
-        path = EXTRACTED / f"{cell}.spice" if cell in DRAWN else ROOT / "circuits" / f"{cell}.sp"
+        path = EXTRACTED / f"{cell}.spice" if cell in drawn else ROOT / "circuits" / f"{cell}.sp"
         if not path.is_file():
             raise RecordError(f"{path} missing; drawn blocks are extracted first by signoff extract")
         cells.append(f".include {path}\n")
@@ -221,7 +233,7 @@ def acquisition_block(command, results):
                      f"{found['gate_dark_v']:.3f} to {found['gate_lit_v']:.3f}",
                      f"{found['slew_up_v_per_ms']:.3f}",
                      f"{found['amp_dark_mv']:.2f} / {found['amp_20ua_mv']:.2f}"])
-    body = [f"Model, fitted from the extracted tia_half and the schematic of every other block: ``{command}``.", ""]
+    body = [f"Model, fitted from the extracted {', '.join(drawn_blocks())} and the schematic of every other block: ``{command}``.", ""]
     if rows:
         body.append(table(["Corner", "Lost after 0 to 20 uA (ms)", "Lost after 20 uA to 0 (ms)",
                            "Gate within 10 mV, up (ms)", "Gate within 10 mV, down (ms)",
@@ -232,7 +244,7 @@ def acquisition_block(command, results):
 
 
 def spread_block(command, results, failures):
-    body = [f"Model, fitted from the extracted tia_half and the schematic of every other block: ``{command}``.", ""]
+    body = [f"Model, fitted from the extracted {', '.join(drawn_blocks())} and the schematic of every other block: ``{command}``.", ""]
     if results:
         rows = [[str(code), f"{low:.1f}", f"{middle:.1f}", f"{high:.1f}", f"{spread:.1f}"]
                 for code, low, middle, high, spread in spread_summary(results)]

@@ -60,3 +60,16 @@ def test_spice_options_of_the_sign_off(tmp_path):
     config.write_text('[library]\ncells = []\n')
     with pytest.raises(model_record.RecordError):
         model_record.spice_options(config)
+
+
+def test_drawn_blocks_are_the_configurations_cells(tmp_path):
+    assert model_record.drawn_blocks() == ("tia_half", "dcr_integrator", "output_stage")
+    config = tmp_path / "c.toml"
+    config.write_text('[[cell]]\nname = "b"\nlayout = "b.gds"\n[[cell]]\nname = "c"\n')
+    assert model_record.drawn_blocks(config) == ("b",)
+    config.write_text('[[cell]]\nname = "c"\n')
+    with pytest.raises(model_record.RecordError):
+        model_record.drawn_blocks(config)
+    config.write_text("[[cell]\n")
+    with pytest.raises(model_record.RecordError):
+        model_record.drawn_blocks(config)
