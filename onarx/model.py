@@ -876,8 +876,7 @@ def run(header, netlist, folder):
     log = run_deck(model_deck(header, params, points), folder / "model", "model", osdi=[osdi.resolve()])
     model_levels(read_levels(log, [f"{name}{point_tag(code, ambient)}" for code, ambient, _ in points
                                    for name in ("input_a", "input_b", "common")]), points)
-    log = frontend_log
-    loop_levels(read_levels(log, [f"loop_{h}{point_tag(code, ambient)}" for code, ambient, _ in points
+    loop_levels(read_levels(frontend_log, [f"loop_{h}{point_tag(code, ambient)}" for code, ambient, _ in points
                                   for h in HALVES]))
     figures.update(agreement(folder / "model", folder / "frontend", points))
     figures["tia_pm_deg"] = margins(halves)

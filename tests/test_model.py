@@ -468,14 +468,19 @@ def test_card_fails_on_a_cf_law_that_crosses_zero():
                                halves, {"ad": 2.0, "f_out": 20e6}, {}, {}, {})
 
 
-def test_no_card_prints_only_the_margins(monkeypatch, capsys):
-    def no_card(header, netlist, folder):
-        raise model.NoCard({"tia_pm_deg": [12.5, 11.0, 12.75, 11.25]}, FitError("Cf crosses zero"))
-    monkeypatch.setattr(model, "run", no_card)
+def main_with_run(monkeypatch, run):
+    """The bench's entry point with its run replaced and the sign-off's variables set."""
+    monkeypatch.setattr(model, "run", run)
     monkeypatch.setenv("SIGNOFF_HEADER", "h")
     monkeypatch.setenv("SIGNOFF_NETLIST", "n")
     monkeypatch.setenv("SIGNOFF_DIR", "d")
-    assert model.main() == 0
+    return model.main()
+
+
+def test_no_card_prints_only_the_margins(monkeypatch, capsys):
+    def no_card(header, netlist, folder):
+        raise model.NoCard({"tia_pm_deg": [12.5, 11.0, 12.75, 11.25]}, FitError("Cf crosses zero"))
+    assert main_with_run(monkeypatch, no_card) == 0
     out, err = capsys.readouterr()
     assert out.splitlines() == ["tia_pm_deg = 12.5", "tia_pm_deg = 11", "tia_pm_deg = 12.75",
                                 "tia_pm_deg = 11.25"]
@@ -485,11 +490,7 @@ def test_no_card_prints_only_the_margins(monkeypatch, capsys):
 def test_other_fit_failures_still_fail(monkeypatch, capsys):
     def bad_fit(header, netlist, folder):
         raise FitError("park conductance is not positive")
-    monkeypatch.setattr(model, "run", bad_fit)
-    monkeypatch.setenv("SIGNOFF_HEADER", "h")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "n")
-    monkeypatch.setenv("SIGNOFF_DIR", "d")
-    assert model.main() == 1
+    assert main_with_run(monkeypatch, bad_fit) == 1
     out, _ = capsys.readouterr()
     assert out == ""
 
