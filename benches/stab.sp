@@ -55,33 +55,35 @@ shell python3 $ROOT/onarx/continuation.py run.sp continuation.raw
 source pass2.sp
 quit
 echo second pass
+* every loop-gain sweep: ten points a decade from 1 Hz to 300 MHz
+set acpoints = 10
 
 * trim code 0
 alterparam code_a=0
 alterparam code_b=0
 reset
 alter @vinj_a[acmag] = 1
-ac dec 10 1 300meg
+ac dec $acpoints 1 300meg
 wrdata tia_a0.txt real(v(ina)) imag(v(ina)) real(v(vref_a)) imag(v(vref_a))
 alter @vinj_a[acmag] = 0
 alter @vprobe_a[acmag] = 1
-ac dec 10 1 300meg
+ac dec $acpoints 1 300meg
 wrdata dcrv_a0.txt real(v(gate_a)) imag(v(gate_a)) real(v(gate_sink_a)) imag(v(gate_sink_a))
 alter @vprobe_a[acmag] = 0
 alter @iprobe_a[acmag] = 1
-ac dec 10 1 300meg
+ac dec $acpoints 1 300meg
 wrdata dcri_a0.txt real(i(vprobe_a)) imag(i(vprobe_a))
 alter @iprobe_a[acmag] = 0
 alter @vinj_b[acmag] = 1
-ac dec 10 1 300meg
+ac dec $acpoints 1 300meg
 wrdata tia_b0.txt real(v(inb)) imag(v(inb)) real(v(vref_b)) imag(v(vref_b))
 alter @vinj_b[acmag] = 0
 alter @vprobe_b[acmag] = 1
-ac dec 10 1 300meg
+ac dec $acpoints 1 300meg
 wrdata dcrv_b0.txt real(v(gate_b)) imag(v(gate_b)) real(v(gate_sink_b)) imag(v(gate_sink_b))
 alter @vprobe_b[acmag] = 0
 alter @iprobe_b[acmag] = 1
-ac dec 10 1 300meg
+ac dec $acpoints 1 300meg
 wrdata dcri_b0.txt real(i(vprobe_b)) imag(i(vprobe_b))
 alter @iprobe_b[acmag] = 0
 
@@ -90,27 +92,27 @@ alterparam code_a=15
 alterparam code_b=15
 reset
 alter @vinj_a[acmag] = 1
-ac dec 10 1 300meg
+ac dec $acpoints 1 300meg
 wrdata tia_a15.txt real(v(ina)) imag(v(ina)) real(v(vref_a)) imag(v(vref_a))
 alter @vinj_a[acmag] = 0
 alter @vprobe_a[acmag] = 1
-ac dec 10 1 300meg
+ac dec $acpoints 1 300meg
 wrdata dcrv_a15.txt real(v(gate_a)) imag(v(gate_a)) real(v(gate_sink_a)) imag(v(gate_sink_a))
 alter @vprobe_a[acmag] = 0
 alter @iprobe_a[acmag] = 1
-ac dec 10 1 300meg
+ac dec $acpoints 1 300meg
 wrdata dcri_a15.txt real(i(vprobe_a)) imag(i(vprobe_a))
 alter @iprobe_a[acmag] = 0
 alter @vinj_b[acmag] = 1
-ac dec 10 1 300meg
+ac dec $acpoints 1 300meg
 wrdata tia_b15.txt real(v(inb)) imag(v(inb)) real(v(vref_b)) imag(v(vref_b))
 alter @vinj_b[acmag] = 0
 alter @vprobe_b[acmag] = 1
-ac dec 10 1 300meg
+ac dec $acpoints 1 300meg
 wrdata dcrv_b15.txt real(v(gate_b)) imag(v(gate_b)) real(v(gate_sink_b)) imag(v(gate_sink_b))
 alter @vprobe_b[acmag] = 0
 alter @iprobe_b[acmag] = 1
-ac dec 10 1 300meg
+ac dec $acpoints 1 300meg
 wrdata dcri_b15.txt real(i(vprobe_b)) imag(i(vprobe_b))
 alter @iprobe_b[acmag] = 0
 .endc
