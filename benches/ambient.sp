@@ -18,22 +18,8 @@ isignal vdd ina dc 0 sin(0 100n 100k)
 * signal; with 20 ns dev_db read 0.03184 dB at tt against 0.03180 dB and the
 * run took about twice as long (failure note 45).
 
-
+.include benches/release.inc
 .control
-* first pass: the dark point as a tester reaches it. The run starts from the
-* operating point with test_en high, where each restore loop is parked and
-* its sink gate tied to the replica, releases test_en at 1 us and lets the
-* loops settle; its last point starts the next pass (failure note 24)
-alterparam test=1
-alterparam test_end=1u
-reset
-alter vscale dc=0
-tran 5u 50u 0 0.5u
-set filetype=ascii
-write release.raw all
-shell python3 $ROOT/onarx/continuation.py run.sp release.raw release
-source dark_pass.sp
-quit
 echo dark pass
 option method=gear reltol=1e-4
 

@@ -25,21 +25,8 @@ icheck 0 rcheck dc 0 ac 1
 rideal ideal 0 10k
 iideal 0 ideal dc 0 ac 1
 
+.include benches/release.inc
 .control
-* first pass: the dark point as a tester reaches it. The run starts from the
-* operating point with test_en high, where each restore loop is parked and
-* its sink gate tied to the replica, releases test_en at 1 us and lets the
-* loops settle; its last point starts the next pass (failure note 24)
-alterparam test=1
-alterparam test_end=1u
-reset
-alter vscale dc=0
-tran 5u 50u 0 0.5u
-set filetype=ascii
-write release.raw all
-shell python3 $ROOT/onarx/continuation.py run.sp release.raw release
-source dark_pass.sp
-quit
 echo dark pass
 dc vscale 0 1 0.05
 set filetype=ascii

@@ -13,23 +13,8 @@ power: supply power of the front end in normal mode, no ambient
 
 .include benches/onarx_dut.inc
 
-
+.include benches/release.inc
 .control
-* first pass: the dark point as a tester reaches it, as in the other
-* whole-front-end benches. Solved directly, this point failed gmin and
-* source stepping at tt and ended in ngspice's transient fall-back
-* (failure note 47). The run starts from the operating point with test_en
-* high, where each restore loop is parked, releases test_en at 1 us and
-* lets the loops settle; its last point starts the next pass.
-alterparam test=1
-alterparam test_end=1u
-reset
-tran 5u 50u 0 0.5u
-set filetype=ascii
-write release.raw all
-shell python3 $ROOT/onarx/continuation.py run.sp release.raw release
-source dark_pass.sp
-quit
 echo dark pass
 * the supply currents are read as averages, so a 100 ns step limit serves
 option method=gear reltol=1e-4

@@ -14,22 +14,8 @@ restore: each sink gate against the replica gate in normal mode
 
 .include benches/onarx_dut.inc
 
-
+.include benches/release.inc
 .control
-* first pass: the dark point as a tester reaches it. The run starts from the
-* operating point with test_en high, where each restore loop is parked and
-* its sink gate tied to the replica, releases test_en at 1 us and lets the
-* loops settle; its last point starts the next pass (failure note 24)
-alterparam test=1
-alterparam test_end=1u
-reset
-alter vscale dc=0
-tran 5u 50u 0 0.5u
-set filetype=ascii
-write release.raw all
-shell python3 $ROOT/onarx/continuation.py run.sp release.raw release
-source dark_pass.sp
-quit
 echo dark pass
 * ambient pass: follow the ambient current up from the dark operating point
 dc vscale 0 1 0.05

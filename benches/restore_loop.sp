@@ -63,20 +63,8 @@ xls_en test_en park parkb vddd vdd 0 level_shifter
 * starting guesses of the parked operating point
 .nodeset v(xtia.ks)=0.025 v(gate)=0.64 v(out)=1.3 v(in)=1.2
 
+.include benches/release.inc
 .control
-* first pass: the dark point as a tester reaches it. The run starts parked,
-* with the sink gate tied to the replica, releases park at 1 us and lets
-* the loop settle; its last point starts the next pass.
-alterparam test=1
-alterparam test_end=1u
-reset
-alter vscale dc=0
-tran 5u 50u 0 0.5u
-set filetype=ascii
-write release.raw all
-shell python3 $ROOT/onarx/continuation.py run.sp release.raw release
-source dark_pass.sp
-quit
 echo dark pass
 * ambient pass: follow the ambient current up from the dark point
 dc vscale 0 1 0.05

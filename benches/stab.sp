@@ -31,21 +31,8 @@ xdut vdd vddd 0 ina inb outp outn iref
 * starting guesses of the dark operating point
 .nodeset v(xdut.xtia_a.ks)=0.025 v(xdut.xtia_b.ks)=0.025 v(gate_a)=0.64 v(gate_b)=0.64 v(xdut.vo_a)=1.3 v(xdut.vo_b)=1.3 v(ina)=1.2 v(inb)=1.2
 
+.include benches/release.inc
 .control
-* first pass: the dark point as a tester reaches it. The run starts from the
-* operating point with test_en high, where each restore loop is parked and
-* its sink gate tied to the replica, releases test_en at 1 us and lets the
-* loops settle; its last point starts the next pass (failure note 24)
-alterparam test=1
-alterparam test_end=1u
-reset
-alter vscale dc=0
-tran 5u 50u 0 0.5u
-set filetype=ascii
-write release.raw all
-shell python3 $ROOT/onarx/continuation.py run.sp release.raw release
-source dark_pass.sp
-quit
 echo dark pass
 * ambient pass: follow the ambient current up from the dark operating point
 dc vscale 0 1 0.05

@@ -26,8 +26,14 @@ vlogic  vddd  0 dc {vddd} pwl(0 {vddd*(1-powerup)} {ramp} {vddd})
 biref vdd iref i = 10u * 0.5 * (1 + tanh((v(vdd) - v(iref) - 0.25) / 0.05))
 
 * ---------------------------------------------------------------- dark photodiodes
+* The ambient follows vscale as in benches/frontend.inc, here at 0 uA, so
+* that the release of benches/release.inc reaches the reference point.
+.param iamb_a=0 iamb_b=0
 cpd_a vdd ina 5p
 cpd_b vdd inb 5p
+vscale scale 0 dc 1
+gamb_a vdd ina scale 0 {iamb_a}
+gamb_b vdd inb scale 0 {iamb_b}
 
 * ---------------------------------------------------------------- output load
 cload_p outp 0 0.5p

@@ -3,22 +3,15 @@
 * ----------------------------------------------------------------------------
 .nodeset v(xdut.xcore.xtia_a.ks)=0.025 v(xdut.xcore.xtia_b.ks)=0.025 v(xdut.gate_a)=0.64 v(xdut.gate_b)=0.64 v(xdut.xcore.vo_a)=1.3 v(xdut.xcore.vo_b)=1.3 v(ina)=1.2 v(inb)=1.2
 
-.control
 * The dark point as a tester reaches it, with the supplies held at full
-* value: the run starts from the operating point with test_en high, where
-* each restore loop is parked and its sink gate tied to the replica,
-* releases test_en at 1 us and lets the loops settle. Its last point starts
-* the reference operating point (failure note 24).
+* value. Its last point starts the reference operating point.
+.control
 alterparam powerup=0
-alterparam test=1
-alterparam test_end=1u
-reset
-tran 5u 50u 0 0.5u
-set filetype=ascii
-write release.raw all
-shell python3 $ROOT/onarx/continuation.py reference.sp release.raw release
-source dark_pass.sp
-quit
+setcs ROOT = $ROOT
+set release_deck = reference.sp
+.endc
+.include $ROOT/benches/release.inc
+.control
 echo dark pass
 op
 let reference = vector(13)
