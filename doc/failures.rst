@@ -656,3 +656,26 @@ step of 1.3 ns, clustered at the clock edges, although the signal needs
   at tt and 27 C took 185 s alone. Run eight at a time, the 17 took
   9.3 minutes, about 260 s each, against 276 s in the CI run that ended
   the previous stop. This is the bench now; the cause at node iref is still open.
+
+49. The first level shifter layout failed pSD.b and Gat.d
+---------------------------------------------------------
+
+The first drawing of the level shifter passed LVS and failed two rules of
+the kit's DRC deck. The pSD of the two stacked loads xmp1 and xmp2 was
+0.30 um apart against 0.31 um (pSD.b), so the upper load was raised by
+0.1 um. Each output buffer's poly line ran from the PMOS gate (0.40 um) to
+the NMOS gate (0.45 um) at the NMOS width, which overhung the corners of
+the PMOS diffusion by 0.025 um (Gat.d). The line now keeps the PMOS width
+up to the gate contact and widens only above it.
+
+50. Abutted level shifters failed NBL.b
+---------------------------------------
+
+A single level shifter was clean, but two placed side by side at the 10 um
+pitch gave NBL.b errors. The kit's ntap1 draws nBuLay 0.24 um beyond its
+diffusion, and the well taps ended 0.3 um and 0.62 um from the cell's
+edges, so the nBuLay of neighbours was 0.12 um and 0.76 um apart against
+1.5 um. Both taps now stop 1 um short of each side edge. The same scratch
+check showed that two cells 0.5 um apart fail NW.b and TGO.e, because
+their wells and ThickGateOx neither merge nor keep their spacing, so the
+row must abut at 10 um or leave at least 0.86 um between cells.
