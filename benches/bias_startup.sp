@@ -8,6 +8,7 @@ bias_startup: bias mirror outputs after a power-up ramp from 0 V
 * 1 % about 2 us after the ramp (block testbench), so 90 us leaves a wide
 * margin for the 4 pF replica node.
 .param ramp=10u stop=100u
+.csparam stop={stop}
 
 * ---------------------------------------------------------------- supply
 * Full value as DC for the operating point, a ramp from 0 V in the transient.
@@ -81,14 +82,17 @@ let end_us = time[last] * 1e6
 * Every reference must be a real operating point: currents of 0.5 uA or
 * more, voltages of 0.3 V or more, the supply up and the ramp run to its end.
 let reference = {$opplot}.reference
+let supply = {$opplot}.supply
+let currents = abs(reference[0, 6])
+let voltages = reference[7, 9]
 let valid = 1
-if {$opplot}.supply < 2.9
+if supply < 2.9
   let valid = 0
 end
-if vecmin(abs(reference)) < 0.5e-6
+if vecmin(currents) < 0.5e-6
   let valid = 0
 end
-if vecmin(abs(reference[7] - 0) + abs(reference[8] - 0) + abs(reference[9] - 0)) < 0.9
+if vecmin(voltages) < 0.3
   let valid = 0
 end
 if abs(end_us - stop * 1e6) > 0.001
