@@ -656,3 +656,28 @@ step of 1.3 ns, clustered at the clock edges, although the signal needs
   at tt and 27 C took 185 s alone. Run eight at a time, the 17 took
   9.3 minutes, about 260 s each, against 276 s in the CI run that ended
   the previous stop. This is the bench now; the cause at node iref is still open.
+
+49. The bias mirror did not fit 300 um by 100 um
+------------------------------------------------
+
+The bias mirror's devices need about 29 000 um2 before any wiring: 69
+precision units of 96 um2 and 17 PMOS units of the same size, and 9 060
+um2 of rppd body at a strip pitch of 1.82 um (the 0.42 um SalBlock
+space). The MIM capacitors lie over the mirror and cost no area. The
+drawn cell is 299.0 um by 114.6 um. The height over 100 um is the three
+substrate tap rows (LU.b) and the cascode row between the precision
+mirror and the top row. It is left open for the core's placement.
+
+50. The first bias mirror drawing broke LU.b and tied the replica's gate to nothing
+----------------------------------------------------------------------------------
+
+The first drawing had its only substrate tap under the resistor band, so
+every NMOS row above 20 um from it broke LU.b (35 places), and the
+cascode, short-channel and precision rows were each in a thick-oxide box
+of their own less than 0.86 um from the next (TGO.e). LVS found the
+replica's gate strap unconnected (its bridge ran up its drain column
+beside the strap) and the two halves of xmfeed split, because the feed
+cascode riser landed on only one of the two rows. Fixed with a tap row
+under, inside and over the precision mirror on one vss riser, thick-oxide
+boxes that touch, a metal-1 link from the replica's drain to its strap,
+and a via on both feed rows.

@@ -202,7 +202,7 @@ T2_Y = 92.4
 S_Y = (98.8, 104.4)
 P_Y = 99.4
 NTAP_Y = 112.6
-HEIGHT = 114.5
+HEIGHT = 114.6
 PTAP_Y = (48.0, 76.2, 90.8)  # substrate taps under, inside and over the mirror rows (LU.b)
 
 XS = 1.0            # short-channel strips
@@ -293,7 +293,7 @@ for strip in (dummy_left, dummy_right):
 # ---------------------------------------------------------------- substrate tap and vss rail
 place("bias_ptap_rail", 0.8, RAIL_Y - 0.5)
 RAIL_RIGHT = 0.8 + 294.0
-wire(2, 1.6, "vss", (X_VSS_LEFT - 0.2, RAIL_Y), (RAIL_RIGHT, RAIL_Y))
+wire(2, 1.6, "vss", (0.8, RAIL_Y), (RAIL_RIGHT, RAIL_Y))
 wire(2, 0.4, "vss", (X_VSS_LEFT, RAIL_Y), (X_VSS_LEFT, 49.72))
 x = 2.0
 while x < RAIL_RIGHT - 1.0:
@@ -504,7 +504,7 @@ rect(TGO, XPM - 1.1, P_Y - 1.0, pmos_right + 1.1, NTAP_Y + 2.0)
 # ---------------------------------------------------------------- width, supplies
 WIDTH = round(max(PRECISION_MIRROR_RIGHT, PRECISION_RIGHT, RAIL_RIGHT) + 3.2, 1)
 X_VDD = WIDTH - 1.2
-wire(3, 2.0, "vdd", (X_VDD, 0.0), (X_VDD, NTAP_Y + 0.5))
+wire(3, 2.0, "vdd", (X_VDD, 1.0), (X_VDD, NTAP_Y + 0.5))
 pin(3, "vdd", X_VDD - 1.0, 0.0, X_VDD + 1.0, 1.0)
 for y in (vdd_strap[2], NTAP_Y + 0.5):
     wire(2, 0.4, "vdd", (vdd_strap[0], y), (X_VDD, y))
@@ -515,7 +515,7 @@ while x < XPM + 145.0:
     x += 6.0
 
 X_VSS_PIN = WIDTH - 5.0
-wire(3, 2.0, "vss", (X_VSS_PIN, 0.0), (X_VSS_PIN, RAIL_Y))
+wire(3, 2.0, "vss", (X_VSS_PIN, 1.0), (X_VSS_PIN, RAIL_Y))
 stack(X_VSS_PIN, RAIL_Y, 2, 3, "vss")
 pin(3, "vss", X_VSS_PIN - 1.0, 0.0, X_VSS_PIN + 1.0, 1.0)
 
@@ -524,7 +524,7 @@ pin(3, "vss", X_VSS_PIN - 1.0, 0.0, X_VSS_PIN + 1.0, 1.0)
 cas_bottom = head(lower["cas"][0], "bottom")
 X_IREF = cas_bottom[0]
 stack(*cas_bottom, 1, 3, "iref")
-wire(3, 0.4, "iref", (X_IREF, 0.0), (X_IREF, 30.0))
+wire(3, 0.4, "iref", (X_IREF, 0.2), (X_IREF, 30.0))
 pin(3, "iref", X_IREF - 0.2, 0.0, X_IREF + 0.2, 1.0)
 route("iref", (X_IREF, 30.0), (CLAMP_X + 4.5, IREF_Y), 30.0, low=(3, 1))
 
@@ -577,6 +577,10 @@ for net in TOP:
     info = device(short_cascodes, net)
     left, right, y = info["rows"][net]
     x = right
+    if net == "ib_dcr_b":
+        # moved right so the pin stands over 2 um from ib_dcr_a
+        x = right + 0.5
+        wire(2, 0.4, net, (right, y), (x, y))
     stack(x, y, 2, 3, net)
     wire(3, 0.4, net, (x, y), (x, HEIGHT - 0.2))
     pin(3, net, x - 0.2, HEIGHT - 1.0, x + 0.2, HEIGHT)
@@ -626,7 +630,7 @@ for net, y_pin in (("ib_dac", T2_Y - 0.9), ("ib_dac_cas", T2_Y + 2.5)):
         stack(right, y, 2, 3, net)
         wire(3, 0.4, net, (right, y), (right, y_pin))
         stack(right, y_pin, 2, 3, net)
-    wire(2, 0.4, net, (right, y_pin), (WIDTH, y_pin))
+    wire(2, 0.4, net, (right, y_pin), (WIDTH - 0.2, y_pin))
     pin(2, net, WIDTH - 1.0, y_pin - 0.2, WIDTH, y_pin + 0.2)
 
 # ---------------------------------------------------------------- decoupling
