@@ -27,10 +27,13 @@ gds:
 	    && $(PYTHON) layout/$$block.py build/layout/$$block.devices.gds build/gds/$$block.gds \
 	    || exit 1; \
 	done
+	# the core from the drawn blocks, with its abstract
+	mkdir -p build/lef
+	$(PYTHON) layout/onarx_core.py build/gds build/gds/onarx_core.gds --lef build/lef/onarx_core.lef
 
 # generated files that are committed
 layout-image: gds
-	for block in $(DRAWN); do \
+	for block in $(DRAWN) onarx_core; do \
 	    klayout -zz -r layout/image.py -rd gds=build/gds/$$block.gds \
 	        -rd lyp=$(KIT_KLAYOUT)/tech/sg13g2.lyp -rd out=doc/$${block}_layout.png || exit 1; \
 	done
@@ -63,7 +66,7 @@ seq:
 	$(PYTHON) -m onarx.seq
 
 # every configuration in signoff/, whole
-BLOCK_CONFIGS = $(foreach block,$(DRAWN),signoff/$(block).toml)
+BLOCK_CONFIGS = $(foreach block,$(DRAWN),signoff/$(block).toml) signoff/onarx_core.toml
 signoff:
 	status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
 	    signoff run $$config || status=1; \
@@ -86,11 +89,11 @@ acquisition:
 
 # the fitted model's records, outside CI, written into doc/model.rst
 model-acquisition:
-	signoff extract $(CONFIG) $(DRAWN)
+	for block in $(DRAWN); do signoff extract signoff/$$block.toml $$block || exit 1; done
 	$(PYTHON) -m onarx.model_record acquisition --corner tt --corner ss_hot
 
 gain-spread:
-	signoff extract $(CONFIG) $(DRAWN)
+	for block in $(DRAWN); do signoff extract signoff/$$block.toml $$block || exit 1; done
 	$(PYTHON) -m onarx.model_record spread
 
 clean:

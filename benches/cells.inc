@@ -7,4 +7,5 @@
 .include circuits/output_stage.sp
 .include circuits/test_dac.sp
 .include circuits/level_shifter.sp
+.include circuits/onarx_core.sp
 .include circuits/onarx.sp

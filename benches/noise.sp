@@ -25,6 +25,10 @@ icheck 0 rcheck dc 0 ac 1
 rideal ideal 0 10k
 iideal 0 ideal dc 0 ac 1
 
+* ngspice has no noise analysis with the KLU solver that the configuration
+* selects, so this bench keeps Sparse 1.3.
+.option sparse
+
 .include benches/release.inc
 .control
 echo dark pass

@@ -29,7 +29,7 @@ xdut vdd vddd 0 ina inb outp outn iref
 + vref vref_a vref_b gate_a gate_sink_a gate_b gate_sink_b onarx_core
 
 * starting guesses of the dark operating point
-.nodeset v(xdut.xtia_a.ks)=0.025 v(xdut.xtia_b.ks)=0.025 v(gate_a)=0.64 v(gate_b)=0.64 v(xdut.vo_a)=1.3 v(xdut.vo_b)=1.3 v(ina)=1.2 v(inb)=1.2
+.nodeset v(xdut.xtia_a_ks)=0.025 v(xdut.xtia_b_ks)=0.025 v(gate_a)=0.64 v(gate_b)=0.64 v(xdut.vo_a)=1.3 v(xdut.vo_b)=1.3 v(ina)=1.2 v(inb)=1.2
 
 .include benches/release.inc
 .control

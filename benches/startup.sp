@@ -74,27 +74,27 @@ xdut vdd vddd 0 ina inb outp outn iref
 set labels = ( reference tia_a tia_b dcr_a dcr_b out dac dac_cas feed vref_string vrep sink_a sink_b )
 
 * ---------------------------------------------------------------- power-up
-save v(xdut.xcore.xbias.sref) v(xdut.xcore.xbias.stia1) v(xdut.xcore.xbias.stia2)
-+ v(xdut.xcore.xbias.sdcr1) v(xdut.xcore.xbias.sdcr2) v(xdut.xcore.xbias.sout)
-+ v(xdut.xcore.xbias.sdac) v(xdut.xcore.xbias.sdcas) v(xdut.xcore.xbias.sfeed)
-+ v(xdut.vref) v(xdut.xcore.xbias.srep) v(xdut.xcore.xtia_a.ks) v(xdut.xcore.xtia_b.ks)
+save v(xdut.xcore.xbias_sref) v(xdut.xcore.xbias_stia1) v(xdut.xcore.xbias_stia2)
++ v(xdut.xcore.xbias_sdcr1) v(xdut.xcore.xbias_sdcr2) v(xdut.xcore.xbias_sout)
++ v(xdut.xcore.xbias_sdac) v(xdut.xcore.xbias_sdcas) v(xdut.xcore.xbias_sfeed)
++ v(xdut.vref) v(xdut.xcore.xbias_srep) v(xdut.xcore.xtia_a_ks) v(xdut.xcore.xtia_b_ks)
 + v(xdut.xcore.vo_a) v(xdut.xcore.vo_b) v(xdut.xcore.vref_dcr)
 tran 1u $&stop 0 20u
 let last = length(time) - 1
 let final = vector(13)
-let final[0]  = v(xdut.xcore.xbias.sref)[last]
-let final[1]  = v(xdut.xcore.xbias.stia1)[last]
-let final[2]  = v(xdut.xcore.xbias.stia2)[last]
-let final[3]  = v(xdut.xcore.xbias.sdcr1)[last]
-let final[4]  = v(xdut.xcore.xbias.sdcr2)[last]
-let final[5]  = v(xdut.xcore.xbias.sout)[last]
-let final[6]  = v(xdut.xcore.xbias.sdac)[last]
-let final[7]  = v(xdut.xcore.xbias.sdcas)[last]
-let final[8]  = v(xdut.xcore.xbias.sfeed)[last]
+let final[0]  = v(xdut.xcore.xbias_sref)[last]
+let final[1]  = v(xdut.xcore.xbias_stia1)[last]
+let final[2]  = v(xdut.xcore.xbias_stia2)[last]
+let final[3]  = v(xdut.xcore.xbias_sdcr1)[last]
+let final[4]  = v(xdut.xcore.xbias_sdcr2)[last]
+let final[5]  = v(xdut.xcore.xbias_sout)[last]
+let final[6]  = v(xdut.xcore.xbias_sdac)[last]
+let final[7]  = v(xdut.xcore.xbias_sdcas)[last]
+let final[8]  = v(xdut.xcore.xbias_sfeed)[last]
 let final[9]  = v(xdut.vref)[last]
-let final[10] = v(xdut.xcore.xbias.srep)[last]
-let final[11] = v(xdut.xcore.xtia_a.ks)[last]
-let final[12] = v(xdut.xcore.xtia_b.ks)[last]
+let final[10] = v(xdut.xcore.xbias_srep)[last]
+let final[11] = v(xdut.xcore.xtia_a_ks)[last]
+let final[12] = v(xdut.xcore.xtia_b_ks)[last]
 let end_us = time[last] * 1e6
 let shortfall_us = (stop - time[last]) * 1e6
 echo "end_us = $&end_us"
@@ -105,19 +105,19 @@ while time[mark] < 0.8 * time[last]
   let mark = mark + 1
 end
 let early = vector(13)
-let early[0]  = v(xdut.xcore.xbias.sref)[mark]
-let early[1]  = v(xdut.xcore.xbias.stia1)[mark]
-let early[2]  = v(xdut.xcore.xbias.stia2)[mark]
-let early[3]  = v(xdut.xcore.xbias.sdcr1)[mark]
-let early[4]  = v(xdut.xcore.xbias.sdcr2)[mark]
-let early[5]  = v(xdut.xcore.xbias.sout)[mark]
-let early[6]  = v(xdut.xcore.xbias.sdac)[mark]
-let early[7]  = v(xdut.xcore.xbias.sdcas)[mark]
-let early[8]  = v(xdut.xcore.xbias.sfeed)[mark]
+let early[0]  = v(xdut.xcore.xbias_sref)[mark]
+let early[1]  = v(xdut.xcore.xbias_stia1)[mark]
+let early[2]  = v(xdut.xcore.xbias_stia2)[mark]
+let early[3]  = v(xdut.xcore.xbias_sdcr1)[mark]
+let early[4]  = v(xdut.xcore.xbias_sdcr2)[mark]
+let early[5]  = v(xdut.xcore.xbias_sout)[mark]
+let early[6]  = v(xdut.xcore.xbias_sdac)[mark]
+let early[7]  = v(xdut.xcore.xbias_sdcas)[mark]
+let early[8]  = v(xdut.xcore.xbias_sfeed)[mark]
 let early[9]  = v(xdut.vref)[mark]
-let early[10] = v(xdut.xcore.xbias.srep)[mark]
-let early[11] = v(xdut.xcore.xtia_a.ks)[mark]
-let early[12] = v(xdut.xcore.xtia_b.ks)[mark]
+let early[10] = v(xdut.xcore.xbias_srep)[mark]
+let early[11] = v(xdut.xcore.xtia_a_ks)[mark]
+let early[12] = v(xdut.xcore.xtia_b_ks)[mark]
 let drift = abs(final / early - 1) * 100
 let settle_drift_pct = vecmax(drift)
 echo "settle_drift_pct = $&settle_drift_pct"

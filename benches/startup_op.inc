@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * startup_op.inc: reference operating point of the startup bench
 * ----------------------------------------------------------------------------
-.nodeset v(xdut.xcore.xtia_a.ks)=0.025 v(xdut.xcore.xtia_b.ks)=0.025 v(xdut.gate_a)=0.64 v(xdut.gate_b)=0.64 v(xdut.xcore.vo_a)=1.3 v(xdut.xcore.vo_b)=1.3 v(ina)=1.2 v(inb)=1.2
+.nodeset v(xdut.xcore.xtia_a_ks)=0.025 v(xdut.xcore.xtia_b_ks)=0.025 v(xdut.gate_a)=0.64 v(xdut.gate_b)=0.64 v(xdut.xcore.vo_a)=1.3 v(xdut.xcore.vo_b)=1.3 v(ina)=1.2 v(inb)=1.2
 
 * The dark point as a tester reaches it, with the supplies held at full
 * value. Its last point starts the reference operating point.
@@ -15,19 +15,19 @@ set release_deck = reference.sp
 echo dark pass
 op
 let reference = vector(13)
-let reference[0]  = v(xdut.xcore.xbias.sref)
-let reference[1]  = v(xdut.xcore.xbias.stia1)
-let reference[2]  = v(xdut.xcore.xbias.stia2)
-let reference[3]  = v(xdut.xcore.xbias.sdcr1)
-let reference[4]  = v(xdut.xcore.xbias.sdcr2)
-let reference[5]  = v(xdut.xcore.xbias.sout)
-let reference[6]  = v(xdut.xcore.xbias.sdac)
-let reference[7]  = v(xdut.xcore.xbias.sdcas)
-let reference[8]  = v(xdut.xcore.xbias.sfeed)
+let reference[0]  = v(xdut.xcore.xbias_sref)
+let reference[1]  = v(xdut.xcore.xbias_stia1)
+let reference[2]  = v(xdut.xcore.xbias_stia2)
+let reference[3]  = v(xdut.xcore.xbias_sdcr1)
+let reference[4]  = v(xdut.xcore.xbias_sdcr2)
+let reference[5]  = v(xdut.xcore.xbias_sout)
+let reference[6]  = v(xdut.xcore.xbias_sdac)
+let reference[7]  = v(xdut.xcore.xbias_sdcas)
+let reference[8]  = v(xdut.xcore.xbias_sfeed)
 let reference[9]  = v(xdut.vref)
-let reference[10] = v(xdut.xcore.xbias.srep)
-let reference[11] = v(xdut.xcore.xtia_a.ks)
-let reference[12] = v(xdut.xcore.xtia_b.ks)
+let reference[10] = v(xdut.xcore.xbias_srep)
+let reference[11] = v(xdut.xcore.xtia_a_ks)
+let reference[12] = v(xdut.xcore.xtia_b_ks)
 
 * A transient fall-back of the operating point ends at the sources' values
 * at t = 0 with the restore loops open, so the supply must be up and each

@@ -704,3 +704,59 @@ cascode riser landed on only one of the two rows. Fixed with a tap row
 under, inside and over the precision mirror on one vss riser, thick-oxide
 boxes that touch, a metal-1 link from the replica's drain to its strap,
 and a via on both feed rows.
+
+60. The core's first wiring shorted a bias line to an integrator output
+-----------------------------------------------------------------------
+
+The first placement script read each block's pins from its GDS and ran
+every pin straight into the wiring channel. Its own wiring check found
+the vrep line, which rises from the bias mirror's top edge, 0.2 um from
+the gate line of integrator A, which comes down at nearly the same x, and
+the two overlapped over the height between their tracks. A line that
+comes down from the halves may share an x with one that rises from the
+bias mirror only if its track lies higher, so the integrator outputs
+gate_a and gate_b moved to the third and fourth tracks from the top.
+
+61. The DAC's output pins turned into a Metal3 notch
+----------------------------------------------------
+
+The DAC's outa and outb pins are 0.3 um tall and 0.6 um apart on its left
+edge. The first fan-out ran each one out, turned it and dropped a 0.4 um
+via pad onto the turn and onto the input lane 0.5 um away, which left a
+0.1 um gap within net inb and failed M3.b. The turns are now plain 0.4 um
+rectangles that end under their pads, the lane sits 4 um from the DAC, and
+the script's check also fails a gap under 0.28 um within one net.
+
+62. The core's abstract missed metal past its edge
+--------------------------------------------------
+
+The first LEF abstract took its size from the floorplan, but the level
+shifters' rails ran 4 um past the last shifter to their bridge risers, and
+the lef check found six pieces of metal under no PIN or OBS. Each shifter
+group now rises to the bridges at its left end only, and the abstract
+takes its size from the drawn cell, which the script requires to start at
+the origin.
+
+63. The extracted core slowed the AC analyses twentyfold
+--------------------------------------------------------
+
+On the extracted core the ac bench took 98 s a run at tt against 23 s
+with three blocks extracted, and 53 s of it went to the 281 points of the
+AC sweep (2.6 s before). The core's flat extraction holds 1325 nodes and
+5141 capacitors, most of them coupling between nets that cross in the
+wiring channel, and Sparse 1.3 filled its matrix nearly dense, about 0.19 s
+for each complex factorisation. The KLU solver (``klu`` in the options of
+signoff/onarx.toml and signoff/onarx_core.toml) ran the same deck in 45 s,
+the AC sweep in 4.5 s, with Zt, the band and the high-pass corner within
+2e-4 of the Sparse run. ngspice has no noise analysis with KLU, so the
+noise bench selects Sparse 1.3 in its own deck.
+
+64. Inner-net probes lost on the flat core
+------------------------------------------
+
+The startup bench stopped with 'argument out of range for divide' on the
+extracted core, because v(xdut.xcore.xbias.sref) and the other inner
+probes named nets inside the blocks, and the core's flat extraction names
+them xbias_sref and xtia_a_ks. The startup bench, its operating-point tail
+and the node sets of the harness and the stability bench now use the flat
+names.

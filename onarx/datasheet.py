@@ -19,8 +19,10 @@ from onarx import results
 from onarx.results import ResultsError
 
 ROOT = Path(__file__).resolve().parent.parent
-TRANSISTORS = "transistors"
+TRANSISTORS = "extracted core"
 VIEWS = {
+    "dac": "extracted DAC and bias mirror",
+    "shifter": "extracted level shifter",
     "model": "model",
     "seq": "RTL",
     "flow": "routed",
@@ -137,80 +139,35 @@ def gain_spread(spec_folder):
 # ---------------------------------------------------------------- area
 INSTANCES = {"tia_half": 2, "dcr_integrator": 2, "output_stage": 1, "bias_mirror": 1,
              "test_dac": 1, "level_shifter": 15}
-SIZE = re.compile(r"\b(w|l|m)\s*=\s*([0-9.]+)(u|n)?", re.I)
+CORE = "onarx_core"
+BUDGET_UM2 = 0.25e6
 
 
-CAPACITOR_FACTOR = 1.2        # plate and the spacing to its neighbours
-STRIP_GAP_UM = 1.0            # gap between rppd strips, as drawn in tia_half
-
-
-def device_areas_um2(circuit):
-    """Drawn-area terms of one subcircuit file, in um2.
-
-    Capacitors count their plate and resistors their strip with its gap;
-    transistors count W x L x m. Each class is scaled by its own factor,
-    which also carries the wiring.
-    """
-    areas = {"capacitor": 0.0, "resistor": 0.0, "transistor": 0.0}
-    for line in Path(circuit).read_text().splitlines():
-        line = line.split(";")[0]
-        if not line.lower().startswith("x"):
-            continue
-        sizes = {}
-        for key, value, unit in SIZE.findall(line):
-            scale = {"u": 1.0, "n": 1e-3, "": 1e6}[unit.lower()] if key.lower() != "m" else 1.0
-            sizes[key.lower()] = float(value) * scale
-        if "w" not in sizes or "l" not in sizes:
-            continue
-        count = sizes.get("m", 1.0)
-        if "cap_cmim" in line:
-            areas["capacitor"] += CAPACITOR_FACTOR * sizes["w"] * sizes["l"] * count
-        elif "rppd" in line:
-            areas["resistor"] += (sizes["w"] + STRIP_GAP_UM) * sizes["l"] * count
-        else:
-            areas["transistor"] += sizes["w"] * sizes["l"] * count
-    if not any(areas.values()):
-        raise ResultsError(f"{circuit}: no sized device")
-    return areas
-
-
-# Drawn area of each device term, wiring and spacing included, until the
-# block is drawn. Chosen from the drawn integrator and output stage, which
-# these factors put 13 % high; the drawn half is laid out with room to spare
-# and measures 1.75 times its estimate.
-CLASS_FACTORS = {"capacitor": 1.2, "resistor": 2.0, "transistor": 4.0}
-
-
-def estimate_um2(terms):
-    return sum(CLASS_FACTORS[kind] * value for kind, value in terms.items())
-
-
-def area_table(drawn):
-    """Area of each block: measured where drawn, else its device terms by class."""
-    rows, total = [], 0.0
+def area_table(areas):
+    """Measured area of each block, its instances' share of the core, and
+    the core itself; what the blocks leave is wiring and spacing."""
+    missing = [cell for cell in (*INSTANCES, CORE) if cell not in areas]
+    if missing:
+        raise ResultsError(f"no measured area for {', '.join(missing)}")
+    core = areas[CORE]
+    rows, placed = [], 0.0
     for cell, count in INSTANCES.items():
-        terms = device_areas_um2(ROOT / "circuits" / f"{cell}.sp")
-        estimate = estimate_um2(terms)
-        each = drawn.get(cell, estimate)
-        total += each * count
-        rows.append([cell, str(count), f"{terms['capacitor']:.0f}", f"{terms['resistor']:.0f}",
-                     f"{terms['transistor']:.0f}", f"{estimate:.0f}", f"{each:.0f}",
-                     "drawn and extracted" if cell in drawn else "estimate"])
-    basis = "measured" if len(drawn) == len(INSTANCES) else \
-        f"{len(drawn)} of {len(INSTANCES)} blocks measured, the rest estimated"
-    rows.append(["front end", "", "", "", "", "", f"{total:.0f}", basis])
-    factors = ", ".join(f"{kind} x {factor:g}" for kind, factor in CLASS_FACTORS.items())
-    return rst_table(["Block", "Instances", "Capacitors (um2)", "Resistors (um2)",
-                      "Transistors W x L (um2)", f"Estimate ({factors}) (um2)", "Area each (um2)",
-                      "Basis"], rows)
+        total = areas[cell] * count
+        placed += total
+        rows.append([cell, str(count), f"{areas[cell]:.0f}", f"{total:.0f}", f"{total / core * 100:.1f}"])
+    rows.append(["wiring, channels and spacing", "", "", f"{core - placed:.0f}",
+                 f"{(core - placed) / core * 100:.1f}"])
+    rows.append([f"core ({CORE})", "1", f"{core:.0f}", f"{core:.0f}", "100.0"])
+    rows.append(["budget", "", "", f"{BUDGET_UM2:.0f}", f"{BUDGET_UM2 / core * 100:.1f}"])
+    return rst_table(["Block", "Instances", "Area each (um2)", "Area in the core (um2)",
+                      "Share of the core (%)"], rows)
 
 
 def drawn_areas(spec_folder):
-    """CELL.area_um2 of every block with a configuration of its own in signoff/."""
+    """CELL.area_um2 of every block and of the core, each from the report of
+    its own configuration in the same sign-off run."""
     found = {}
-    for cell in INSTANCES:
-        if not (ROOT / "signoff" / f"{cell}.toml").is_file():
-            continue
+    for cell in (*INSTANCES, CORE):
         report = spec_folder.parent.parent / cell / "report.json"
         try:
             found[cell] = float(json.loads(report.read_text())["figures"][f"{cell}.area_um2"])

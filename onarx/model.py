@@ -32,6 +32,11 @@ from onarx.fit import FitError
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "onarx.va"
 CONTINUATION = ROOT / "onarx" / "continuation.py"
+# the photodiode harness and device line of the whole-front-end benches, and
+# their release from test mode into the dark point
+HARNESS = [ROOT / "benches" / name for name in
+           ("frontend.inc", "trim_pins.inc", "test_pins.inc", "onarx_dut.inc")]
+RELEASE = ROOT / "benches" / "release.inc"
 
 HALVES = ("a", "b")
 NOMINAL_CODE = 8
@@ -65,12 +70,6 @@ SLEW_SETTLE = 20e-6
 HOLD = 1.0
 OPEN = 1e-18
 
-# nets of the core bench that the top level may load with a wire
-CORE_NETS = ("ina", "inb", "vo_a", "vo_b", "outp", "outn", "gate_sink_a", "gate_sink_b",
-             "gate_a", "gate_b", "vref", "vref_dcr", "vrep", "ib_tia_a", "ib_tia_b", "ib_dcr_a",
-             "ib_dcr_b", "ib_out", "ib_dac", "ib_dac_cas")
-WIRE_LOAD = re.compile(r"^\s*xw_\w+\s+(\S+)\s+vss\s+cparasitic\s+c=(\S+)\s*$", re.IGNORECASE)
-CAPACITANCE = re.compile(r"^[0-9.]+(e[-+]?[0-9]+)?(f|p|n)?$", re.IGNORECASE)
 PARAMETER = re.compile(r"^\s*parameter\s+(?:real|integer)\s+(\w+)", re.MULTILINE)
 LEVEL = re.compile(r"^level (\w+) = (\S+)\s*$")
 
@@ -160,37 +159,6 @@ def complex_columns(*vectors):
     return " ".join(f"real({v}) imag({v})" for v in vectors)
 
 
-def top_wire_loads(netlist_text):
-    """Every wire load of the top level, net to capacitance; a garbled load line fails."""
-    loads = {}
-    for number, line in enumerate(netlist_text.splitlines(), 1):
-        if not line.strip().lower().startswith("xw_"):
-            continue
-        match = WIRE_LOAD.match(line)
-        if not match or not CAPACITANCE.match(match.group(2)):
-            raise ModelError(f"circuits/onarx.sp:{number}: wire load not understood: {line.strip()}")
-        if match.group(1) in loads:
-            raise ModelError(f"circuits/onarx.sp:{number}: second wire load on {match.group(1)}")
-        loads[match.group(1)] = match.group(2)
-    return loads
-
-
-def wire_loads(netlist_text, nets):
-    """Top-level wire loads on the given nets, as capacitor lines to ground."""
-    loads = top_wire_loads(netlist_text)
-    missing = [net for net in nets if net not in loads]
-    if missing:
-        raise ModelError(f"no wire load for {', '.join(missing)} in circuits/onarx.sp")
-    return "\n".join(f"xw_{net} {net} 0 cparasitic c={loads[net]}" for net in nets)
-
-
-def core_wire_loads(netlist_text):
-    """The top level's loads on the core bench's nets; a net drawn with its block has none."""
-    loaded = top_wire_loads(netlist_text)
-    lines = wire_loads(netlist_text, [net for net in CORE_NETS if net in loaded])
-    return lines or "* no wire load of the top level on these nets"
-
-
 # ============================================================================
 # Block benches
 # ============================================================================
@@ -219,10 +187,6 @@ chin_{h}  in{h} hin_{h} {OPEN}
 vhin_{h}  hin_{h} 0 dc 0 ac 0
 chout_{h} vo_{h} hout_{h} {OPEN}
 vhout_{h} hout_{h} 0 dc 0 ac 0""")
-    try:
-        top = (ROOT / "circuits" / "onarx.sp").read_text()
-    except OSError as error:
-        raise ModelError(f"top level not readable: {error}") from None
     return f"""core: both halves with open-able loops at trim code {code}
 .include {header}
 .include {netlist}
@@ -251,9 +215,6 @@ xout vo_a vo_b outp outn ib_out vdd 0 output_stage
 cload_p outp 0 0.5p
 cload_n outn 0 0.5p
 xdac 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd 0 vdd ina inb ib_dac ib_dac_cas vdd 0 test_dac
-
-* ---------------------------------------------------------------- wire loads of the top level
-{core_wire_loads(top)}
 
 .control
 {core_control(code) if control is None else control}
@@ -502,13 +463,10 @@ def frontend_deck(header, netlist):
     mismatch draw, and every point's TIA outputs are checked against
     vref_dcr so that a point off the restore loop's branch fails.
     """
-    try:
-        top = (ROOT / "circuits" / "onarx.sp").read_text()
-        harness = "\n".join((ROOT / "benches" / name).read_text()
-                            for name in ("frontend.inc", "trim_pins.inc", "test_pins.inc"))
-        device = (ROOT / "benches" / "onarx_dut.inc").read_text()
-    except OSError as error:
-        raise ModelError(f"front end not readable: {error}") from None
+    missing = [path for path in (ROOT / "circuits" / "onarx.sp", *HARNESS, RELEASE) if not path.is_file()]
+    if missing:
+        raise ModelError(f"front end not readable: {', '.join(map(str, missing))}")
+    harness = "\n".join(f".include {path}" for path in HARNESS[:-1])
     levels = {f"loop_{h}": f"v(xdut.xcore.vo_{h}) - v(xdut.xcore.vref_dcr)" for h in HALVES}
     passes = {ambient: [] for ambient in AMBIENTS}
     for code, ambient, sweep in check_points():
@@ -525,25 +483,19 @@ def frontend_deck(header, netlist):
     return f"""frontend: transimpedance and band of the front end on transistors
 .include {header}
 .include {netlist}
-{top}
+.include {ROOT / "circuits" / "onarx.sp"}
 .param code_a={BAND_CODE} code_b={BAND_CODE} dac=0 sel=0 test=0 test_end=1
 .param iamb={AMBIENTS[1]:g} iamb_a={{iamb}} iamb_b={{iamb}}
 {harness}
 isignal_a vdd ina dc 0 ac 1
 isignal_b vdd inb dc 0 ac 0
-{device}
+.include {HARNESS[-1]}
 .control
-* the dark point as a tester reaches it: parked, released at 1 us, settled
-alterparam test=1
-alterparam test_end=1u
-reset
-alter vscale dc=0
-tran 5u 50u 0 0.5u
-set filetype=ascii
-write release.raw all
-shell {sys.executable} {CONTINUATION} frontend.sp release.raw release
-source dark_pass.sp
-quit
+setcs ROOT = {ROOT}
+set release_deck = frontend.sp
+.endc
+.include {RELEASE}
+.control
 echo dark pass
 {chr(10).join(dark)}
 * the ambient followed up from the dark point at the band code

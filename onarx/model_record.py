@@ -60,16 +60,24 @@ def spice_options(config=CONFIG):
     return f".option {options}"
 
 
-def drawn_blocks(config=CONFIG):
-    """The blocks that the sign-off simulates as extracted layouts: its [[cell]] entries."""
-    try:
-        cells = tomllib.loads(Path(config).read_text()).get("cell", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RecordError(f"{config}: {error}") from None
-    drawn = tuple(entry["name"] for entry in cells if "layout" in entry)
+def drawn_blocks(folder=ROOT / "signoff"):
+    """The blocks signed off as layouts in configurations of their own
+    (signoff/NAME.toml with a layout); the records fit on their extractions."""
+    drawn = []
+    for cell in bench.CELLS:
+        config = Path(folder) / f"{cell}.toml"
+        if not config.is_file():
+            continue
+        try:
+            text = tomllib.loads(config.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise RecordError(f"{config}: {error}") from None
+        cells = [entry for entry in text.get("cell", []) if entry.get("name") == cell]
+        if text.get("library", {}).get("layout") or any("layout" in entry for entry in cells):
+            drawn.append(cell)
     if not drawn:
-        raise RecordError(f"{config}: no drawn block is listed")
-    return drawn
+        raise RecordError(f"{folder}: no block has a configuration with a layout")
+    return tuple(drawn)
 
 
 def fit_at(name, temp, folder):

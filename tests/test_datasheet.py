@@ -45,47 +45,41 @@ def test_trim_run_without_a_trimmed_figure_fails(tmp_path):
 
 
 # ---------------------------------------------------------------- area
-def test_device_terms_of_a_known_circuit(tmp_path):
-    circuit = tmp_path / "block.sp"
-    circuit.write_text(
-        ".subckt block a b\n"
-        "xc a b cap_cmim w=10u l=10u        ; 100 um2 plate\n"
-        "xr a b b rppd w=1u l=10u\n"
-        "xm a b b b sg13_hv_nmos w=2u l=1u m=3\n"
-        "* xm9 a b b b sg13_hv_nmos w=100u l=100u\n"
-        ".ends block\n")
-    areas = datasheet.device_areas_um2(circuit)
-    assert areas == pytest.approx({"capacitor": 120.0, "resistor": 20.0, "transistor": 6.0})
+AREAS = {"tia_half": 22000.0, "dcr_integrator": 20000.0, "output_stage": 8000.0,
+         "bias_mirror": 30000.0, "test_dac": 40000.0, "level_shifter": 200.0,
+         "onarx_core": 200000.0}
 
 
-def test_area_measured_where_drawn_and_estimated_by_class_elsewhere():
-    terms = {cell: datasheet.device_areas_um2(datasheet.ROOT / "circuits" / f"{cell}.sp")
-             for cell in datasheet.INSTANCES}
-    drawn = {"tia_half": 22410.0, "output_stage": 7774.0}
-    text = datasheet.area_table(drawn)
-    total = sum(drawn.get(cell, datasheet.estimate_um2(terms[cell])) * count
-                for cell, count in datasheet.INSTANCES.items())
-    assert f"{total:.0f}" in text
-    assert "2 of 6 blocks measured" in text
-    caps = terms["dcr_integrator"]["capacitor"]
-    assert datasheet.estimate_um2({"capacitor": caps, "resistor": 0.0, "transistor": 0.0}) == \
-        pytest.approx(1.2 * caps)
+def test_area_shares_of_known_blocks():
+    text = datasheet.area_table(AREAS)
+    # 2 x 22000 + 2 x 20000 + 8000 + 30000 + 40000 + 15 x 200 = 165000
+    assert "   * - tia_half\n     - 2\n     - 22000\n     - 44000\n     - 22.0" in text
+    assert "   * - level_shifter\n     - 15\n     - 200\n     - 3000\n     - 1.5" in text
+    assert "   * - wiring, channels and spacing\n     - \n     - \n     - 35000\n     - 17.5" in text
+    assert "   * - budget\n     - \n     - \n     - 250000\n     - 125.0" in text
+
+
+def test_area_of_a_missing_block_fails():
+    for cell in AREAS:
+        areas = dict(AREAS)
+        del areas[cell]
+        with pytest.raises(ResultsError):
+            datasheet.area_table(areas)
 
 
 def test_drawn_area_missing_from_a_report_fails(tmp_path):
     spec = tmp_path / "onarx" / "spec"
     spec.mkdir(parents=True)
-    (tmp_path / "tia_half").mkdir()
-    (tmp_path / "tia_half" / "report.json").write_text('{"figures": {}}')
+    for cell in AREAS:
+        (tmp_path / cell).mkdir()
+        (tmp_path / cell / "report.json").write_text(f'{{"figures": {{"{cell}.area_um2": {AREAS[cell]}}}}}')
+    assert datasheet.drawn_areas(spec) == AREAS
+    (tmp_path / "test_dac" / "report.json").write_text('{"figures": {}}')
     with pytest.raises(ResultsError):
         datasheet.drawn_areas(spec)
-
-
-def test_a_circuit_with_no_sized_device_fails(tmp_path):
-    circuit = tmp_path / "empty.sp"
-    circuit.write_text(".subckt empty a\n.ends empty\n")
+    (tmp_path / "test_dac" / "report.json").write_text('{"figures": {"test_dac.area_um2": "x"}}')
     with pytest.raises(ResultsError):
-        datasheet.device_areas_um2(circuit)
+        datasheet.drawn_areas(spec)
 
 
 # ---------------------------------------------------------------- flow and file

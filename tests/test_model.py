@@ -233,14 +233,6 @@ def test_transimpedance_rejects_missing_or_garbled(tmp_path):
         model.transimpedances(tmp_path)
 
 
-def test_wire_loads_read_from_the_top_level():
-    text = "xw_ina ina vss cparasitic c=40f\nxw_voa vo_a vss cparasitic c=30f\n"
-    assert model.wire_loads(text, ("ina", "vo_a")).splitlines() == [
-        "xw_ina ina 0 cparasitic c=40f", "xw_vo_a vo_a 0 cparasitic c=30f"]
-    with pytest.raises(model.ModelError):
-        model.wire_loads(text, ("ina", "vrep"))
-
-
 def test_failed_deck_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.run_deck("broken\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n",
@@ -320,34 +312,20 @@ def test_sink_law_meets_the_lit_slope():
 
 
 
-# ---------------------------------------------------------------- wire loads of the core
-TOP = """xw_ina    ina       vss cparasitic c=40f
-xw_voa    vo_a      vss cparasitic c=30f
-xw_park   park      vss cparasitic c=30f
-"""
-
-
-def test_core_takes_only_the_loads_the_top_level_has():
-    lines = model.core_wire_loads(TOP).splitlines()
-    assert lines == ["xw_ina ina 0 cparasitic c=40f", "xw_vo_a vo_a 0 cparasitic c=30f"]
-    assert model.core_wire_loads("* every block drawn\n").startswith("*")
-
-
-def test_garbled_or_doubled_wire_load_fails():
-    with pytest.raises(model.ModelError):
-        model.core_wire_loads(TOP + "xw_inb inb vss cparasitic 40f\n")
-    with pytest.raises(model.ModelError):
-        model.core_wire_loads(TOP + "xw_inb inb vss cparasitic c=forty\n")
-    with pytest.raises(model.ModelError):
-        model.core_wire_loads(TOP + "xw_ina2 ina vss cparasitic c=10f\n")
-
-
-def test_core_deck_fails_without_the_top_level(tmp_path, monkeypatch):
+# ---------------------------------------------------------------- decks
+def test_frontend_deck_fails_without_the_harness(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "ROOT", tmp_path)
-    with pytest.raises(model.ModelError):
-        model.core_deck("header.spice", "cells.spice", model.NOMINAL_CODE)
+    monkeypatch.setattr(model, "HARNESS", [tmp_path / "benches" / "frontend.inc"])
     with pytest.raises(model.ModelError):
         model.frontend_deck("header.spice", "cells.spice")
+
+
+def test_frontend_deck_includes_the_harness_and_the_release():
+    text = model.frontend_deck("header.spice", "cells.spice")
+    for path in (*model.HARNESS, model.RELEASE):
+        assert f".include {path}" in text
+    assert text.index(f".include {model.RELEASE}") < text.index("echo dark pass")
+    assert "setcs ROOT" in text and "set release_deck = frontend.sp" in text
 
 
 # ---------------------------------------------------------------- points, levels and card

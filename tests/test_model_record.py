@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from onarx import model_record
+from onarx import bench, model_record
 from onarx.measure import MeasurementError
 
 
@@ -62,14 +62,18 @@ def test_spice_options_of_the_sign_off(tmp_path):
         model_record.spice_options(config)
 
 
-def test_drawn_blocks_are_the_configurations_cells(tmp_path):
-    assert model_record.drawn_blocks() == ("tia_half", "dcr_integrator", "output_stage", "level_shifter")
-    config = tmp_path / "c.toml"
-    config.write_text('[[cell]]\nname = "b"\nlayout = "b.gds"\n[[cell]]\nname = "c"\n')
-    assert model_record.drawn_blocks(config) == ("b",)
-    config.write_text('[[cell]]\nname = "c"\n')
+def test_drawn_blocks_are_the_blocks_with_configurations_of_their_own(tmp_path):
+    assert set(model_record.drawn_blocks()) <= set(bench.CELLS)
+    (tmp_path / "tia_half.toml").write_text('[library]\ncells = ["tia_half"]\nlayout = "t.gds"\n')
+    (tmp_path / "test_dac.toml").write_text('[[cell]]\nname = "test_dac"\nlayout = "d.gds"\n')
+    (tmp_path / "bias_mirror.toml").write_text('[library]\ncells = ["bias_mirror"]\n')
+    assert model_record.drawn_blocks(tmp_path) == ("tia_half", "test_dac")
+    (tmp_path / "tia_half.toml").unlink()
+    (tmp_path / "test_dac.toml").unlink()
     with pytest.raises(model_record.RecordError):
-        model_record.drawn_blocks(config)
-    config.write_text("[[cell]\n")
+        model_record.drawn_blocks(tmp_path)
+    (tmp_path / "output_stage.toml").write_text("[[cell]\n")
     with pytest.raises(model_record.RecordError):
-        model_record.drawn_blocks(config)
+        model_record.drawn_blocks(tmp_path)
+
+
