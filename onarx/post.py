@@ -137,9 +137,17 @@ def dac(folder):
     return figures
 
 
+def dac_block(folder):
+    """Worst |DNL| of the drawn DAC alone over both outputs, each in LSB of
+    its own average step."""
+    outa, outb, _ = measure.dac_sweep_currents(measure.read_table(folder / "dac_block.txt", 3))
+    return {"dnl_lsb": max(measure.dac_figures(currents)["dnl_lsb"] for currents in (outa, outb))}
+
+
 BENCHES = {"ac": ac, "noise": noise, "stab": stab, "tia": tia, "restore_loop": restore_loop,
            "outstage": outstage,
-           "ambient": ambient, "power": power, "func": func, "dac": dac}
+           "ambient": ambient, "power": power, "func": func, "dac": dac,
+           "dac_block": dac_block}
 
 
 def main(argv=None):
