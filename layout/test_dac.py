@@ -340,7 +340,6 @@ SWITCHES = [
 for bit in (4, 3, 2, 1, 0):
     SWITCHES.append(("dac_switch", ["bus", f"d{bit}"], f"codeb{bit}"))
     SWITCHES.append(("dac_switch", [f"d{bit}", "dump"], f"code{bit}"))
-OUTPUT_Y = {"outa": 1.0, "outb": 1.6}
 
 DUMP_WIDTH = 2 * 3.06 + 0.6 + 1.0 + 1.0
 SWITCH_GAP = 0.7
@@ -348,18 +347,14 @@ widths = [1.96 if cell == "dac_switch_out" else 1.13 for cell, _, _ in SWITCHES]
 row_width = sum(widths) + SWITCH_GAP * (len(widths) - 1)
 SWITCH_X = snap(WIDTH - XL - DUMP_WIDTH - 1.3 - row_width)
 
-spans = {}
+spans, outputs = {}, {}
 x = SWITCH_X
 for (cell, columns, gate), width in zip(SWITCHES, widths):
     place(cell, x, SWITCH_Y)
     xs = [snap(x + 0.15 + k * 0.83) for k in range(len(columns))]
     for column, net in zip(xs, columns):
-        if net in OUTPUT_Y:
-            # output pair: its drain leaves on metal 3 for the left edge
-            out_y = SWITCH_Y + OUTPUT_Y[net]
-            via(column, out_y, 1, 3)
-            wire(3, 0.3, (column, out_y), (0.2, out_y))
-            pin(3, net, 0.0, out_y - 0.15, 1.0, out_y + 0.15)
+        if net in ("outa", "outb"):
+            outputs[net] = column
             continue
         via(column, SWITCH_Y + track_height(net), 1, 2)
         spans.setdefault(net, []).append(column)
@@ -372,6 +367,19 @@ for (cell, columns, gate), width in zip(SWITCHES, widths):
     pin(3, gate, gate_x - 0.2, HEIGHT - 1.0, gate_x + 0.2, HEIGHT)
     x = snap(x + width + SWITCH_GAP)
 SWITCH_END = x - SWITCH_GAP
+
+# outputs to the left edge on metal 3, outa along the bottom of the band and
+# outb along its top, 3 um apart: side by side on one pitch they coupled
+# the two photodiode inputs by 56 fF. outb passes the select gates on metal 4.
+OUTA_Y, OUTB_Y, OUTB_DROP = snap(track["vss"] + 0.49), snap(HEIGHT - 0.45), snap(SWITCH_X - 1.7)
+via(outputs["outa"], SWITCH_Y + 1.0, 1, 3)
+wire(3, 0.2, (outputs["outa"], SWITCH_Y + 1.0), (outputs["outa"], OUTA_Y), (0.1, OUTA_Y))
+via(outputs["outb"], SWITCH_Y + 1.6, 1, 4)
+wire(4, 0.2, (outputs["outb"], SWITCH_Y + 1.6), (OUTB_DROP, SWITCH_Y + 1.6))
+via(OUTB_DROP, SWITCH_Y + 1.6, 3, 4)
+wire(3, 0.2, (OUTB_DROP, SWITCH_Y + 1.6), (OUTB_DROP, OUTB_Y), (0.1, OUTB_Y))
+pin(3, "outa", 0.0, OUTA_Y - 0.1, 1.0, OUTA_Y + 0.1)
+pin(3, "outb", 0.0, OUTB_Y - 0.1, 1.0, OUTB_Y + 0.1)
 
 # ---------------------------------------------------------------- dump
 # xdd1 (dump, dm, dump) and xdd2 (vss, dm, vss) as two 2-finger devices
