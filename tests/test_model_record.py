@@ -63,7 +63,7 @@ def test_spice_options_of_the_sign_off(tmp_path):
 
 
 def test_drawn_blocks_are_the_configurations_cells(tmp_path):
-    assert model_record.drawn_blocks() == ("tia_half", "dcr_integrator", "output_stage")
+    assert model_record.drawn_blocks() == ("tia_half", "dcr_integrator", "output_stage", "test_dac")
     config = tmp_path / "c.toml"
     config.write_text('[[cell]]\nname = "b"\nlayout = "b.gds"\n[[cell]]\nname = "c"\n')
     assert model_record.drawn_blocks(config) == ("b",)
