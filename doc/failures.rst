@@ -656,3 +656,26 @@ step of 1.3 ns, clustered at the clock edges, although the signal needs
   at tt and 27 C took 185 s alone. Run eight at a time, the 17 took
   9.3 minutes, about 260 s each, against 276 s in the CI run that ended
   the previous stop. This is the bench now; the cause at node iref is still open.
+
+49. The first cut of the test DAC failed DRC
+--------------------------------------------
+
+The first drawing of the test DAC had four kinds of DRC error. The switch
+cells stood 0.6 um apart, which left 0.24 um between their pSD layers
+against 0.31 um (pSD.b); they now stand 0.7 um apart. The via pads were
+0.29 um squares, below the minimum areas of Metal1 (0.09 um2, M1.d) and
+Metal2 (0.144 um2, M2.d) where a pad stands alone; Metal1 pads are now
+0.31 um and a Metal2 pad between two vias is 0.5 um long. The Metal2
+tracks inside the switch row were 0.45 um apart, so the pads on
+neighbouring tracks were 0.16 um apart (M2.b); they are now 0.52 um
+apart. LVS matched from the first run.
+
+50. The test DAC coupled the two photodiode inputs
+--------------------------------------------------
+
+outa and outb left the switch row side by side on Metal3, 0.3 um apart,
+and ran along the whole top of the cell to the left edge. The extraction
+gave 56 fF between them and 71 fF on each, a coupling between ina and inb
+in every bench of the front end. outa now runs along the bottom of the
+top band and outb along its top, 3.1 um apart, with outb crossing the
+select switches on Metal4: 5 fF between them and 26 fF and 24 fF on each.
