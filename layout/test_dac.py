@@ -70,7 +70,6 @@ Y0 = 8.5
 
 XL = 2.0                    # left slot's dummy finger
 PAIR, CASCODE = 201.06, 4.68
-UNIT_LENGTH = 100.0
 S = XL + PAIR - 0.30 + CASCODE                          # end of the left slot's active area
 
 # slot geometry from the left edge of its pair
