@@ -705,7 +705,30 @@ under, inside and over the precision mirror on one vss riser, thick-oxide
 boxes that touch, a metal-1 link from the replica's drain to its strap,
 and a via on both feed rows.
 
-60. The core's first wiring shorted a bias line to an integrator output
+53. The first cut of the test DAC failed DRC
+--------------------------------------------
+
+The first drawing of the test DAC had four kinds of DRC error. The switch
+cells stood 0.6 um apart, which left 0.24 um between their pSD layers
+against 0.31 um (pSD.b); they now stand 0.7 um apart. The via pads were
+0.29 um squares, below the minimum areas of Metal1 (0.09 um2, M1.d) and
+Metal2 (0.144 um2, M2.d) where a pad stands alone; Metal1 pads are now
+0.31 um and a Metal2 pad between two vias is 0.5 um long. The Metal2
+tracks inside the switch row were 0.45 um apart, so the pads on
+neighbouring tracks were 0.16 um apart (M2.b); they are now 0.52 um
+apart. LVS matched from the first run.
+
+54. The test DAC coupled the two photodiode inputs
+--------------------------------------------------
+
+outa and outb left the switch row side by side on Metal3, 0.3 um apart,
+and ran along the whole top of the cell to the left edge. The extraction
+gave 56 fF between them and 71 fF on each, a coupling between ina and inb
+in every bench of the front end. outa now runs along the bottom of the
+top band and outb along its top, 3.1 um apart, with outb crossing the
+select switches on Metal4: 5 fF between them and 26 fF and 24 fF on each.
+
+55. The core's first wiring shorted a bias line to an integrator output
 -----------------------------------------------------------------------
 
 The first placement script read each block's pins from its GDS and ran
@@ -717,7 +740,7 @@ comes down from the halves may share an x with one that rises from the
 bias mirror only if its track lies higher, so the integrator outputs
 gate_a and gate_b moved to the third and fourth tracks from the top.
 
-61. The DAC's output pins turned into a Metal3 notch
+56. The DAC's output pins turned into a Metal3 notch
 ----------------------------------------------------
 
 The DAC's outa and outb pins are 0.3 um tall and 0.6 um apart on its left
@@ -727,7 +750,7 @@ via pad onto the turn and onto the input lane 0.5 um away, which left a
 rectangles that end under their pads, the lane sits 4 um from the DAC, and
 the script's check also fails a gap under 0.28 um within one net.
 
-62. The core's abstract missed metal past its edge
+57. The core's abstract missed metal past its edge
 --------------------------------------------------
 
 The first LEF abstract took its size from the floorplan, but the level
@@ -737,7 +760,7 @@ group now rises to the bridges at its left end only, and the abstract
 takes its size from the drawn cell, which the script requires to start at
 the origin.
 
-63. The extracted core slowed the AC analyses twentyfold
+58. The extracted core slowed the AC analyses twentyfold
 --------------------------------------------------------
 
 On the extracted core the ac bench took 98 s a run at tt against 23 s
@@ -751,7 +774,7 @@ the AC sweep in 4.5 s, with Zt, the band and the high-pass corner within
 2e-4 of the Sparse run. ngspice has no noise analysis with KLU, so the
 noise bench selects Sparse 1.3 in its own deck.
 
-64. Inner-net probes lost on the flat core
+59. Inner-net probes lost on the flat core
 ------------------------------------------
 
 The startup bench stopped with 'argument out of range for divide' on the
