@@ -439,16 +439,19 @@ first = min(dac.x(name) for name in logic_pins)
 last = max(dac.x(name) for name in logic_pins)
 if first < dcr_b.right + 3.0:
     raise SystemExit(f"onarx_core: the DAC's logic pins start at x = {first:.1f}, under integrator B")
-pitch = snap(shift_width + 1.0)
-start = snap(max(dcr_b.right + 3.0 + shift_width / 2, dac.right - 6.5 * pitch))
+pitch = snap(shift_width + 3.0)
+start = snap(max(dcr_b.right + 6.0 + shift_width / 2, dac.right - 6.5 * pitch))
 pin_xs = [dac.x(name) for name in logic_pins]
 logic_track = {}
 for k, (pin, net, net_b) in enumerate(TEST):
-    # each shifter's outputs stay clear of the DAC pins' lines below them
-    x = snap(start + k * pitch)
-    while any(abs(x - other) < 1.0 for other in pin_xs):
-        x = snap(x + 0.25)
-    start = x - k * pitch
+    # each shifter's outputs fall between the DAC pins' lines below them; a
+    # shift of 1 um at most each way keeps the cells 0.86 um apart (NW.b)
+    nominal = snap(start + k * pitch)
+    shifts = sorted((0.05 * step for step in range(-20, 21)), key=abs)
+    x = next((snap(nominal + shift) for shift in shifts
+              if all(abs(nominal + shift - other) >= 0.75 for other in pin_xs)), None)
+    if x is None:
+        raise SystemExit(f"onarx_core: no room for the {pin} shifter's outputs at x = {nominal:.2f}")
     placed = shifter(x, pin)
     xo = placed.x("y")
     for output, name, level in (("y", net, 3), ("yb", net_b, 4)):
