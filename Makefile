@@ -4,11 +4,11 @@
 PYTHON ?= python3
 CONFIG  = signoff/onarx.toml
 
-.PHONY: all build gmid gds layout-image flow flow-image plots datasheet stimulus test seq signoff sim crossings acquisition model-acquisition gain-spread clean
+.PHONY: all build gmid gds extracted layout-image flow flow-image plots datasheet stimulus test seq signoff sim crossings acquisition model-acquisition gain-spread clean
 
 all: build test signoff
 
-build: gmid gds
+build: gmid gds extracted
 
 gmid:
 	$(PYTHON) -m onarx.gmid --out build/gmid
@@ -30,6 +30,12 @@ gds:
 	# the core from the drawn blocks, with its abstract
 	mkdir -p build/lef
 	$(PYTHON) layout/onarx_core.py build/gds build/gds/onarx_core.gds --lef build/lef/onarx_core.lef
+
+# the front end's benches simulate the core's extraction with its parallel
+# fingers merged (onarx/merge.py)
+extracted: gds
+	signoff extract signoff/onarx_core.toml onarx_core
+	$(PYTHON) -m onarx.merge build/extracted/onarx_core.spice build/extracted/onarx_core_merged.spice
 
 # generated files that are committed
 layout-image: gds
@@ -67,10 +73,19 @@ seq:
 
 # every configuration in signoff/, whole
 BLOCK_CONFIGS = $(foreach block,$(DRAWN),signoff/$(block).toml) signoff/onarx_core.toml
+# The blocks' configurations spend most of their time in single-threaded
+# DRC, LVS and extraction, so they run side by side on two cores each, each
+# into its own log, before the front end's.
 signoff:
-	status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
-	    signoff run $$config || status=1; \
-	done; exit $$status
+	mkdir -p build/signoff-logs
+	status=0; pids=""; for config in $(BLOCK_CONFIGS); do \
+	    signoff run -j 2 $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/signoff-logs/$$(basename $$config .toml).log; done; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=tt
 BENCH  ?= ac

@@ -86,6 +86,12 @@ shifted to vdd inside the IP.
      - vddd
      - 1 enables the DAC and parks both DC-restore loops
 
+The drawn core onarx_core has seven more pins, which keep each loop's
+closing nets apart for the stability bench: vref, vref_a, vref_b, gate_a,
+gate_sink_a, gate_b and gate_sink_b. The top level ties vref, vref_a and
+vref_b together and each gate to its sink gate; the seven pins leave side
+by side at the core's bottom edge.
+
 The sequencer has the ports below. All outputs are registers with a reset
 value of 0.
 
@@ -1013,18 +1019,27 @@ that the model bench printed in the sign-off run, one column per corner.
 10. Area
 --------
 
-Three blocks are drawn, and their areas are the CELL.area_um2 figures of
-their own sign-off runs (``signoff run signoff/BLOCK.toml``): tia_half
-22410 um2, dcr_integrator 20294 um2 and output_stage 7774 um2. The bias
-mirror, the test DAC and the level shifters are estimated from the terms
-of their devices (MIM plates with 20 % for spacing, rppd strips with a 1 um
-gap, transistors as W x L), each class scaled by its own factor, which
-carries wiring and spacing. The factors (1.2 for capacitors, 2.0 for
-resistors, 4.0 for transistors) put the drawn integrator and output stage
-13 % above their measured areas. The drawn half, laid out with room to
-spare, measures 1.75 times its estimate. The whole front end is
-budgeted at 0.25 mm2. The sequencer's area is that of its routed die
-(section 8).
+Every block is drawn, and each area below is the CELL.area_um2 figure of
+its own sign-off run (``signoff run signoff/BLOCK.toml``); the core's is
+that of ``signoff run signoff/onarx_core.toml``, measured on the
+assembled layout (doc/layout.rst, section 7). The core is 767.38 um by
+317.90 um against a budget of 0.25 mm2. The sequencer's area is that of
+its routed die (section 8).
+
+The bottom row sets the core's width: the test DAC (428.9 um wide, set by
+its 100 um unit fingers with a ring dummy at each end of every array
+row) and the bias mirror (299 um) side by side with the column of input
+lanes between them, which is about 95 um wider than the row of halves and
+integrators above. Its height is the integrators' 169.4 um, the bias
+mirror's 114.6 um and the 20 um wiring channel. Each row of the DAC's
+array lies along x, a ring dummy of 100 um at each end of two units and
+their cascodes, so the dummies take about 200 um of its width (the array
+would be about 228 um wide without them, doc/layout.rst section 5). The
+area would shrink most with the array turned so that the fingers stand
+along y, where the ring costs one finger pitch at each row end, which
+would let the bias mirror and the DAC fit under the row of halves. The
+bias mirror's three substrate tap rows (LU.b) set most of its height
+above its devices (failure note 51).
 
 .. generated area begin
 

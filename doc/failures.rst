@@ -783,3 +783,25 @@ probes named nets inside the blocks, and the core's flat extraction names
 them xbias_sref and xtia_a_ks. The startup bench, its operating-point tail
 and the node sets of the harness and the stability bench now use the flat
 names.
+
+60. The extracted core ran the sign-off 39 minutes
+--------------------------------------------------
+
+With KLU, the first CI run on the extracted core took 39 minutes 27 s
+against the 30 allowed, the front end's sign-off alone 1673 s. The trim
+runs took 200 s each against 130 s, the 20 uA stability runs up to 470 s,
+and the DAC bench, on the extracted DAC and bias mirror, 39 s a sample
+against 7 s. The cause is the device count: Magic writes each finger as a
+transistor of its own, 1270 in the core against about 500 in the
+schematic, and the PSP model is evaluated for each at every Newton step.
+onarx/merge.py now merges the parallel fingers into m-finger devices, 367
+in the core, which the front end's benches simulate (the core's
+``extracted`` netlist in signoff/onarx.toml), and the benches that place
+a block alone take its schematic again, as the listed core hides its
+blocks. The merged core gives the same trimmed Zt at tt to five digits
+(199.267 kOhm), and a trim run at tt took about 70 s of CPU. Its mismatch is the kit's
+for m-finger devices, whose width and length draws are shared by the
+fingers, so the trim's mismatch samples spread wider than on the drawn
+fingers: at tt the trimmed Zt of 8 samples read 199.2 to 202.6 kOhm
+(199.2 to 199.9 unmerged) and cmrr_stretch 35.8 dB at worst (58.8 dB
+unmerged). The block configurations also run side by side.

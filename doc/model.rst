@@ -37,7 +37,7 @@ block).
      - Circuit
      - Parameters
    * - core, AC
-     - both halves with their parked integrators, the output stage, the idle DAC and the top level's wire loads on the core's nets, at trim codes 0, 8 and 15
+     - both halves with their parked integrators, the output stage and the idle DAC, each block's extraction, at trim codes 0, 8 and 15 (the core's wiring between blocks is not in this deck)
      - A0, p1, p2, tz; Rf law; Cf and Cin with their code steps; Ad and its pole; park conductance
    * - core, DC
      - each sink gate swept, dark and with 20 uA on the input, code 8

@@ -30,8 +30,9 @@ builds from ngspice sweeps (doc/gmid.png).
 ```
 
 Vod = V(outp) - V(outn) = +Zt (I(ina) - I(inb)), with photocurrent flowing
-into the input pins. The blocks are in circuits/, one subcircuit a file,
-and circuits/onarx.sp is the top level with its estimated wire loads.
+into the input pins. The blocks are in circuits/, one subcircuit a file.
+circuits/onarx_core.sp is the drawn core, whose loop-closing nets are
+separate pins, and circuits/onarx.sp is the top level that ties them.
 
 ## 2 Pins
 
@@ -49,6 +50,15 @@ The top subcircuit `onarx` has the pins listed below.
 | dac_code4..0 | vddd | test current in 16 nA steps |
 | dac_sel | vddd | 0 steers the test current into ina, 1 into inb |
 | test_en | vddd | 1 enables the DAC and parks both DC-restore loops |
+
+The drawn core onarx_core, whose GDS and LEF abstract are built, has
+these pins and seven more, which keep each loop's closing nets apart for
+the stability bench: vref (from the bias mirror), vref_a and vref_b (each
+half's op-amp reference), gate_a and gate_b (each integrator's output)
+and gate_sink_a and gate_sink_b (each half's sink gate). The top level
+onarx ties vref, vref_a and vref_b together and each gate to its sink
+gate; the seven pins leave side by side at the core's bottom edge
+(doc/layout.rst, section 7.2).
 
 ## 3 Results
 
@@ -111,16 +121,22 @@ signoff/pending lists every item that is not met yet with its reason.
 | trim_return_gate_mismatch | trim.gate_vrep_mv | at most 50 | 2.373 | 2.373 | tt temp=27 sample 2 | mV | met | schematic |
 <!-- results end -->
 
-Three blocks are drawn, each signed off in a configuration of its own
-that runs DRC, LVS and extraction and holds the drawn block to one row
-on that block alone, at every corner (doc/layout.rst). Each of these runs
-ends SIGNOFF PASS with zero DRC errors and an LVS match.
+Every block is drawn, each signed off in a configuration of its own that
+runs DRC, LVS and extraction and holds the drawn block to one row on that
+block alone, at every corner, and the core assembled from them is signed
+off by signoff/onarx_core.toml, which also checks its LEF abstract
+(doc/layout.rst). Each of these runs ends SIGNOFF PASS with zero DRC
+errors and an LVS match.
 
 | Block | Configuration | Size (um) | Area (um2) | Row on the block alone |
 |---|---|---|---|---|
 | tia_half | signoff/tia_half.toml | 149.4 x 150 | 22410 | tia_half_phase_margin, tia.pm_deg 50 deg or more |
 | dcr_integrator | signoff/dcr_integrator.toml | 119.8 x 169.4 | 20294 | dcr_integrator_phase_margin, restore_loop.pm_deg 50 deg or more |
 | output_stage | signoff/output_stage.toml | 96.0 x 81.0 | 7774 | output_stage_pole, outstage.pole_mhz 8 MHz or more |
+| bias_mirror | signoff/bias_mirror.toml | 299.0 x 114.6 | 34265 | bias_mirror_startup, bias_startup.bias_error_pct 5 % or less |
+| test_dac | signoff/test_dac.toml | 428.9 x 97.0 | 41607 | test_dac_dnl, dac_block.dnl_lsb 0.5 LSB or less (16 samples) |
+| level_shifter | signoff/level_shifter.toml | 10.0 x 17.1 | 171 | level_shifter_delay, shifter_block.delay_ns 20 ns or less |
+| onarx_core | signoff/onarx_core.toml | 767.4 x 317.9 | CORE_AREA | onarx_core_power, core_power.power_mw 5 mW or less (tt) |
 
 The following notes apply to the benches.
 
@@ -169,6 +185,18 @@ The following notes apply to the benches.
   operating point is solved with test_en held high by the bench, which
   lets go at 1 us, so the sequencer's reset state drops test_en just after
   t = 0 (review finding R17).
+- The whole-front-end benches simulate the core's flat extraction (1325
+  nodes, about 5100 capacitors) with its 1270 transistor fingers merged
+  into 367 m-finger devices (onarx/merge.py, failure note 60), whose
+  mismatch samples share each device's width and length draws and so
+  spread wider than drawn fingers would. They run the KLU solver, because
+  Sparse 1.3 filled the AC matrix nearly dense (failure note 58); the
+  noise bench keeps Sparse 1.3, since ngspice has no noise analysis with
+  KLU. Each whole-front-end deck includes one release pass,
+  benches/release.inc. The benches that place a block alone (dac,
+  shifter, the model's block fits) take its schematic, because the listed
+  core hides its blocks; the drawn blocks are held on their extractions
+  by their own configurations.
 - Every simulation carries a 1 TOhm shunt on each node (rshunt), because
   the extracted rppd bodies are otherwise tied to ground only through
   1e15 Ohm, which slows every solve about fivefold (failure note 16).
@@ -196,7 +224,8 @@ that read the compiled model have no value and fail (failure note 43).
 
 `signoff` is a required tool: it runs the benches at every corner and
 holds each figure to the specification, and for each drawn block it
-runs DRC, LVS and extraction (signoff/BLOCK.toml). Only a last line of SIGNOFF PASS
+runs DRC, LVS and extraction (signoff/BLOCK.toml), and for the core also
+the check of its LEF abstract (signoff/onarx_core.toml). Only a last line of SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that every failing item is on the list
 in signoff/pending, which CI prints.
 
@@ -213,7 +242,8 @@ whole sign-off):
     python3 -m pip install -r requirements.txt && make all
 
 `make build` builds the gm/ID tables and draws the GDS of every drawn
-block (build/gds/BLOCK.gds). Run the tests (this is what .ci/run calls,
+block (build/gds/BLOCK.gds) and of the core assembled from them, with its
+LEF abstract (build/lef/onarx_core.lef). Run the tests (this is what .ci/run calls,
 followed by `make signoff`, the sign-off of every configuration):
 
     make test
