@@ -74,17 +74,17 @@ seq:
 # every configuration in signoff/, whole
 BLOCK_CONFIGS = $(foreach block,$(DRAWN),signoff/$(block).toml) signoff/onarx_core.toml
 # The blocks' configurations spend most of their time in single-threaded
-# DRC, LVS and extraction, so they run side by side on two cores each, each
-# into its own log, before the front end's.
+# DRC, LVS and extraction, so they run on two cores each beside the front
+# end's, each into its own log, which is printed when all have ended.
 signoff:
 	mkdir -p build/signoff-logs
-	status=0; pids=""; for config in $(BLOCK_CONFIGS); do \
-	    signoff run -j 2 $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & \
+	status=0; pids=""; for config in $(BLOCK_CONFIGS) $(CONFIG); do \
+	    cores=2; [ $$config = $(CONFIG) ] && cores=8; \
+	    signoff run -j $$cores $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & \
 	    pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(BLOCK_CONFIGS); do cat build/signoff-logs/$$(basename $$config .toml).log; done; \
-	signoff run $(CONFIG) || status=1; \
+	for config in $(BLOCK_CONFIGS) $(CONFIG); do cat build/signoff-logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=tt
