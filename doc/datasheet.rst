@@ -178,12 +178,14 @@ signoff/onarx.toml`` inside a fresh-clone run of .ci/run on the code of
 this commit (only the pending list and the documents changed after it),
 and the table is written
 from that run by ``python3 -m onarx.datasheet``. The View column names what
-was simulated: transistors means the drawn tia_half, dcr_integrator and
-output_stage extracted (capacitance only) with the bias mirror, test DAC
-and level shifters as schematic and the estimated wire loads between
-blocks,
-model means the Verilog-A model fitted at that corner, RTL the sequencer in
-Icarus and routed the sequencer after the stock OpenROAD flow.
+was simulated: extracted core means the drawn and assembled core,
+extracted by Magic (capacitance only) with its parallel transistor fingers
+merged into m-finger devices; schematic DAC and bias mirror, and
+schematic level shifter, mean the blocks' schematics, which the benches
+that place a block alone take (each drawn block is held on its extraction
+by its own configuration, doc/layout.rst); model means the Verilog-A
+model fitted at that corner on the blocks' schematics, RTL the sequencer
+in Icarus and routed the sequencer after the stock OpenROAD flow.
 
 .. generated characteristics begin
 

@@ -21,8 +21,8 @@ from onarx.results import ResultsError
 ROOT = Path(__file__).resolve().parent.parent
 TRANSISTORS = "extracted core"
 VIEWS = {
-    "dac": "extracted DAC and bias mirror",
-    "shifter": "extracted level shifter",
+    "dac": "schematic DAC and bias mirror",
+    "shifter": "schematic level shifter",
     "model": "model",
     "seq": "RTL",
     "flow": "routed",
