@@ -62,7 +62,7 @@ def parameters(text):
 def merge_parallel(text):
     """The netlist with parallel fingers merged, in the order of each
     device's first finger, and the number of transistors before and after."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     before = 0
     for line in text.splitlines():
         match = MOS.match(line.strip())
@@ -77,7 +77,6 @@ def merge_parallel(text):
         if key not in groups:
             groups[key] = {"name": name, "pins": (drain, gate, source, bulk), "model": model,
                            "values": values, "sums": {k: 0.0 for k in SUMMED}, "count": 0}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["count"] += 1
@@ -100,7 +99,7 @@ def merge_parallel(text):
         lines.append(f"{group['name']} {' '.join(group['pins'])} {group['model']} {rest}")
     if before == 0:
         raise MergeError("the netlist holds no transistor")
-    return "\n".join(lines) + "\n", before, len(order)
+    return "\n".join(lines) + "\n", before, len(groups)
 
 
 def main(argv):
