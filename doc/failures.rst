@@ -805,3 +805,30 @@ fingers, so the trim's mismatch samples spread wider than on the drawn
 fingers: at tt the trimmed Zt of 8 samples read 199.2 to 202.6 kOhm
 (199.2 to 199.9 unmerged) and cmrr_stretch 35.8 dB at worst (58.8 dB
 unmerged). The block configurations also run side by side.
+
+61. The Cf fault stopped the model bench for 20 minutes
+-------------------------------------------------------
+
+In the CI run that ended the previous stop, the fault entry
+cf_removed_model gave no value after 1206 s, the longest part of the
+fault phase. With Cf removed, the cold operating point of the model's
+core decks failed gmin and source stepping under KLU, the solver chosen
+for the extracted core (note 58), and fell back to a transient one: a
+false point at code 8 (vo_a 1.2006 V against 1.3056 V), from which every
+AC run of that deck repeated the search, 12 minutes in all. The same deck
+with Sparse 1.3 converged by gmin stepping in 3.8 s, at the right point.
+Once the core decks ran, the whole front end on transistors, which the
+model bench runs beside its fits, failed its own operating point with Cf
+removed, and the bench again printed nothing.
+
+Fix: the decks of the block fits, which place schematic blocks of some
+hundred nodes, select Sparse 1.3 in their own options (``BLOCK_OPTIONS``
+in onarx/model.py); the front end on transistors keeps KLU. A failure of
+the front-end deck no longer hides the fits: the bench prints the loop
+margins from its fits alone and says why on its error stream, as note 43
+does when no model card can be made, and every figure that compares the
+model with the transistors stays unprinted, so its rows have no value
+and fail. With the patch applied, ``signoff sim signoff/onarx.toml model
+--corner tt`` in a patched copy took 115 s and printed tia_pm_deg of
+7.41 to 11.75 deg and no other figure; the unpatched bench at tt took
+91 s and met every model row (tia_pm_deg 79.04 deg at worst).

@@ -38,6 +38,12 @@ HARNESS = [ROOT / "benches" / name for name in
            ("frontend.inc", "trim_pins.inc", "test_pins.inc", "onarx_dut.inc")]
 RELEASE = ROOT / "benches" / "release.inc"
 
+# The block fits place schematic blocks of some hundred nodes, where KLU,
+# chosen in the sign-off's options for the extracted core (failure note 58),
+# buys nothing; with Cf removed its cold operating point failed gmin and
+# source stepping where Sparse 1.3 converges (failure note 61).
+BLOCK_OPTIONS = ".option method=gear sparse"
+
 HALVES = ("a", "b")
 NOMINAL_CODE = 8
 MARGIN_CODES = (0, 15)
@@ -83,18 +89,21 @@ class ModelError(RuntimeError):
     pass
 
 
-class NoCard(RuntimeError):
-    """The blocks were fitted, but no model card could be made from them.
+class FitsOnly(RuntimeError):
+    """The blocks were fitted, but the model cannot be held against the
+    transistors: no model card could be made from the fits, or the whole
+    front end on transistors did not run.
 
-    It carries the figures read before the card (each TIA loop's margin,
-    from the fits at codes 0 and 15), which the bench still prints: a
-    circuit whose Cf is gone has no Cf law to fit, and its margin is the
+    It carries the figures read from the fits alone (each TIA loop's
+    margin, from the fits at codes 0 and 15), which the bench still
+    prints: a circuit whose Cf is gone has no Cf law to fit, and its
+    whole front end fails its operating point, and its margin is the
     figure that says why.  Every figure of the compiled model stays
     unprinted, so the rows that read them have no value and fail.
     """
 
     def __init__(self, figures, cause):
-        super().__init__(f"no model card: {cause}")
+        super().__init__(f"figures of the fits only: {cause}")
         self.figures = figures
 
 
@@ -192,7 +201,7 @@ vhout_{h} hout_{h} 0 dc 0 ac 0""")
 .include {netlist}
 .param code={code}
 {TRIM_BITS}
-.option method=gear
+{BLOCK_OPTIONS}
 
 * ---------------------------------------------------------------- supply, bias and codes
 vsupply vdd 0 {{vdd}}
@@ -298,21 +307,33 @@ def sink_control():
     return "\n".join(lines)
 
 
-def run_decks(jobs):
+def run_each(jobs):
     """Run independent decks at once, each ngspice process single-threaded
-    in a folder of its own; every one ends before the first failure is
-    raised.  jobs: (text, folder, name) each; returns the logs in order."""
+    in a folder of its own.  jobs: (text, folder, name) each; returns, in
+    order, each deck's log or the error that stopped it."""
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = [pool.submit(run_deck, *job) for job in jobs]
-    logs, failures = [], []
+    results = []
     for future in futures:
         try:
-            logs.append(future.result())
+            results.append(future.result())
         except (ModelError, OSError, subprocess.SubprocessError) as error:
-            failures.append(error)
-    if failures:
-        raise failures[0]
-    return logs
+            results.append(error)
+    return results
+
+
+def first_failure(results):
+    """The logs of run_each, or the first error among them raised."""
+    for result in results:
+        if isinstance(result, Exception):
+            raise result
+    return results
+
+
+def run_decks(jobs):
+    """Run independent decks at once; every one ends before the first
+    failure is raised.  Returns the logs in order."""
+    return first_failure(run_each(jobs))
 
 
 def bias_only(pins):
@@ -346,7 +367,7 @@ vhold_{h} gate_{h} 0 dc {gate_level[h]:.9g} ac 0""")
     return f"""integrator: transconductance, offset and gate capacitance
 .include {header}
 .include {netlist}
-.option method=gear
+{BLOCK_OPTIONS}
 {bias_only(("ib_dcr_a", "ib_dcr_b"))}
 voff off 0 0
 von  on  0 {{vdd}}
@@ -368,7 +389,7 @@ def slew_deck(header, netlist):
     return f"""slew: output current limits of each integrator
 .include {header}
 .include {netlist}
-.option method=gear
+{BLOCK_OPTIONS}
 {bias_only(("ib_dcr_a", "ib_dcr_b"))}
 vpark  pk  0 pwl(0 {{vdd}} 1u {{vdd}} 1.01u 0)
 vparkb pkb 0 pwl(0 0 1u 0 1.01u {{vdd}})
@@ -396,7 +417,7 @@ def dac_deck(header, netlist, input_level):
 .param code=0 sel=0
 .param b4={{floor(code/16)}} b3={{floor(code/8)-2*floor(code/16)}} b2={{floor(code/4)-2*floor(code/8)}}
 .param b1={{floor(code/2)-2*floor(code/4)}} b0={{code-2*floor(code/2)}}
-.option method=gear
+{BLOCK_OPTIONS}
 {bias_only(("ib_dac", "ib_dac_cas"))}
 vc4  code4  0 {{b4*vdd}}
 vc3  code3  0 {{b3*vdd}}
@@ -783,11 +804,13 @@ def fit_model(header, netlist, folder, also=()):
 
     The core decks of the fit codes, the sink sweeps and the decks in
     `also` (text, folder, name) run at once; returns the parameters, the
-    fits of each half and the logs of `also`."""
+    fits of each half and the logs of `also`.  When a deck of `also`
+    fails, the fits still run, and FitsOnly carries their margins."""
     folder = Path(folder)
     jobs = [(core_deck(header, netlist, code), folder / core_name(code), "core") for code in FIT_CODES]
     jobs.append((core_deck(header, netlist, NOMINAL_CODE, sink_control()), folder / "sink", "sink"))
-    logs = run_decks(jobs + list(also))
+    results = run_each(jobs + list(also))
+    logs = first_failure(results[:len(jobs)])
     nominal = logs[FIT_CODES.index(NOMINAL_CODE)]
     levels = read_levels(nominal, ("vref", "vref_dcr", "vrep", "vin_a", "vin_b", "vcm_out"))
     halves, output = fit_core(folder)
@@ -807,13 +830,18 @@ def fit_model(header, netlist, folder, also=()):
     levels.update(read_levels(log, [f"i_{h}{code}" for h in HALVES for code in DAC_STEP]))
     dac = fit_dac(levels)
 
+    fitted = {"tia_pm_deg": margins(halves)}
     try:
         params = model_parameters(levels, halves, output, integrator, sink, dac)
     except FitError as error:
-        raise NoCard({"tia_pm_deg": margins(halves)}, error) from None
+        raise FitsOnly(fitted, f"no model card: {error}") from None
     check_card(params)
     (folder / "parameters.json").write_text(json.dumps(params, indent=1) + "\n")
-    return params, halves, logs[len(jobs):]
+    try:
+        also_logs = first_failure(results[len(jobs):])
+    except ModelError as error:
+        raise FitsOnly(fitted, error) from None
+    return params, halves, also_logs
 
 
 def run(header, netlist, folder):
@@ -904,8 +932,8 @@ def main():
         return 2
     try:
         figures = run(header, netlist, folder)
-    except NoCard as error:
-        # every simulation ran; only the figures of the fit are printed
+    except FitsOnly as error:
+        # the fits ran; only their figures are printed, and the rows of the model have none
         measure.print_figures(error.figures)
         print(f"model: {error}; printed {', '.join(error.figures)} only", file=sys.stderr)
         return 0

@@ -455,9 +455,9 @@ def main_with_run(monkeypatch, run):
     return model.main()
 
 
-def test_no_card_prints_only_the_margins(monkeypatch, capsys):
+def test_fits_only_prints_only_the_margins(monkeypatch, capsys):
     def no_card(header, netlist, folder):
-        raise model.NoCard({"tia_pm_deg": [12.5, 11.0, 12.75, 11.25]}, FitError("Cf crosses zero"))
+        raise model.FitsOnly({"tia_pm_deg": [12.5, 11.0, 12.75, 11.25]}, FitError("Cf crosses zero"))
     assert main_with_run(monkeypatch, no_card) == 0
     out, err = capsys.readouterr()
     assert out.splitlines() == ["tia_pm_deg = 12.5", "tia_pm_deg = 11", "tia_pm_deg = 12.75",
@@ -495,3 +495,14 @@ def test_decks_at_once_all_end_before_a_failure(tmp_path):
     with pytest.raises(model.ModelError, match="three"):
         model.run_decks([(good, tmp_path / "x", "x"), (bad, tmp_path / "three", "three")])
     assert (tmp_path / "x" / "x.log").is_file()
+
+
+def test_decks_each_keep_their_own_failure(tmp_path):
+    # the fit's decks and the front end's run together; a failure stays with its own deck
+    good = "good\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho level a = 1\n.endc\n.end\n"
+    bad = "bad\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
+    results = model.run_each([(bad, tmp_path / "b", "b"), (good, tmp_path / "g", "g")])
+    assert isinstance(results[0], model.ModelError) and "level a = 1" in results[1]
+    assert model.first_failure(results[1:]) == results[1:]
+    with pytest.raises(model.ModelError, match="b.sp"):
+        model.first_failure(results)
