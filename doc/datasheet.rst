@@ -594,7 +594,12 @@ sequencer raises test_en, holds DAC codes A4, A28, B4 and B28 for 10 clock
 cycles each, and raises sample in the last cycle of each hold. The trim
 procedure (``onarx.trim``) reads Vod as sample rises, computes Zt of each
 half from the 24 LSB (384 nA) step and picks its code from the nominal
-segment table, Rf(code) = (52 + code) x 1.7 kOhm. The trim bench runs the
+segment table, Rf(code) = (52 + code) x 1.7 kOhm. Each half alone takes
+the code that the table puts nearest 200 kOhm; when the two halves'
+codes differ, both take one of the two if it leaves each half within
+1.2 % of 200 kOhm by the table, because a code apart the halves differ by
+a whole 1.7 % unit, which is what the common-mode rejection after trim
+reads (failure note 62). The trim bench runs the
 sequencer RTL inside ngspice through d_cosim, so the codes, order and
 strobes are those of the logic. A second run at the row's temperature,
 with the picked codes, goes through the sequence again, and Zt is read at

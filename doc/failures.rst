@@ -799,12 +799,11 @@ in the core, which the front end's benches simulate (the core's
 ``extracted`` netlist in signoff/onarx.toml), and the benches that place
 a block alone take its schematic again, as the listed core hides its
 blocks. The merged core gives the same trimmed Zt at tt to five digits
-(199.267 kOhm), and a trim run at tt took about 70 s of CPU. Its mismatch is the kit's
-for m-finger devices, whose width and length draws are shared by the
-fingers, so the trim's mismatch samples spread wider than on the drawn
-fingers: at tt the trimmed Zt of 8 samples read 199.2 to 202.6 kOhm
-(199.2 to 199.9 unmerged) and cmrr_stretch 35.8 dB at worst (58.8 dB
-unmerged). The block configurations also run side by side.
+(199.267 kOhm), and a trim run at tt took about 70 s of CPU. Its
+mismatch draws differ from those of the drawn fingers, and at tt the
+trimmed Zt of 8 samples read 199.2 to 202.6 kOhm (199.2 to 199.9
+unmerged) and cmrr_stretch 35.8 dB at worst (58.8 dB unmerged); note 62
+gives the cause. The block configurations also run side by side.
 
 61. The Cf fault stopped the model bench for 20 minutes
 -------------------------------------------------------
@@ -832,3 +831,30 @@ and fail. With the patch applied, ``signoff sim signoff/onarx.toml model
 --corner tt`` in a patched copy took 115 s and printed tia_pm_deg of
 7.41 to 11.75 deg and no other figure; the unpatched bench at tt took
 91 s and met every model row (tia_pm_deg 79.04 deg at worst).
+
+62. Common-mode rejection after trim fell to 36 dB
+--------------------------------------------------
+
+On the merged core, the trim bench with 8 mismatch samples at tt read
+cmrr_stretch 35.8 dB in sample 7 and 37.0 dB in sample 2, against 58.8 dB
+at worst on the unmerged extraction. Note 60 first put this down to the
+kit's width and length draws, which the fingers of an m-finger device
+share; that cannot be the cause, since 3 nm of width on the 4 to 20 um
+fingers is 0.02 to 0.08 % of their current. The runs show the cause: in
+both samples half B took code 7 and half A code 6, with test-mode Zt at
+code 8 of 205.26 and 205.10 kOhm (sample 7). The nominal half reads
+205.48 kOhm, 0.17 % above the 205.13 kOhm at which the nearest code
+changes from 6 to 7, so a small mismatch between the halves puts them on
+either side, and one code apart they differ by a whole unit, 1.7 %, which
+caps the rejection near 35 dB. The unmerged draws happened to leave all 8
+samples on one side.
+
+Fix: the trim procedure (onarx/trim.py, pick_codes) gives both halves one
+code when their own codes differ and one of the two leaves each half
+within 1.2 % of 200 kOhm by the nominal table, the one with the smaller
+worse error; a half alone lands within 0.85 %. With 8 samples at tt
+(``signoff sim signoff/onarx.toml trim --corner tt --samples 8 --at
+temp=27``) every sample took one code for both halves, cmrr_stretch read
+51.6 to 76.7 dB, and the trimmed Zt 199.1 to 203.1 kOhm (limit 196 to
+204); the highest is half A of sample 2 at the shared code 7, which
+normal mode reads 0.6 % above the table's figure.

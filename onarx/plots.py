@@ -21,7 +21,7 @@ from onarx import measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-SOURCE = "signoff run signoff/onarx.toml, extracted tia_half, other blocks schematic"
+SOURCE = "signoff run signoff/onarx.toml on the extracted core, its parallel fingers merged"
 
 
 def save(figure, path, what):

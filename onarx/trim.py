@@ -30,6 +30,11 @@ TARGET_OHM = 200e3
 LSB = 16e-9
 LOW_CODE, HIGH_CODE = 4, 28
 START_CODE = 8
+# a code shared by both halves may leave each this far from 200 kOhm by the
+# nominal table, against 0.85 % for a half alone; the 27 C rows allow 2 %,
+# and at 27 C normal mode read 0.26 to 0.28 % above the table's figure at
+# every corner of the datasheet's trim table before shared codes came in
+SHARED_TOLERANCE = 0.012
 BASE_UNITS = 52
 CODES = range(16)
 TRIM_TEMP = 27
@@ -94,6 +99,33 @@ def pick_code(zt_measured, code_measured=START_CODE):
     """Code whose nominal Rf brings Zt closest to 200 kOhm."""
     scale = zt_measured / feedback_units(code_measured)
     return min(CODES, key=lambda code: abs(scale * feedback_units(code) - TARGET_OHM))
+
+
+def trimmed_error(zt_measured, code, code_measured=START_CODE):
+    """Relative distance from 200 kOhm of a half at a code, by the nominal table."""
+    return abs(zt_measured / feedback_units(code_measured) * feedback_units(code) / TARGET_OHM - 1)
+
+
+def pick_codes(zt_a, zt_b, code_measured=START_CODE):
+    """Codes of both halves.
+
+    Each half alone takes its nearest code, within half a unit (0.85 %) of
+    200 kOhm.  Two halves a little apart can straddle the point where the
+    nearest code changes, and a code apart they differ by a whole unit,
+    1.7 %, which is what common-mode rejection after trim reads (failure
+    note 62).  So when the halves' own codes differ, both take one of the
+    two if it leaves each within SHARED_TOLERANCE of 200 kOhm, the one
+    with the smaller worse error."""
+    own = (pick_code(zt_a, code_measured), pick_code(zt_b, code_measured))
+    if own[0] == own[1]:
+        return own
+    worse = {code: max(trimmed_error(zt, code, code_measured) for zt in (zt_a, zt_b))
+             for code in sorted(set(own))}
+    shared = [code for code in worse if worse[code] <= SHARED_TOLERANCE]
+    if not shared:
+        return own
+    code = min(shared, key=lambda c: (worse[c], c))
+    return code, code
 
 
 # ---------------------------------------------------------------- ngspice session
@@ -281,11 +313,10 @@ def run(header, netlist, folder, temp):
                                                 START_CODE, START_CODE, 0, READ_END)
     levels = trim_levels(readings)
     figures["test_settle_us"] = settle * 1e6
-    codes = {}
-    for half, sign in (("a", 1), ("b", -1)):
-        zt = half_transimpedance(*levels[half], sign)
-        codes[half] = pick_code(zt)
-        figures[f"zt_test_{half}_kohm"] = zt / 1e3
+    zt = {half: half_transimpedance(*levels[half], sign) for half, sign in (("a", 1), ("b", -1))}
+    codes = dict(zip("ab", pick_codes(zt["a"], zt["b"])))
+    for half in "ab":
+        figures[f"zt_test_{half}_kohm"] = zt[half] / 1e3
         figures[f"code_{half}"] = codes[half]
     figures["headroom_codes"] = [headroom(codes[half]) for half in "ab"]
 

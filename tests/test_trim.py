@@ -52,6 +52,34 @@ def test_nominal_half_keeps_the_start_code():
     assert trim.pick_code(200e3 * 60 / 60) == 8
 
 
+def test_halves_that_straddle_a_code_share_one_in_both_orders():
+    # 205.255 and 205.104 kOhm at code 8 (a mismatch sample at tt): alone they
+    # take codes 6 and 7, 1.7 % apart; code 6 leaves each within 0.86 %
+    a, b = 205.255e3, 205.104e3
+    assert (trim.pick_code(a), trim.pick_code(b)) == (6, 7)
+    assert trim.pick_codes(a, b) == (6, 6)
+    assert trim.pick_codes(b, a) == (6, 6)
+    assert trim.trimmed_error(b, 6) == pytest.approx(1 - 205.104 / 60 * 58 / 200, rel=1e-9)
+
+
+def test_halves_apart_keep_their_own_codes_in_both_orders():
+    # 2 % apart: code 7 would leave b 1.67 % off and code 8 a 2 %, beyond 1.2 %
+    a, b = 204e3, 200e3
+    assert trim.pick_codes(a, b) == (7, 8)
+    assert trim.pick_codes(b, a) == (8, 7)
+    # equal codes stay as they are
+    assert trim.pick_codes(200e3, 200.5e3) == (8, 8)
+
+
+def test_shared_code_is_the_one_with_the_smaller_worse_error():
+    # alone 6 and 7; code 7 leaves the worse half 0.94 % off, code 6 1.21 %
+    a, b = 205.3e3, 204.4e3
+    assert (trim.pick_code(a), trim.pick_code(b)) == (6, 7)
+    worse = {c: max(trim.trimmed_error(z, c) for z in (a, b)) for c in (6, 7)}
+    assert worse[7] < trim.SHARED_TOLERANCE < worse[6]
+    assert trim.pick_codes(a, b) == (7, 7) and trim.pick_codes(b, a) == (7, 7)
+
+
 def test_headroom_to_the_nearer_end_in_both_orders():
     assert [trim.headroom(code) for code in (1, 14)] == [1, 1]
     assert [trim.headroom(code) for code in (14, 1)] == [1, 1]

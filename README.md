@@ -176,7 +176,8 @@ The following notes apply to the benches.
   has 50 ns edges, and the trim's runs take a relative tolerance of 1e-3
   and a 100 ns step limit (failure notes 45 and 48). At 27 C it reads Vod
   at the sample strobes of codes A4, A28, B4 and B28 and picks each half's
-  code. A second run at the row's temperature goes through the sequence
+  code, one code for both halves when theirs differ and one of the two
+  leaves each within 1.2 % of 200 kOhm (failure note 62). A second run at the row's temperature goes through the sequence
   again with those codes, and Zt is read at 100 kHz in normal mode after
   the sequencer drops test_en, from the last two periods of a
   three-period burst on each input. Each run is its own ngspice process, because an
