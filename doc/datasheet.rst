@@ -173,10 +173,11 @@ use fixed seeds.
 The table gives every row of the specification and of the project's own
 sign-off configuration, with the minimum, the typical value (worst at tt)
 and the maximum over all of its runs (corners, ambient, temperatures and
-mismatch samples). Every figure comes from the run ``signoff run
-signoff/onarx.toml`` inside a fresh-clone run of .ci/run on the code of
-this commit (only the pending list and the documents changed after it),
-and the table is written
+mismatch samples). Every figure comes from one run of ``signoff run -j 8
+signoff/onarx.toml`` (SIGNOFF PASS) on the circuits, benches, trim
+procedure and configuration of this commit, with the GDS and extraction
+that ``make build`` wrote from them (only the documents changed after
+it), the same run as the README's results, and the table is written
 from that run by ``python3 -m onarx.datasheet``. The View column names what
 was simulated: extracted core means the drawn and assembled core,
 extracted by Magic (capacitance only) with its parallel transistor fingers
@@ -204,170 +205,170 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
      - Status
    * - zt_trimmed_27c
      - differential transimpedance after trim, at 27 C
-     - 5
-     - 199.1
-     - 199.1
-     - 201.6
+     - 4
+     - 199.3
+     - 199.3
+     - 201.8
      - at least 196, at most 204
      - kOhm
-     - transistors
+     - extracted core
      - met
    * - zt_trimmed_temperature
      - differential transimpedance trimmed at 27 C, at -40 C and 125 C
-     - 11
-     - 197.1
-     - 197.5
-     - 203
+     - 12
+     - 197.3
+     - 197.7
+     - 203.2
      - at least 192, at most 208
      - kOhm
-     - transistors
+     - extracted core
      - met
    * - zt_trimmed_27c_mismatch
      - differential transimpedance after trim, at 27 C, with mismatch
      - 16
-     - 198.8
-     - 198.8
-     - 200.2
+     - 199.1
+     - 203.1
+     - 203.1
      - at least 196, at most 204
      - kOhm
-     - transistors
+     - extracted core
      - met
    * - bandwidth
      - -3 dB bandwidth, at zero and 20 uA ambient
      - 8
-     - 1.848
-     - 2.302
-     - 2.909
+     - 1.847
+     - 2.301
+     - 2.908
      - at least 1.5
      - MHz
-     - transistors
+     - extracted core
      - met
    * - highpass_corner
      - high-pass corner of the DC-restore loop, at zero and 20 uA ambient
      - 8
-     - 0.5092
-     - 1.97
-     - 2.88
+     - 0.5085
+     - 1.965
+     - 2.873
      - at most 5
      - kHz
-     - transistors
+     - extracted core
      - met
    * - noise
      - input-referred noise, 1 kHz to 2 MHz, no ambient, photodiode shot noise excluded
      - 4
-     - 1.651
-     - 1.919
-     - 2.33
+     - 1.652
+     - 1.92
+     - 2.331
      - at most 6
      - nA
-     - transistors
+     - extracted core
      - met
    * - noise_stretch
      - input-referred noise, stretch
      - 4
-     - 1.651
-     - 1.919
-     - 2.33
+     - 1.652
+     - 1.92
+     - 2.331
      - at most 4
      - nA
-     - transistors
+     - extracted core
      - met (stretch)
    * - ambient_rejection
      - output change with 20 uA ambient on each input, 200 nA pp at 100 kHz
      - 4
-     - 0.02031
-     - 0.0318
-     - 0.04677
+     - 0.02394
+     - 0.03568
+     - 0.05098
      - at most 1
      - dB
-     - transistors
+     - extracted core
      - met
    * - dac_dnl
      - test DAC differential nonlinearity, with mismatch
-     - 119
+     - 118
      - 0.005585
      - 0.0419
      - 0.04238
      - at most 0.5
      - LSB
-     - transistors
+     - schematic DAC and bias mirror
      - met
    * - dac_full_scale
      - test DAC full-scale error, with mismatch
-     - 125
-     - 0.0005306
+     - 126
+     - 0.0005305
      - 0.1864
      - 0.2476
      - at most 1
      - %
-     - transistors
+     - schematic DAC and bias mirror
      - met
    * - tia_phase_margin
      - phase margin of each transimpedance loop, at zero and 20 uA ambient
      - 32
-     - 79.79
-     - 81.6
-     - 99.12
+     - 79.84
+     - 81.63
+     - 99.22
      - at least 50
      - deg
-     - transistors
+     - extracted core
      - met
    * - dcr_phase_margin
      - phase margin of each DC-restore loop, at zero and 20 uA ambient
-     - 17
-     - 88.54
-     - 88.7
-     - 89.63
+     - 32
+     - 88.48
+     - 88.65
+     - 89.61
      - at least 50
      - deg
-     - transistors
+     - extracted core
      - met
    * - startup
      - largest difference of a bias current, the test DAC's own bias included, between the end of a power-up transient from 0 V and the operating point
      - 4
-     - 4.815e-05
-     - 0.0001551
-     - 0.001842
+     - 1.399e-05
+     - 1.399e-05
+     - 0.001689
      - at most 5
      - %
-     - transistors
+     - extracted core
      - met
    * - power
      - supply power, no ambient
      - 1
-     - 1.824
-     - 1.824
-     - 1.824
+     - 1.83
+     - 1.83
+     - 1.83
      - at most 5
      - mW
-     - transistors
+     - extracted core
      - met
    * - function_typical
      - differential eye height, 1 Mb/s Manchester data of 200 nA pp over 20 uA ambient, at typical
      - 1
-     - 41.12
-     - 41.12
-     - 41.12
+     - 41.17
+     - 41.17
+     - 41.17
      - at least 20
      - mV
-     - transistors
+     - extracted core
      - met
    * - function
      - differential eye height, 1 Mb/s Manchester data of 200 nA pp over 20 uA ambient
      - 4
-     - 37.08
-     - 41.12
-     - 45.81
+     - 37.13
+     - 41.17
+     - 45.87
      - at least 20
      - mV
-     - transistors
+     - extracted core
      - met
    * - model_agreement
      - model against transistors, in-band transimpedance
      - 32
-     - 0.153
-     - 1.053
-     - 1.431
+     - 0.1361
+     - 1.061
+     - 1.476
      - at most 3
      - %
      - model
@@ -425,22 +426,22 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - cmrr_stretch
      - common-mode photocurrent rejection at 100 kHz after trim, with mismatch, stretch
      - 8
-     - 58.67
-     - 58.67
-     - 72.3
+     - 51.59
+     - 51.59
+     - 76.74
      - at least 40
      - dB
-     - transistors
+     - extracted core
      - met (stretch)
    * - dac_step
      - error of the test DAC step from code 4 to code 28, which enters the trimmed gain one for one
-     - 118
+     - 120
      - 0.0004644
      - 0.2136
      - 0.272
      - at most 0.5
      - %
-     - transistors
+     - schematic DAC and bias mirror
      - met
    * - shifter_high_vdd
      - level shifter switches both ways with vdd at 3.6 V and vddd at 1.08 V
@@ -450,44 +451,44 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
      - 3.125
      - at most 20
      - ns
-     - transistors
+     - schematic level shifter
      - met
    * - sink_gate_vrep
      - each sink gate against the replica gate at trim code 0: near zero in the dark, 21 uA through the sink with Rs at 20 uA, and far outside either bound when a restore loop is latched at a rail
      - 12
-     - 8.811
-     - 9.943
+     - 8.738
+     - 9.88
      - 1081
      - at least -100, at most 1500
      - mV
-     - transistors
+     - extracted core
      - met
    * - dcr_loop_sign_typical
      - phase margin of each DC-restore loop at the typical corner, read against negative feedback, so that a loop of the wrong sign reads near -90 deg; the short run at which the swapped-integrator fault is aimed
-     - 4
-     - 88.7
-     - 88.7
-     - 89.55
+     - 8
+     - 88.65
+     - 88.65
+     - 89.53
      - at least 50
      - deg
-     - transistors
+     - extracted core
      - met
    * - tia_phase_margin_typical
      - phase margin of each transimpedance loop at the typical corner, at zero and 20 uA ambient; the short run at which the Cf fault is aimed on transistors
      - 8
-     - 81.6
-     - 81.6
-     - 87.11
+     - 81.63
+     - 81.63
+     - 87.17
      - at least 50
      - deg
-     - transistors
+     - extracted core
      - met
    * - model_tia_phase_margin
      - phase margin of each transimpedance loop at trim codes 0 and 15, computed from the parameters that the model bench fits at that corner, so that a fault of the circuit shows in a figure of the model
      - 16
-     - 78.02
-     - 79.55
-     - 95.88
+     - 77.55
+     - 79.04
+     - 95.32
      - at least 50
      - deg
      - model
@@ -495,9 +496,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - model_tia_phase_margin_typical
      - phase margin of each transimpedance loop at trim codes 0 and 15 from the model bench's fits, at the typical corner; the short run at which the Cf fault is aimed on the model
      - 4
-     - 79.55
-     - 79.55
-     - 84.36
+     - 79.04
+     - 79.04
+     - 83.94
      - at least 50
      - deg
      - model
@@ -505,9 +506,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - model_bandwidth
      - -3 dB bandwidth of the compiled model against the front end on transistors, trim code 15, AC into ina through the photodiode model, with 0 and 20 uA of ambient, one value for each
      - 8
-     - 0.2035
-     - 0.4219
-     - 0.6552
+     - 0.01274
+     - 0.8715
+     - 1.018
      - at most 3
      - %
      - model
@@ -515,9 +516,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - model_bandwidth_typical
      - -3 dB bandwidth of the compiled model against the transistors at the typical corner; the short run at which the second-pole fault is aimed
      - 2
-     - 0.2035
-     - 0.4219
-     - 0.4219
+     - 0.1977
+     - 0.8715
+     - 0.8715
      - at most 3
      - %
      - model
@@ -525,9 +526,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - model_highpass
      - high-pass corner of the compiled model against the front end on transistors, trim code 15, with 0 and 20 uA of ambient, one value for each; it holds the model's restore loop and the sink's slope at the lit point
      - 8
-     - 0.09477
-     - 4.878
-     - 5.602
+     - 1.05
+     - 4.181
+     - 4.895
      - at most 10
      - %
      - model
@@ -540,47 +541,47 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
      - 6
      - at least 1
      - 
-     - transistors
+     - extracted core
      - met
    * - trim_headroom_mismatch
      - trim codes left at the nearer end of the range, with mismatch
      - 8
      - 6
      - 6
-     - 6
+     - 7
      - at least 1
      - 
-     - transistors
+     - extracted core
      - met
    * - trim_return_gate
      - each sink gate against vrep 0.5 us after test_en falls at the end of the trim sequence, so that leaving test mode kicks no sink current
      - 18
-     - 0.6749
-     - 2.252
-     - 2.252
+     - 9.859
+     - 15.38
+     - 15.38
      - at most 50
      - mV
-     - transistors
+     - extracted core
      - met
    * - trim_return_gate_typical
      - each sink gate against vrep 0.5 us after test_en falls, at the typical corner and 27 C; the short run at which the C_int fault is aimed
      - 2
-     - 2.122
-     - 2.147
-     - 2.147
+     - 13.01
+     - 13.03
+     - 13.03
      - at most 50
      - mV
-     - transistors
+     - extracted core
      - met
    * - trim_return_gate_mismatch
      - each sink gate against vrep 0.5 us after test_en falls, with mismatch
      - 16
-     - 1.669
-     - 2.373
-     - 2.373
+     - 12.44
+     - 13.35
+     - 13.35
      - at most 50
      - mV
-     - transistors
+     - extracted core
      - met
 
 .. generated characteristics end
@@ -630,105 +631,105 @@ The runs of the trim bench in the sign-off run are listed below.
    * - ff_cold -40
      - 183.5 / 183.5
      - 13 / 13
-     - 201.4 / 201.4
-     - 0.6749 / 1.672
-     - 0.5775
+     - 201.6 / 201.6
+     - 9.859 / 10.9
+     - 0.7344
    * - ff_cold 125
      - 183.5 / 183.5
      - 13 / 13
-     - 197.1 / 197.1
-     - 1.2 / 1.571
-     - 0.5775
+     - 197.3 / 197.3
+     - 14.8 / 15.2
+     - 0.7344
    * - ff_cold 27
      - 183.5 / 183.5
      - 13 / 13
-     - 199.3 / 199.3
-     - 0.8241 / 1.524
-     - 0.5775
+     - 199.5 / 199.5
+     - 11.67 / 12.41
+     - 0.7344
    * - ss_hot -40
-     - 227.6 / 227.6
+     - 227.7 / 227.7
      - 1 / 1
-     - 203 / 203
-     - 1.738 / 1.859
-     - 0.6415
+     - 203.2 / 203.2
+     - 11.24 / 11.37
+     - 0.8572
    * - ss_hot 125
-     - 227.6 / 227.6
+     - 227.7 / 227.7
      - 1 / 1
-     - 200.6 / 200.6
-     - 2.019 / 2.118
-     - 0.6415
-   * - ss_hot 27
-     - 227.6 / 227.6
-     - 1 / 1
-     - 201.6 / 201.6
-     - 1.832 / 1.942
-     - 0.6415
-   * - tt -40
-     - 205.4 / 205.4
-     - 6 / 6
      - 200.8 / 200.8
-     - 1.969 / 2.252
-     - 0.6415
+     - 14.52 / 14.62
+     - 0.8572
+   * - ss_hot 27
+     - 227.7 / 227.7
+     - 1 / 1
+     - 201.8 / 201.8
+     - 12.46 / 12.58
+     - 0.8572
+   * - tt -40
+     - 205.5 / 205.5
+     - 6 / 6
+     - 201 / 201
+     - 11.5 / 11.79
+     - 0.7344
    * - tt 125
-     - 205.4 / 205.4
+     - 205.5 / 205.5
      - 6 / 6
-     - 197.5 / 197.5
-     - 2.186 / 2.12
-     - 0.6415
+     - 197.7 / 197.7
+     - 15.38 / 15.32
+     - 0.7344
    * - tt 27
+     - 205.5 / 205.5
+     - 6 / 6
+     - 199.3 / 199.3
+     - 13.01 / 13.03
+     - 0.7344
+   * - tt 27 sample 1
+     - 206.1 / 206
+     - 6 / 6
+     - 199.9 / 200
+     - 12.87 / 13.35
+     - 7.341
+   * - tt 27 sample 2
+     - 205.3 / 204.8
+     - 7 / 7
+     - 203.1 / 202.6
+     - 13.19 / 12.58
+     - 4.441
+   * - tt 27 sample 3
      - 205.4 / 205.4
      - 6 / 6
-     - 199.1 / 199.1
-     - 2.122 / 2.147
-     - 0.6415
-   * - tt 27 sample 1
-     - 205.9 / 206
-     - 6 / 6
-     - 199.6 / 199.7
-     - 2.236 / 2.355
-     - 0.6415
-   * - tt 27 sample 2
-     - 206.6 / 206.8
-     - 6 / 6
-     - 200 / 200.2
-     - 1.758 / 2.373
-     - 2.141
-   * - tt 27 sample 3
-     - 206.7 / 206.7
-     - 6 / 6
-     - 199.9 / 199.8
-     - 2.194 / 2.369
-     - 0.6415
+     - 199.7 / 199.7
+     - 13.13 / 13.03
+     - 6.077
    * - tt 27 sample 4
-     - 206.3 / 206.4
+     - 205.6 / 205.6
      - 6 / 6
-     - 199.8 / 199.8
-     - 1.955 / 2.361
-     - 0.6415
+     - 199.3 / 199.4
+     - 12.44 / 13.3
+     - 5.941
    * - tt 27 sample 5
-     - 206.3 / 206.1
+     - 205.8 / 205.7
      - 6 / 6
-     - 199.5 / 199.4
-     - 2.255 / 2.371
-     - 0.6415
+     - 199.4 / 199.4
+     - 12.44 / 12.75
+     - 4.441
    * - tt 27 sample 6
-     - 205.4 / 205.5
-     - 6 / 6
-     - 198.8 / 199
-     - 1.669 / 2.355
-     - 0.6415
+     - 203.9 / 204
+     - 7 / 7
+     - 202.4 / 202.5
+     - 13.16 / 13.28
+     - 5.241
    * - tt 27 sample 7
+     - 205.3 / 205.1
+     - 6 / 6
+     - 199.2 / 199.1
+     - 13.19 / 12.96
+     - 5.241
+   * - tt 27 sample 8
      - 206.3 / 206.2
      - 6 / 6
-     - 199.9 / 199.7
-     - 2.107 / 1.8
-     - 0.6415
-   * - tt 27 sample 8
-     - 206.3 / 206.3
-     - 6 / 6
-     - 199.7 / 199.8
-     - 2.238 / 2.368
-     - 3.241
+     - 200.1 / 200
+     - 12.48 / 12.65
+     - 3.502
 
 .. generated trim end
 
@@ -753,15 +754,15 @@ transistors of the sign-off corners at 27 C.
    * - before trim (code 8, 27 C, test mode)
      - 34
      - 183.5
-     - 206.2
-     - 227.6
-     - 21.4
+     - 205.5
+     - 227.7
+     - 21.5
    * - after trim (normal mode, run temperature)
      - 34
-     - 197.1
-     - 199.8
-     - 203
-     - 2.96
+     - 197.3
+     - 199.9
+     - 203.2
+     - 2.94
 
 .. generated spread end
 
@@ -831,7 +832,7 @@ flow bench of the sign-off run.
    * - fast corner
      - setup slack 799.4616 ns, hold slack 0.1818 ns
    * - run time
-     - 184 s
+     - 112 s
 
 .. generated flow end
 
@@ -866,75 +867,75 @@ that the model bench printed in the sign-off run, one column per corner.
      - ss_hot
      - tt
    * - zt_err_pct
-     - 0.5014 / 0.501 / 0.5991 / 0.5987 / 1.161 / 1.161 / 1.431 / 1.431
-     - 0.3886 / 0.3882 / 0.4893 / 0.4889 / 0.8702 / 0.8699 / 1.104 / 1.104
-     - 0.1535 / 0.153 / 0.2597 / 0.2591 / 0.5309 / 0.5304 / 0.7307 / 0.7301
-     - 0.3211 / 0.3206 / 0.4172 / 0.4168 / 0.827 / 0.8266 / 1.053 / 1.053
+     - 0.5128 / 0.5124 / 0.5923 / 0.5919 / 1.213 / 1.212 / 1.476 / 1.476
+     - 0.3898 / 0.3896 / 0.4667 / 0.4666 / 0.8972 / 0.8969 / 1.118 / 1.117
+     - 0.1363 / 0.1361 / 0.2019 / 0.2017 / 0.525 / 0.5246 / 0.7039 / 0.7036
+     - 0.3141 / 0.3138 / 0.3857 / 0.3854 / 0.8473 / 0.8469 / 1.061 / 1.061
    * - bw_err_pct
-     - 0.2237 / 0.6462
-     - 0.2325 / 0.5655
-     - 0.6552 / 0.2169
-     - 0.4219 / 0.2035
+     - 0.7177 / 0.203
+     - 0.8529 / 0.01274
+     - 1.018 / 0.5322
+     - 0.8715 / 0.1977
    * - hp_err_pct
-     - 5.199 / 0.1121
-     - 5.602 / 0.09477
-     - 4.423 / 1.257
-     - 4.878 / 0.7338
+     - 4.389 / 1.478
+     - 4.895 / 1.05
+     - 3.833 / 2.247
+     - 4.181 / 1.908
    * - zt_model_kohm
-     - 169.8 / 169.8 / 197.6 / 197.6 / 169.9 / 169.9 / 197.7 / 197.7
-     - 210 / 210 / 244.3 / 244.3 / 210.1 / 210.1 / 244.4 / 244.4
-     - 207.9 / 207.9 / 241.8 / 241.8 / 207.9 / 207.9 / 241.9 / 241.9
-     - 188.4 / 188.4 / 219.2 / 219.2 / 188.5 / 188.5 / 219.3 / 219.3
+     - 169.9 / 169.9 / 197.7 / 197.7 / 169.9 / 169.9 / 197.7 / 197.7
+     - 210.1 / 210.1 / 244.4 / 244.4 / 210.2 / 210.2 / 244.5 / 244.5
+     - 208 / 208 / 241.9 / 241.9 / 208 / 208 / 242 / 242
+     - 188.5 / 188.5 / 219.3 / 219.3 / 188.6 / 188.6 / 219.4 / 219.4
    * - zt_transistor_kohm
-     - 170.5 / 170.5 / 198.4 / 198.4 / 171.3 / 171.3 / 199.6 / 199.6
-     - 210.7 / 210.7 / 245.1 / 245.1 / 211.4 / 211.4 / 246.2 / 246.2
-     - 208.1 / 208.1 / 242 / 242 / 208.5 / 208.5 / 242.6 / 242.6
-     - 188.8 / 188.8 / 219.7 / 219.7 / 189.5 / 189.5 / 220.6 / 220.6
+     - 170.6 / 170.6 / 198.6 / 198.6 / 171.5 / 171.5 / 199.9 / 199.9
+     - 210.8 / 210.8 / 245.3 / 245.3 / 211.7 / 211.7 / 246.5 / 246.5
+     - 208.2 / 208.2 / 242.2 / 242.2 / 208.7 / 208.7 / 242.9 / 242.9
+     - 189 / 189 / 219.9 / 219.9 / 189.7 / 189.7 / 220.9 / 220.9
    * - bw_model_mhz
-     - 2.902 / 2.902
-     - 1.859 / 1.859
-     - 1.862 / 1.861
-     - 2.307 / 2.307
+     - 2.888 / 2.888
+     - 1.847 / 1.847
+     - 1.855 / 1.854
+     - 2.297 / 2.296
    * - bw_transistor_mhz
-     - 2.909 / 2.884
-     - 1.864 / 1.848
-     - 1.874 / 1.865
-     - 2.317 / 2.302
+     - 2.908 / 2.882
+     - 1.863 / 1.847
+     - 1.874 / 1.864
+     - 2.317 / 2.301
    * - hp_model_khz
-     - 1.191 / 2.884
-     - 1.001 / 2.263
-     - 0.4867 / 1.292
-     - 0.7946 / 1.984
+     - 1.199 / 2.915
+     - 1.007 / 2.283
+     - 0.489 / 1.302
+     - 0.7993 / 2.002
    * - hp_transistor_khz
-     - 1.256 / 2.88
-     - 1.06 / 2.265
-     - 0.5092 / 1.276
-     - 0.8354 / 1.97
+     - 1.254 / 2.873
+     - 1.058 / 2.26
+     - 0.5085 / 1.273
+     - 0.8342 / 1.965
    * - tia_pm_deg
-     - 78.31 / 83.09 / 78.32 / 83.1
-     - 91.12 / 95.83 / 91.17 / 95.88
-     - 78.02 / 83.17 / 78.08 / 83.23
-     - 79.55 / 84.34 / 79.58 / 84.36
+     - 77.64 / 82.52 / 77.64 / 82.52
+     - 90.43 / 95.28 / 90.48 / 95.32
+     - 77.55 / 82.9 / 77.6 / 82.95
+     - 79.04 / 83.92 / 79.06 / 83.94
    * - a0
      - 6307 / 6307
      - 7433 / 7433
      - 5346 / 5346
      - 6073 / 6073
    * - p1_khz
-     - 7.823 / 7.823
-     - 5.237 / 5.237
-     - 4.918 / 4.918
-     - 6.069 / 6.069
+     - 7.842 / 7.842
+     - 5.249 / 5.249
+     - 4.929 / 4.929
+     - 6.083 / 6.083
    * - p2_mhz
-     - 64.94 / 65.03
-     - 57.25 / 57.32
-     - 41.76 / 41.81
-     - 54.06 / 54.13
+     - 69.82 / 69.82
+     - 58.47 / 58.47
+     - 43.18 / 43.18
+     - 56.51 / 56.51
    * - zero_mhz
-     - 18.52 / 18.52
-     - 12.22 / 12.22
-     - 12.16 / 12.16
-     - 14.89 / 14.89
+     - 20.12 / 20.12
+     - 12.81 / 12.81
+     - 12.83 / 12.83
+     - 15.87 / 15.87
    * - rf0_kohm
      - 79.29 / 79.29
      - 96.57 / 96.57
@@ -951,75 +952,75 @@ that the model bench printed in the sign-off run, one column per corner.
      - 114.5 / 114.5
      - 102.2 / 102.2
    * - r_switch_ohm
-     - 19.64 / 19.64
-     - 46.48 / 46.48
-     - 87.68 / 87.68
-     - 36.31 / 36.31
+     - 21.44 / 21.44
+     - 47.82 / 47.82
+     - 88.01 / 88.01
+     - 37.38 / 37.38
    * - cf_pf
-     - 0.6761 / 0.6761
-     - 0.8345 / 0.8345
-     - 0.8343 / 0.8343
-     - 0.7553 / 0.7553
+     - 0.6809 / 0.6809
+     - 0.8393 / 0.8393
+     - 0.8388 / 0.8388
+     - 0.7599 / 0.7599
    * - cin_pf
-     - 1.002 / 1.003
-     - 1.025 / 1.016
-     - 1.048 / 1.036
-     - 0.9936 / 0.9885
+     - 0.9604 / 0.9604
+     - 0.9837 / 0.9749
+     - 1.017 / 1.005
+     - 0.9463 / 0.9418
    * - gm_sink_us
-     - 13.47 / 13.47
-     - 12.09 / 12.09
-     - 9.395 / 9.395
-     - 11.54 / 11.54
+     - 13.53 / 13.53
+     - 12.13 / 12.13
+     - 9.417 / 9.417
+     - 11.57 / 11.57
    * - i_dark_ua
      - 0.9947 / 0.9947
-     - 0.9868 / 0.9868
+     - 0.9867 / 0.9867
      - 0.9971 / 0.9971
      - 0.992 / 0.992
    * - gm_lit_us
-     - 29.21 / 29.21
-     - 24.48 / 24.48
-     - 22.37 / 22.37
-     - 25.8 / 25.8
+     - 29.45 / 29.45
+     - 24.64 / 24.64
+     - 22.48 / 22.48
+     - 25.97 / 25.97
    * - gm_int_ns
      - 109.8 / 109.8
      - 103.2 / 103.2
      - 62.82 / 62.82
      - 85.02 / 85.02
    * - g_out_ps
-     - 83.77 / 83.77
-     - 74.87 / 74.87
-     - 56.64 / 56.64
-     - 57.1 / 57.1
+     - 85.58 / 85.58
+     - 74.88 / 74.88
+     - 56.74 / 56.74
+     - 57.19 / 57.19
    * - c_int_pf
-     - 18.08 / 18.08
-     - 22.07 / 22.07
-     - 22.09 / 22.09
-     - 20.08 / 20.08
+     - 18.02 / 18.02
+     - 22.02 / 22.02
+     - 22.03 / 22.03
+     - 20.03 / 20.03
    * - i_up_na
-     - 7.102 / 7.102
+     - 7.103 / 7.103
      - 6.913 / 6.913
      - 6.875 / 6.875
-     - 6.944 / 6.944
+     - 6.945 / 6.945
    * - i_down_na
-     - 6.638 / 6.638
-     - 6.605 / 6.605
-     - 6.441 / 6.441
-     - 6.578 / 6.578
+     - 6.645 / 6.645
+     - 6.614 / 6.614
+     - 6.457 / 6.457
+     - 6.589 / 6.589
    * - dac_err_pct
      - 0.006797 / 0.006797
      - -0.0275 / -0.0275
      - -0.01617 / -0.01617
      - -0.02445 / -0.02445
    * - ad
-     - -2.026
+     - -2.027
      - -2.059
      - -1.983
-     - -2.011
+     - -2.012
    * - f_out_mhz
-     - 27.73
-     - 23.27
-     - 22.1
-     - 24.84
+     - 24.69
+     - 21.27
+     - 20.23
+     - 22.42
 
 .. generated model end
 
@@ -1055,68 +1056,54 @@ above its devices (failure note 51).
 
    * - Block
      - Instances
-     - Capacitors (um2)
-     - Resistors (um2)
-     - Transistors W x L (um2)
-     - Estimate (capacitor x 1.2, resistor x 2, transistor x 4) (um2)
      - Area each (um2)
-     - Basis
+     - Area in the core (um2)
+     - Share of the core (%)
    * - tia_half
      - 2
-     - 1556
-     - 2863
-     - 1308
-     - 12824
      - 22410
-     - drawn and extracted
+     - 44820
+     - 18.4
    * - dcr_integrator
      - 2
-     - 15981
-     - 0
-     - 947
-     - 22965
      - 20294
-     - drawn and extracted
+     - 40588
+     - 16.6
    * - output_stage
      - 1
-     - 0
-     - 649
-     - 1872
-     - 8785
      - 7774
-     - drawn and extracted
+     - 7774
+     - 3.2
    * - bias_mirror
      - 1
-     - 6442
-     - 15500
-     - 9756
-     - 77755
-     - 77755
-     - estimate
+     - 34265
+     - 34265
+     - 14.0
    * - test_dac
      - 1
-     - 0
-     - 0
-     - 9347
-     - 37389
-     - 37389
-     - estimate
+     - 41607
+     - 41607
+     - 17.1
    * - level_shifter
      - 15
-     - 0
-     - 0
-     - 13
-     - 51
-     - 51
-     - estimate
-   * - front end
+     - 171
+     - 2571
+     - 1.1
+   * - wiring, channels and spacing
      - 
      - 
+     - 72324
+     - 29.6
+   * - core (onarx_core)
+     - 1
+     - 243950
+     - 243950
+     - 100.0
+   * - budget
      - 
      - 
-     - 
-     - 209088
-     - 3 of 6 blocks measured, the rest estimated
+     - 250000
+     - 102.5
 
 .. generated area end
 

@@ -839,8 +839,11 @@ On the merged core, the trim bench with 8 mismatch samples at tt read
 cmrr_stretch 35.8 dB in sample 7 and 37.0 dB in sample 2, against 58.8 dB
 at worst on the unmerged extraction. Note 60 first put this down to the
 kit's width and length draws, which the fingers of an m-finger device
-share; that cannot be the cause, since 3 nm of width on the 4 to 20 um
-fingers is 0.02 to 0.08 % of their current. The runs show the cause: in
+share; that cannot be the cause, since 3 nm of width is under 0.08 % of
+the current of the 4 to 28 um fingers of the op-amps, mirrors and trim
+switches; the 0.3 % of the DAC's 1 um units reaches both halves alike,
+and the 0.5 um fingers of the level shifters carry no signal. The runs
+show the cause: in
 both samples half B took code 7 and half A code 6, with test-mode Zt at
 code 8 of 205.26 and 205.10 kOhm (sample 7). The nominal half reads
 205.48 kOhm, 0.17 % above the 205.13 kOhm at which the nearest code

@@ -91,10 +91,12 @@ are listed in the following table.
      - 10 %
 
 The figures below were printed by the model bench in the sign-off run
-inside the final .ci/run of this issue, on the netlists of the sign-off
-(the extracted tia_half, dcr_integrator and output_stage and the
-schematic of every other block); the datasheet's model section lists
-every figure of that run. Zt is that of half A at 100 kHz, model
+inside the final .ci/run of the work that drew the integrator and the
+output stage, on the netlists of that sign-off (the extracted tia_half,
+dcr_integrator and output_stage and the schematic of every other block),
+before the core was assembled; they were not rerun on the extracted core.
+The datasheet's model section lists every figure of the latest sign-off
+run, on the extracted core. Zt is that of half A at 100 kHz, model
 against transistors, and half B reads the same to the digits given.
 Zt at each point is listed in the following table.
 
