@@ -323,17 +323,12 @@ def run_each(jobs):
 
 
 def first_failure(results):
-    """The logs of run_each, or the first error among them raised."""
+    """The logs of run_each, or the first error among them raised; every
+    deck of the run has ended by then."""
     for result in results:
         if isinstance(result, Exception):
             raise result
     return results
-
-
-def run_decks(jobs):
-    """Run independent decks at once; every one ends before the first
-    failure is raised.  Returns the logs in order."""
-    return first_failure(run_each(jobs))
 
 
 def bias_only(pins):

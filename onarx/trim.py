@@ -97,8 +97,7 @@ def headroom(code):
 
 def pick_code(zt_measured, code_measured=START_CODE):
     """Code whose nominal Rf brings Zt closest to 200 kOhm."""
-    scale = zt_measured / feedback_units(code_measured)
-    return min(CODES, key=lambda code: abs(scale * feedback_units(code) - TARGET_OHM))
+    return min(CODES, key=lambda code: trimmed_error(zt_measured, code, code_measured))
 
 
 def trimmed_error(zt_measured, code, code_measured=START_CODE):
@@ -120,7 +119,7 @@ def pick_codes(zt_a, zt_b, code_measured=START_CODE):
     if own[0] == own[1]:
         return own
     worse = {code: max(trimmed_error(zt, code, code_measured) for zt in (zt_a, zt_b))
-             for code in sorted(set(own))}
+             for code in own}
     shared = [code for code in worse if worse[code] <= SHARED_TOLERANCE]
     if not shared:
         return own

@@ -490,10 +490,12 @@ def test_core_decks_one_code_each():
 def test_decks_at_once_all_end_before_a_failure(tmp_path):
     good = "good\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho level a = 1\n.endc\n.end\n"
     bad = "bad\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n"
-    logs = model.run_decks([(good, tmp_path / "one", "one"), (good, tmp_path / "two", "two")])
+    logs = model.first_failure(model.run_each([(good, tmp_path / "one", "one"),
+                                               (good, tmp_path / "two", "two")]))
     assert len(logs) == 2 and all("level a = 1" in log for log in logs)
     with pytest.raises(model.ModelError, match="three"):
-        model.run_decks([(good, tmp_path / "x", "x"), (bad, tmp_path / "three", "three")])
+        model.first_failure(model.run_each([(good, tmp_path / "x", "x"),
+                                            (bad, tmp_path / "three", "three")]))
     assert (tmp_path / "x" / "x.log").is_file()
 
 
