@@ -4,7 +4,7 @@ ac: differential transimpedance of the front end, trim code 15
 * ----------------------------------------------------------------------------
 .include benches/cells.inc
 
-.param code_a=15 code_b=15 dac=0 sel=0 test=0 test_end=1
+.param code_a=15 code_b=15 dac=0 sel=0 test=0 test_end=1 fast=0 high=0
 .param iamb_a={iamb} iamb_b={iamb}
 .include benches/frontend.inc
 .include benches/trim_pins.inc

@@ -6,7 +6,7 @@ acquisition: output lost after an ambient step of 20 uA and back
 * restore loops acquire both steps in the transient.
 .include benches/cells.inc
 
-.param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1
+.param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1 fast=0 high=0
 .param iamb=0 iamb_a=0 iamb_b=0
 .include benches/frontend.inc
 .include benches/trim_pins.inc

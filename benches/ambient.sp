@@ -4,8 +4,8 @@ ambient: signal at the output with and without 20 uA of ambient light
 * ----------------------------------------------------------------------------
 .include benches/cells.inc
 
-.param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1
-.param iamb=20u iamb_a=20u iamb_b=20u
+.param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1 fast=0 high=0
+.param iamb=20u iamb_a={iamb} iamb_b={iamb}
 .include benches/frontend.inc
 .include benches/trim_pins.inc
 .include benches/test_pins.inc

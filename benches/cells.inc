@@ -7,5 +7,7 @@
 .include circuits/output_stage.sp
 .include circuits/test_dac.sp
 .include circuits/level_shifter.sp
+.include circuits/acq_boost.sp
+.include circuits/sink_range.sp
 .include circuits/onarx_core.sp
 .include circuits/onarx.sp

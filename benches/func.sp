@@ -6,8 +6,8 @@ func: Manchester data over 20 uA of ambient light on both inputs
 * point holds the data mean.
 .include benches/cells.inc
 
-.param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1
-.param iamb=20u iamb_a=20u iamb_b=20u
+.param code_a=8 code_b=8 dac=0 sel=0 test=0 test_end=1 fast=0 high=0
+.param iamb=20u iamb_a={iamb} iamb_b={iamb}
 .include benches/frontend.inc
 .include benches/trim_pins.inc
 .include benches/test_pins.inc
@@ -29,9 +29,11 @@ echo second pass
 * a 50 ns step limit: 40 % fewer points than at 20 ns, and the eye moved
 * from 41.096 to 41.115 mV at tt (failure note 45)
 option method=gear reltol=1e-4
-save outp outn
+save outp outn vdd xdut.xcore.xboost_a_dn xdut.xcore.xboost_a_upb xdut.xcore.xboost_b_dn xdut.xcore.xboost_b_upb
 tran 10n 138u 0 50n
 let vod = v(outp) - v(outn)
 wrdata func.txt vod
+* each boost's drive: dn high sinks from the gate, upb low sources into it
+wrdata boost.txt v(xdut.xcore.xboost_a_dn) v(xdut.xcore.xboost_a_upb) v(xdut.xcore.xboost_b_dn) v(xdut.xcore.xboost_b_upb) v(vdd)
 .endc
 .end

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 xdut vdd vddd 0 ina inb outp outn iref
 + trim_a3 trim_a2 trim_a1 trim_a0 trim_b3 trim_b2 trim_b1 trim_b0
-+ dac_code4 dac_code3 dac_code2 dac_code1 dac_code0 dac_sel test_en onarx
++ dac_code4 dac_code3 dac_code2 dac_code1 dac_code0 dac_sel test_en fast_acq amb_hi onarx
 
 * starting guesses of the dark operating point, on the extracted core's flat
 * net names (xtia_a_ks is ks inside xtia_a)

@@ -6,7 +6,7 @@ restore: each sink gate against the replica gate in normal mode
 * so its gate is read here, in a bench that needs no loop-gain figure.
 .include benches/cells.inc
 
-.param code_a=0 code_b=0 dac=0 sel=0 test=0 test_end=1
+.param code_a=0 code_b=0 dac=0 sel=0 test=0 test_end=1 fast=0 high=0
 .param iamb_a={iamb} iamb_b={iamb}
 .include benches/frontend.inc
 .include benches/trim_pins.inc

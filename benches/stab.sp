@@ -9,7 +9,7 @@ stab: loop gain of each transimpedance and DC-restore loop
 * from every other point of its own sweeps (failure note 46).
 .include benches/cells.inc
 
-.param code_a=0 code_b=0 dac=0 sel=0 test=0 test_end=1
+.param code_a=0 code_b=0 dac=0 sel=0 test=0 test_end=1 fast=0 high=0
 .param iamb_a={iamb} iamb_b={iamb}
 .include benches/frontend.inc
 .include benches/trim_pins.inc
@@ -25,7 +25,7 @@ iprobe_b 0      gate_sink_b dc 0 ac 0
 
 xdut vdd vddd 0 ina inb outp outn iref
 + trim_a3 trim_a2 trim_a1 trim_a0 trim_b3 trim_b2 trim_b1 trim_b0
-+ dac_code4 dac_code3 dac_code2 dac_code1 dac_code0 dac_sel test_en
++ dac_code4 dac_code3 dac_code2 dac_code1 dac_code0 dac_sel test_en fast_acq amb_hi
 + vref vref_a vref_b gate_a gate_sink_a gate_b gate_sink_b onarx_core
 
 * starting guesses of the dark operating point

@@ -55,12 +55,14 @@ rd2   0 dac_code2 1k
 rd1   0 dac_code1 1k
 rd0   0 dac_code0 1k
 rsel  0 dac_sel   1k
+rfast 0 fast_acq  1k
+rhigh 0 amb_hi    1k
 vtest stest 0 pwl(0 {test*vddd} {test_end} {test*vddd} {test_end+1n} 0)
 rtest stest test_en 1k
 
 xdut vdd vddd 0 ina inb outp outn iref
 + trim_a3 trim_a2 trim_a1 trim_a0 trim_b3 trim_b2 trim_b1 trim_b0
-+ dac_code4 dac_code3 dac_code2 dac_code1 dac_code0 dac_sel test_en onarx
++ dac_code4 dac_code3 dac_code2 dac_code1 dac_code0 dac_sel test_en fast_acq amb_hi onarx
 
 * Gear integration with a truncation tolerance of 1. It first carried the
 * run past the test DAC's floating unit nodes (failure note 18), which the

@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * test_pins.inc: static DAC and test inputs through 1 kOhm
 * ----------------------------------------------------------------------------
-* Expects .param dac sel test test_end. test_en falls at test_end with a
-* 1 ns edge.
+* Expects .param dac sel test test_end fast high. test_en falls at test_end
+* with a 1 ns edge; fast and high (0 or 1) set the mode pins fast_acq and
+* amb_hi.
 
 .param bit_d4={floor(dac/16)} bit_d3={floor(dac/8)-2*floor(dac/16)} bit_d2={floor(dac/4)-2*floor(dac/8)}
 .param bit_d1={floor(dac/2)-2*floor(dac/4)} bit_d0={dac-2*floor(dac/2)}
@@ -26,3 +27,8 @@ rd0  sd0  dac_code0 1k
 rsel ssel dac_sel 1k
 
 rtest stest test_en 1k
+
+vfast sfast 0 {fast*vddd}
+vhigh shigh 0 {high*vddd}
+rfast sfast fast_acq 1k
+rhigh shigh amb_hi 1k

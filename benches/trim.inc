@@ -56,6 +56,10 @@ rd1    qcode1 dac_code1 1k
 rd0    qcode0 dac_code0 1k
 rsel   qsel   dac_sel   1k
 
+* normal modes: fast acquisition and the high-ambient range off
+rfast  0      fast_acq  1k
+rhigh  0      amb_hi    1k
+
 * ---------------------------------------------------------------- signal
 * A burst on input A, then one on input B, each of a whole number of
 * periods (the trim procedure sets burst). Each burst is ended by a

@@ -68,7 +68,7 @@ def lost_time(time, vod, vo_a, vo_b, vdd, step, end, frequency=SIGNAL_HZ):
     last_bad = None
     start = step
     while start + window <= end + 1e-12 * end:
-        stop = start + window
+        stop = min(start + window, end)
         amplitude = measure.sine_amplitude(time, vod, frequency, start, stop)
         inside = (time >= start) & (time <= stop)
         levels = np.concatenate([vo_a[inside], vo_b[inside]])
@@ -91,6 +91,33 @@ def figures(time, vod, vo_a, vo_b, ambient, vdd):
     down, back = lost_time(time, vod, vo_a, vo_b, vdd, fall, float(time[-1]))
     return {"lost_up_ms": up * 1e3, "lost_down_ms": down * 1e3,
             "amp_dark_mv": dark * 1e3, "amp_20ua_mv": lit * 1e3, "amp_back_mv": back * 1e3}
+
+
+def supply_settled(time, supply, share=0.999):
+    """First time at which the supply reaches share of its final value."""
+    time, supply = measure.check_wave(time, supply)
+    final = float(supply[-1])
+    if final <= 0:
+        raise MeasurementError("the supply never rises")
+    reached = np.flatnonzero(supply >= share * final)
+    if reached.size == 0 or reached[0] == 0:
+        raise MeasurementError("no supply ramp at the start of the run")
+    return float(time[reached[0]])
+
+
+def acquire_figures(time, vod, vo_a, vo_b, ambient, supply):
+    """Lost times of the acquire bench (ms): after each ambient step, or
+    after the end of the supply ramp when the ambient is on from the start."""
+    time, ambient = measure.check_wave(time, ambient)
+    vdd = float(supply[-1])
+    if np.all(ambient > STEP_AMPS / 2):
+        start = supply_settled(time, supply)
+        lost, settled = lost_time(time, vod, vo_a, vo_b, vdd, start, float(time[-1]))
+        return {"lost_ms": [lost * 1e3], "amp_mv": [settled * 1e3]}
+    rise, fall = step_edges(time, ambient)
+    up, lit = lost_time(time, vod, vo_a, vo_b, vdd, rise, fall)
+    down, back = lost_time(time, vod, vo_a, vo_b, vdd, fall, float(time[-1]))
+    return {"lost_ms": [up * 1e3, down * 1e3], "amp_mv": [lit * 1e3, back * 1e3]}
 
 
 def measure_run(folder, vdd):

@@ -318,3 +318,18 @@ def eye_height(time, values, chips, chip_time, start, skip=8, phases=41):
         samples = np.interp(start + (np.arange(len(chips)) + share) * chip_time, time, values)
         best = max(best, float(samples[high].min() - samples[low].max()))
     return best
+
+
+# ---------------------------------------------------------------- logic activity
+def turn_ons(time, drive, threshold, start, active_high=True):
+    """Times the drive turns on from start on: each crossing of threshold
+    into its active level, and once more if it is already active at start."""
+    time, drive = check_wave(time, drive)
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError("start outside the waveform")
+    active = drive > threshold if active_high else drive < threshold
+    after = time >= start
+    first = int(np.argmax(after))
+    count = int(active[first])
+    count += int(np.count_nonzero(active[first + 1:] & ~active[first:-1]))
+    return count

@@ -500,7 +500,7 @@ def frontend_deck(header, netlist):
 .include {header}
 .include {netlist}
 .include {ROOT / "circuits" / "onarx.sp"}
-.param code_a={BAND_CODE} code_b={BAND_CODE} dac=0 sel=0 test=0 test_end=1
+.param code_a={BAND_CODE} code_b={BAND_CODE} dac=0 sel=0 test=0 test_end=1 fast=0 high=0
 .param iamb={AMBIENTS[1]:g} iamb_a={{iamb}} iamb_b={{iamb}}
 {harness}
 isignal_a vdd ina dc 0 ac 1

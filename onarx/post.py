@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from onarx import measure
+from onarx import acquisition, measure
 from onarx.measure import MeasurementError
 
 SIGNAL_HZ = 100e3
@@ -113,6 +113,11 @@ def ambient(folder):
             "dev_db": abs(20 * math.log10(amplitudes[1] / amplitudes[0]))}
 
 
+def acquire(folder):
+    time, (vod, vo_a, vo_b, ambient, supply) = measure.read_wrdata(folder / "acquire.txt", 5)
+    return acquisition.acquire_figures(time, vod, vo_a, vo_b, ambient, supply)
+
+
 def power(folder):
     time, (i_vdd, i_vddd, vdd, vddd) = measure.read_wrdata(folder / "power.txt", 4)
     watts = measure.average_power(time, [(i_vdd, float(vdd[-1])), (i_vddd, float(vddd[-1]))],
@@ -124,7 +129,17 @@ def func(folder):
     time, (vod,) = measure.read_wrdata(folder / "func.txt", 1)
     chips = measure.manchester(measure.prbs7())
     height = measure.eye_height(time, vod, chips, CHIP_TIME, FUNC_START)
-    return {"eye_mv": height * 1e3}
+    return {"eye_mv": height * 1e3, "boost_toggles": boost_toggles(folder)}
+
+
+def boost_toggles(folder):
+    """Turn-ons of each half's acquisition boost during the data, one
+    figure a half: dn high sinks from the sink gate, upb low sources."""
+    time, (dn_a, upb_a, dn_b, upb_b, supply) = measure.read_wrdata(folder / "boost.txt", 5)
+    middle = float(supply[-1]) / 2
+    return [measure.turn_ons(time, dn, middle, FUNC_START)
+            + measure.turn_ons(time, upb, middle, FUNC_START, active_high=False)
+            for dn, upb in ((dn_a, upb_a), (dn_b, upb_b))]
 
 
 def dac(folder):
@@ -146,7 +161,7 @@ def dac_block(folder):
 
 BENCHES = {"ac": ac, "noise": noise, "stab": stab, "tia": tia, "restore_loop": restore_loop,
            "outstage": outstage,
-           "ambient": ambient, "power": power, "func": func, "dac": dac,
+           "ambient": ambient, "acquire": acquire, "power": power, "func": func, "dac": dac,
            "dac_block": dac_block}
 
 
