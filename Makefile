@@ -100,7 +100,7 @@ crossings:
 
 # ambient steps on transistors at tt and ss_hot, outside CI
 acquisition:
-	$(PYTHON) -m onarx.acquisition --corner tt --corner ss_hot --out build/acquisition
+	$(PYTHON) -m onarx.acquisition --corner tt --corner ss_hot --jobs 4 --out build/acquisition --plot doc/acquisition_modes.png
 
 # the fitted model's records, outside CI, written into doc/model.rst
 model-acquisition:

@@ -37,10 +37,12 @@ input of the output stage.
        (in tia_half)   +----vref------+    | +>|              |
             ^ gate_a                       | | +--------------+
             +--- dcr_integrator A <--------+ |
-                   (ref vref_dcr)            |
+            +--- acq_boost A (fast_acq) <--+ |
+   sink_range A (amb_hi) on ina, gate_a      |
    PD B, tia_half B and dcr_integrator B ----+
    bias_mirror (iref 10 uA) -> vref, vref_dcr, vrep, bias currents
-   level_shifter x15 -> trim_a, trim_b, dac_code, dac_sel, test_en
+   level_shifter x17 -> trim_a, trim_b, dac_code, dac_sel, test_en,
+                        fast_acq, amb_hi
    onarx_sequencer (1.2 V cells) -> dac_code, dac_sel, test_en
 
 3. Pins
@@ -85,6 +87,15 @@ shifted to vdd inside the IP.
    * - test_en
      - vddd
      - 1 enables the DAC and parks both DC-restore loops
+   * - fast_acq
+     - vddd
+     - 1 selects fast acquisition (section 8)
+   * - amb_hi
+     - vddd
+     - 1 selects the high-ambient range, 0 to 50 uA per input (section 8)
+
+Both mode pins low select normal operation, to which every other section
+refers unless it names a mode.
 
 The drawn core onarx_core has seven more pins, which keep each loop's
 closing nets apart for the stability bench: vref, vref_a, vref_b, gate_a,

@@ -861,3 +861,30 @@ temp=27``) every sample took one code for both halves, cmrr_stretch read
 51.6 to 76.7 dB, and the trimmed Zt 199.1 to 203.1 kOhm (limit 196 to
 204); the highest is half A of sample 2 at the shared code 7, which
 normal mode reads 0.6 % above the table's figure.
+
+63. The power-up acquisition gave no value
+------------------------------------------
+
+The first acquire run at tt (schematic) measured the steps, but the
+power-up case ended with 'fit window outside the waveform'. The
+acquisition measure slides two-period windows from the event to the end
+of its segment, and the power-up's segment ends at the last point of the
+run, which the last window overshot by a rounding error of the window
+sum. The step cases ended at the next step, well inside the run.
+
+Fix: each window ends at the earlier of its own end and the segment's end
+(onarx/acquisition.py, lost_time). The power-up then read 0.10 ms at tt.
+
+64. The first second sink put the high-pass corner at 4.99 kHz
+--------------------------------------------------------------
+
+The first cut of sink_range copied the half's sink with 40 kOhm of
+degeneration. With amb_hi high and 50 uA on each input the ac bench read
+3.39 kHz at tt and 4.99 kHz at ff_cold (schematic, code 15), against the
+5 kHz row. The corner follows the sinks' total transconductance, and two
+sinks at 50 uA had 1.7 times that of the lone sink at 20 uA, whose corner
+is 2.87 kHz at ff_cold.
+
+Fix: the block is sized on its own bench for a transconductance ratio
+with room under 5/2.87, which the row sink_range_gm holds at every corner
+(layout notes, the high-ambient sink).

@@ -23,10 +23,11 @@ builds from ngspice sweeps (doc/gmid.png).
      (in tia_half)   +----vref------+    | +>|              |
           ^ gate_a                       | | +--------------+
           +--- dcr_integrator A <--------+ |
-                 (ref vref_dcr)            |
+          +--- acq_boost A (fast_acq) <--+ |
+ sink_range A (amb_hi) on ina, gate_a      |
  PD B, tia_half B and dcr_integrator B ----+ (mirror image)
  bias_mirror (iref 10 uA) -> vref, vref_dcr, vrep and bias currents
- level_shifter x15 -> trim_a, trim_b, dac_code, dac_sel, test_en at vdd
+ level_shifter x17 -> trim_a, trim_b, dac_code, dac_sel, test_en, fast_acq, amb_hi at vdd
 ```
 
 Vod = V(outp) - V(outn) = +Zt (I(ina) - I(inb)), with photocurrent flowing
@@ -50,6 +51,8 @@ The top subcircuit `onarx` has the pins listed below.
 | dac_code4..0 | vddd | test current in 16 nA steps |
 | dac_sel | vddd | 0 steers the test current into ina, 1 into inb |
 | test_en | vddd | 1 enables the DAC and parks both DC-restore loops |
+| fast_acq | vddd | 1 selects fast acquisition: a windowed boost restores each loop after an ambient step |
+| amb_hi | vddd | 1 selects the high-ambient range: a second sink at each input, 0 to 50 uA |
 
 The drawn core onarx_core, whose GDS and LEF abstract are built, has
 these pins and seven more, which keep each loop's closing nets apart for
