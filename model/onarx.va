@@ -20,6 +20,8 @@ module onarx(ina, inb, outp, outn, gate_a, gate_b, vss);
     (*type="instance"*) parameter integer dac_code = 0 from [0:31];
     (*type="instance"*) parameter integer dac_sel  = 0 from [0:1];
     (*type="instance"*) parameter integer test     = 0 from [0:1];
+    (*type="instance"*) parameter integer fast     = 0 from [0:1];
+    (*type="instance"*) parameter integer high     = 0 from [0:1];
 
     // ============================================================================
     // Fitted parameters
@@ -101,6 +103,25 @@ module onarx(ina, inb, outp, outn, gate_a, gate_b, vss);
     parameter real i_down_b  = 0 from (0:inf);
     parameter real g_park_b  = 0 from (0:inf);
 
+    // fast acquisition: a current into the gate while the TIA output is
+    // under v_boost_low, out of it while over v_boost_high
+    parameter real i_boost_up_a   = 0 from (0:inf);
+    parameter real i_boost_down_a = 0 from (0:inf);
+    parameter real v_boost_low_a  = 0 from (0:inf);
+    parameter real v_boost_high_a = 0 from (0:inf);
+    parameter real i_boost_up_b   = 0 from (0:inf);
+    parameter real i_boost_down_b = 0 from (0:inf);
+    parameter real v_boost_low_b  = 0 from (0:inf);
+    parameter real v_boost_high_b = 0 from (0:inf);
+
+    // high-ambient range: a second sink g w softplus((V(gate) - vt) / w)
+    parameter real vt_range_a = 0 from (0:inf);
+    parameter real g_range_a  = 0 from (0:inf);
+    parameter real w_range_a  = 0 from (0:inf);
+    parameter real vt_range_b = 0 from (0:inf);
+    parameter real g_range_b  = 0 from (0:inf);
+    parameter real w_range_b  = 0 from (0:inf);
+
     // output stage, signed gain (the PMOS pair inverts) and one pole
     parameter real ad    = 0 from (-inf:inf) exclude 0;
     parameter real f_out = 0 from (0:inf);     // Hz
@@ -139,6 +160,23 @@ module onarx(ina, inb, outp, outn, gate_a, gate_b, vss);
                 limit = up * tanh(i / up);
             else
                 limit = down * tanh(i / down);
+        end
+    endfunction
+
+    analog function real logistic;
+        input x;
+        real x;
+        begin
+            logistic = 1 / (1 + exp(min(max(-x, -80), 80)));
+        end
+    endfunction
+
+    // The boost's trip is 5 mV wide at each edge of its window.
+    analog function real boost;
+        input vo, up, down, low, high;
+        real vo, up, down, low, high;
+        begin
+            boost = up * logistic((low - vo) / 0.005) - down * logistic((vo - high) / 0.005);
         end
     endfunction
 
@@ -208,6 +246,8 @@ module onarx(ina, inb, outp, outn, gate_a, gate_b, vss);
         I(ina, vss) <+ cin_code_a * ddt(V(ina, vss));
         I(ina, vss) <+ sink(V(gate_a, vss) - vg_dark_a, i_dark_a, gm_sink_a, k_sink_a,
                             c_sink_a, dv_lit_a);
+        if (high)
+            I(ina, vss) <+ g_range_a * w_range_a * softplus((V(gate_a, vss) - vt_range_a) / w_range_a);
 
         I(gate_a, vss) <+ c_int_a * ddt(V(gate_a, vss));
         if (test)
@@ -215,6 +255,9 @@ module onarx(ina, inb, outp, outn, gate_a, gate_b, vss);
         else begin
             I(gate_a, vss) <+ -limit(gm_int_a * (vo_dark_a - V(vo_a, vss)), i_up_a, i_down_a);
             I(gate_a, vss) <+ g_out_a * (V(gate_a, vss) - v_park);
+            if (fast)
+                I(gate_a, vss) <+ -boost(V(vo_a, vss), i_boost_up_a, i_boost_down_a,
+                                          v_boost_low_a, v_boost_high_a);
         end
 
         // ---------------------------------------------------------------- half B
@@ -228,6 +271,8 @@ module onarx(ina, inb, outp, outn, gate_a, gate_b, vss);
         I(inb, vss) <+ cin_code_b * ddt(V(inb, vss));
         I(inb, vss) <+ sink(V(gate_b, vss) - vg_dark_b, i_dark_b, gm_sink_b, k_sink_b,
                             c_sink_b, dv_lit_b);
+        if (high)
+            I(inb, vss) <+ g_range_b * w_range_b * softplus((V(gate_b, vss) - vt_range_b) / w_range_b);
 
         I(gate_b, vss) <+ c_int_b * ddt(V(gate_b, vss));
         if (test)
@@ -235,6 +280,9 @@ module onarx(ina, inb, outp, outn, gate_a, gate_b, vss);
         else begin
             I(gate_b, vss) <+ -limit(gm_int_b * (vo_dark_b - V(vo_b, vss)), i_up_b, i_down_b);
             I(gate_b, vss) <+ g_out_b * (V(gate_b, vss) - v_park);
+            if (fast)
+                I(gate_b, vss) <+ -boost(V(vo_b, vss), i_boost_up_b, i_boost_down_b,
+                                          v_boost_low_b, v_boost_high_b);
         end
 
         // ---------------------------------------------------------------- test DAC

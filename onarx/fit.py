@@ -282,3 +282,69 @@ def zt_error_pct(model, transistor):
     if not (math.isfinite(abs(model)) and math.isfinite(abs(transistor))) or transistor == 0:
         raise FitError("transimpedance is zero or not finite")
     return abs(model / transistor - 1) * 100
+
+
+# ---------------------------------------------------------------- modes
+BOOST_EDGE = 0.005      # V, width of the model's trip at each window edge
+
+
+def fit_boost(sense, current):
+    """Boost currents and trip points from a sweep of the sense input.
+
+    current is into the gate: positive (up) with sense under the window,
+    negative (down) over it.  Returns i_up and i_down (both positive) and
+    the sense levels v_low and v_high at which each reaches half its value.
+    """
+    sense, current = np.asarray(sense, float), np.asarray(current, float)
+    if sense.ndim != 1 or sense.shape != current.shape or len(sense) < 20 \
+            or np.any(np.diff(sense) <= 0) or not np.all(np.isfinite(current)):
+        raise FitError("the boost sweep must rise in sense, with finite currents")
+    low, high = current[: len(current) // 10], current[-(len(current) // 10):]
+    i_up, i_down = float(np.median(low)), float(-np.median(high))
+    if i_up <= 0 or i_down <= 0:
+        raise FitError(f"the boost drives the wrong way ({i_up:.3g} A under, {-i_down:.3g} A over)")
+    # up falls through half of i_up once, down rises through half of i_down once
+    v_low = _crossing(sense, -current, -i_up / 2)
+    v_high = _crossing(-sense[::-1], current[::-1], -i_down / 2)
+    v_high = -v_high
+    if not v_low < v_high:
+        raise FitError("the boost's window is empty")
+    return {"i_up": i_up, "i_down": i_down, "v_low": v_low, "v_high": v_high}
+
+
+def softplus(x):
+    return np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x)))
+
+
+def range_current(gate, law):
+    """Second sink of the model: g w softplus((gate - vt) / w)."""
+    width = law["w"]
+    return law["g"] * width * softplus((np.asarray(gate, float) - law["vt"]) / width)
+
+
+def fit_range(gate, current, share=0.8, least=5e-6):
+    """Threshold vt, slope g and knee width w of the second sink, fitted by
+    least squares to the sweep points under `share` of its largest current,
+    where its input leaves saturation, which must be `least` or more."""
+    gate, current = np.asarray(gate, float), np.asarray(current, float)
+    if gate.ndim != 1 or gate.shape != current.shape or np.any(np.diff(gate) <= 0) \
+            or not np.all(np.isfinite(current)):
+        raise FitError("the range sweep must rise in gate, with finite currents")
+    used = current <= share * current.max()
+    if used.sum() < 20 or current.max() < least:
+        raise FitError("the second sink never carries its range")
+    gate, current = gate[used], current[used]
+    best = None
+    for width in np.geomspace(0.005, 0.3, 40):
+        for vt in np.arange(gate[0], gate[-1], 0.005):
+            shape = width * softplus((gate - vt) / width)
+            norm = float(shape @ shape)
+            if norm <= 0:
+                continue
+            g = float(shape @ current) / norm
+            error = float(np.sum((g * shape - current) ** 2))
+            if g > 0 and (best is None or error < best[0]):
+                best = (error, {"vt": float(vt), "g": g, "w": float(width)})
+    if best is None:
+        raise FitError("no second-sink law fits the sweep")
+    return best[1]

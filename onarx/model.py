@@ -68,6 +68,9 @@ OPEN_LOOP_FMAX = 10e6
 CAP_BAND = (100e3, 10e6)
 OUTPUT_FMAX = 10e6
 GATE_SWEEP = (-0.3, 1.4, 0.02)
+BOOST_GATE = 1.0
+BOOST_SWEEP = (-0.6, 0.6, 0.005)
+RANGE_SWEEP = (0.0, 2.5, 0.01)
 CONDUCTANCE_HZ = 10.0
 SLEW_SENSE = 0.3
 SLEW_SWITCH = 150e-6
@@ -397,6 +400,56 @@ wrdata slew.txt v(gate_a) v(gate_b)
 .endc
 .end
 """
+
+
+def modes_deck(header, netlist, vref):
+    """Each half's boost against a sweep of its sense input, with its gate
+    held at BOOST_GATE, and each half's second sink against a sweep of its
+    gate, with its input held at vref."""
+    parts = []
+    for h in HALVES:
+        parts.append(f"""esense_{h} sense_{h} vref_dcr sweep 0 1
+vgate_{h} gate_{h} 0 {BOOST_GATE:g}
+xboost_{h} sense_{h} vref_dcr gate_{h} vrep on off off on vdd 0 acq_boost
+vin_{h} in_{h} 0 {vref:.9g}
+xrange_{h} in_{h} rgate on 0 sink_range""")
+    return f"""modes: boost currents and window, second sink law
+.include {header}
+.include {netlist}
+{BLOCK_OPTIONS}
+{bias_only(())}
+voff  off   0 0
+von   on    0 {{vdd}}
+vsweep sweep 0 0
+vrgate rgate 0 0
+{chr(10).join(parts)}
+.control
+dc vsweep {BOOST_SWEEP[0]} {BOOST_SWEEP[1]} {BOOST_SWEEP[2]}
+wrdata boost.txt v(sweep) i(vgate_a) i(vgate_b)
+dc vrgate {RANGE_SWEEP[0]} {RANGE_SWEEP[1]} {RANGE_SWEEP[2]}
+wrdata range.txt v(rgate) i(vin_a) i(vin_b)
+op
+{echo_levels({"vref_dcr_modes": "v(vref_dcr)"})}
+.endc
+.end
+"""
+
+
+def fit_modes(folder, vref_dcr):
+    """Boost and second-sink parameters of each half from the modes deck."""
+    folder = Path(folder)
+    sweep, (_, current_a, current_b) = measure.read_wrdata(folder / "boost.txt", 3)
+    # the held inputs' sources deliver the sinks' current, so it reads negative there
+    gate, (_, into_a, into_b) = measure.read_wrdata(folder / "range.txt", 3)
+    range_a, range_b = -into_a, -into_b
+    found = {}
+    for h, current, second in (("a", current_a, range_a), ("b", current_b, range_b)):
+        boost = fit.fit_boost(sweep + vref_dcr, current)
+        law = fit.fit_range(gate, second)
+        found[h] = {"i_boost_up": boost["i_up"], "i_boost_down": boost["i_down"],
+                    "v_boost_low": boost["v_low"], "v_boost_high": boost["v_high"],
+                    "vt_range": law["vt"], "g_range": law["g"], "w_range": law["w"]}
+    return found
 
 
 def dac_deck(header, netlist, input_level):
@@ -750,7 +803,7 @@ def fit_sink_law(folder, rf, vo_dark, vref):
     return found
 
 
-def model_parameters(levels, halves, output, integrator, sink, dac, code=NOMINAL_CODE):
+def model_parameters(levels, halves, output, integrator, sink, dac, modes, code=NOMINAL_CODE):
     """Model card values, each half's op-amp and input from its fit at `code`."""
     params = {"vref": levels["vref"], "v_park": levels["vrep"], "vcm_out": levels["vcm_out"]}
     for h in HALVES:
@@ -777,6 +830,7 @@ def model_parameters(levels, halves, output, integrator, sink, dac, code=NOMINAL
             f"g_park_{h}": halves[h]["g_park"],
             f"dac_err_{h}": dac[h],
         })
+        params.update({f"{name}_{h}": value for name, value in modes[h].items()})
     params.update({"ad": output["ad"], "f_out": output["f_out"], "lsb": LSB})
     return params
 
@@ -825,9 +879,12 @@ def fit_model(header, netlist, folder, also=()):
     levels.update(read_levels(log, [f"i_{h}{code}" for h in HALVES for code in DAC_STEP]))
     dac = fit_dac(levels)
 
+    log = run_deck(modes_deck(header, netlist, levels["vref"]), folder / "modes", "modes")
+    modes = fit_modes(folder / "modes", read_levels(log, ["vref_dcr_modes"])["vref_dcr_modes"])
+
     fitted = {"tia_pm_deg": margins(halves)}
     try:
-        params = model_parameters(levels, halves, output, integrator, sink, dac)
+        params = model_parameters(levels, halves, output, integrator, sink, dac, modes)
     except FitError as error:
         raise FitsOnly(fitted, f"no model card: {error}") from None
     check_card(params)

@@ -107,7 +107,7 @@ def run_model(deck, folder, name):
 # ============================================================================
 # Acquisition
 # ============================================================================
-def acquisition_deck(header, params):
+def acquisition_deck(header, params, fast=0):
     t_down = T_UP + T_HOLD
     ramp = f"pwl(0 0 {T_UP:g} 0 {T_UP + T_RISE:g} 20u {t_down:g} 20u {t_down + T_RISE:g} 0)"
     return f"""acquisition: ambient 0 to 20 uA and back, Verilog-A model, trim code 8
@@ -121,7 +121,7 @@ isignal     vdd ina dc 0 sin(0 100n 100k)
 * the ambient current again, into 1 Ohm, to be written beside Vod
 iamb_copy 0 ambient {ramp}
 ramb ambient 0 1
-nfe ina inb outp outn gate_a gate_b 0 onarx_fit trim_a=8 trim_b=8 dac_code=0 dac_sel=0 test=0
+nfe ina inb outp outn gate_a gate_b 0 onarx_fit trim_a=8 trim_b=8 dac_code=0 dac_sel=0 test=0 fast={fast}
 cload_p outp 0 0.5p
 cload_n outn 0 0.5p
 .nodeset v(ina)={params["vref"]:.6g} v(inb)={params["vref"]:.6g} v(outp)={params["vcm_out"]:.6g} v(outn)={params["vcm_out"]:.6g}
@@ -168,11 +168,16 @@ def acquisition_figures(folder, vdd):
 
 
 def acquisition_record(name, out):
+    """Figures with fast acquisition off and on, from one fit."""
     folder = Path(out) / name
     params, header = fit_at(name, corner(name)["temp"], folder / "fit")
-    run_model(acquisition_deck(header, params), folder / "run", "acquisition")
-    found = acquisition_figures(folder / "run", corner(name)["vdd"])
-    found["slew_up_v_per_ms"] = params["i_up_a"] / params["c_int_a"] / 1e3
+    found = {}
+    for fast in (0, 1):
+        run = folder / ("run_fast" if fast else "run")
+        run_model(acquisition_deck(header, params, fast), run, "acquisition")
+        found[fast] = acquisition_figures(run, corner(name)["vdd"])
+        found[fast]["slew_up_v_per_ms"] = (params["i_up_a"] + fast * params["i_boost_up_a"]) \
+            / params["c_int_a"] / 1e3
     return found
 
 
@@ -236,19 +241,25 @@ def acquisition_block(command, results):
         if error:
             failures.append(f"{name}: failed: {error}")
             continue
-        rows.append([name, f"{found['lost_up_ms']:.2f}", f"{found['lost_down_ms']:.2f}",
-                     f"{found['gate_up_ms']:.2f}", f"{found['gate_down_ms']:.2f}",
-                     f"{found['gate_dark_v']:.3f} to {found['gate_lit_v']:.3f}",
-                     f"{found['slew_up_v_per_ms']:.3f}",
-                     f"{found['amp_dark_mv']:.2f} / {found['amp_20ua_mv']:.2f}"])
+        for fast, figures in found.items():
+            rows.append(acquisition_row(name, fast, figures))
     body = [f"Model, fitted from the extracted {', '.join(drawn_blocks())} and the schematic of every other block: ``{command}``.", ""]
     if rows:
-        body.append(table(["Corner", "Lost after 0 to 20 uA (ms)", "Lost after 20 uA to 0 (ms)",
+        body.append(table(["Corner", "fast_acq", "Lost after 0 to 20 uA (ms)", "Lost after 20 uA to 0 (ms)",
                            "Gate within 10 mV, up (ms)", "Gate within 10 mV, down (ms)",
                            "Gate, dark to lit (V)", "Fitted slew up (V/ms)",
                            "Amplitude dark / 20 uA (mV)"], rows))
     body += [""] + [f"- {line}" for line in failures]
     return "\n".join(body)
+
+
+def acquisition_row(name, fast, found):
+    return [name, "high" if fast else "low", f"{found['lost_up_ms']:.2f}",
+            f"{found['lost_down_ms']:.2f}", f"{found['gate_up_ms']:.2f}",
+            f"{found['gate_down_ms']:.2f}",
+            f"{found['gate_dark_v']:.3f} to {found['gate_lit_v']:.3f}",
+            f"{found['slew_up_v_per_ms']:.3f}",
+            f"{found['amp_dark_mv']:.2f} / {found['amp_20ua_mv']:.2f}"]
 
 
 def spread_block(command, results, failures):

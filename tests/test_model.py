@@ -253,6 +253,9 @@ def nominal_parameters():
             f"vo_dark_{h}": 1.3, f"gm_int_{h}": 85e-9, f"c_int_{h}": 20e-12,
             f"i_up_{h}": 7e-9, f"i_down_{h}": 6.5e-9, f"g_park_{h}": 1e-5, f"g_out_{h}": 6e-11,
             f"dac_err_{h}": 0.0,
+            f"i_boost_up_{h}": 0.25e-6, f"i_boost_down_{h}": 0.25e-6,
+            f"v_boost_low_{h}": 1.05, f"v_boost_high_{h}": 1.55,
+            f"vt_range_{h}": 0.8, f"g_range_{h}": 25e-6, f"w_range_{h}": 0.05,
         })
     return params
 
@@ -443,7 +446,7 @@ def test_card_fails_on_a_cf_law_that_crosses_zero():
         halves[h] = {"codes": codes, "g_park": 1e-5}
     with pytest.raises(FitError, match="Cf of the code steps"):
         model.model_parameters({"vref": 1.2, "vrep": 0.64, "vcm_out": 1.0, "vref_dcr": 1.3},
-                               halves, {"ad": 2.0, "f_out": 20e6}, {}, {}, {})
+                               halves, {"ad": 2.0, "f_out": 20e6}, {}, {}, {}, {})
 
 
 def main_with_run(monkeypatch, run):
@@ -508,3 +511,43 @@ def test_decks_each_keep_their_own_failure(tmp_path):
     assert model.first_failure(results[1:]) == results[1:]
     with pytest.raises(model.ModelError, match="b.sp"):
         model.first_failure(results)
+
+
+# ---------------------------------------------------------------- modes
+def test_boost_fit_reads_currents_and_window_in_order():
+    sense = np.linspace(0.7, 1.9, 241)
+    ref = 1.3
+    current = 0.25e-6 / (1 + np.exp((sense - ref + 0.2) / 0.01)) \
+        - 0.3e-6 / (1 + np.exp(-(sense - ref - 0.3) / 0.01))
+    found = fit.fit_boost(sense, current)
+    assert found["i_up"] == pytest.approx(0.25e-6, rel=1e-3)
+    assert found["i_down"] == pytest.approx(0.3e-6, rel=1e-3)
+    assert found["v_low"] == pytest.approx(ref - 0.2, abs=1e-3)
+    assert found["v_high"] == pytest.approx(ref + 0.3, abs=1e-3)
+
+
+def test_boost_of_the_wrong_sign_fails():
+    sense = np.linspace(0.7, 1.9, 241)
+    current = -0.25e-6 / (1 + np.exp((sense - 1.1) / 0.01)) \
+        + 0.25e-6 / (1 + np.exp(-(sense - 1.5) / 0.01))
+    with pytest.raises(FitError, match="wrong way"):
+        fit.fit_boost(sense, current)
+
+
+def test_boost_sweep_garbled_fails():
+    with pytest.raises(FitError):
+        fit.fit_boost(np.linspace(0, 1, 50), np.full(50, np.nan))
+
+
+def test_range_fit_returns_the_law_it_was_given():
+    gate = np.linspace(0, 2.5, 251)
+    law = {"vt": 0.85, "g": 20e-6, "w": 0.06}
+    found = fit.fit_range(gate, fit.range_current(gate, law))
+    assert found["vt"] == pytest.approx(0.85, abs=0.006)
+    assert found["g"] == pytest.approx(20e-6, rel=0.03)
+
+
+def test_range_that_never_conducts_fails():
+    gate = np.linspace(0, 2.5, 251)
+    with pytest.raises(FitError, match="never carries"):
+        fit.fit_range(gate, np.zeros_like(gate))
