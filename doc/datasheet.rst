@@ -1233,3 +1233,27 @@ datasheet that cover each one.
      - Removing Cf moves no gated figure of the model
      - medium
      - model_tia_phase_margin, faults cf_removed_transistor and cf_removed_model
+   * - R19
+     - The model's agreement is read where it was fitted
+     - high
+     - model_agreement at codes 3 and 12, model_bandwidth, model_highpass, fault model_second_pole
+   * - R20
+     - The trim range leaves one code at each end
+     - medium
+     - trim_headroom, trim_headroom_mismatch, crossings (outside CI)
+   * - R21
+     - The return from test mode gates nothing
+     - medium
+     - trim_return_gate, trim_return_gate_mismatch, fault cint_ota_side
+   * - R22
+     - The bias mirror is oversized
+     - medium
+     - power, noise, dac_step, area (section 11)
+   * - R23
+     - The drawn half's mirror has no dummies
+     - low
+     - signoff/tia_half.toml (LVS, tia_half_phase_margin)
+   * - R24
+     - The benches cannot reach a point above about 30 uA of ambient
+     - medium
+     - the high-ambient range and its rows, fast acquisition and its rows (section 8)

@@ -885,6 +885,23 @@ degeneration. With amb_hi high and 50 uA on each input the ac bench read
 sinks at 50 uA had 1.7 times that of the lone sink at 20 uA, whose corner
 is 2.87 kHz at ff_cold.
 
-Fix: the block is sized on its own bench for a transconductance ratio
-with room under 5/2.87, which the row sink_range_gm holds at every corner
-(layout notes, the high-ambient sink).
+Fix: Rs2 became 56 kOhm (nine 24 um strips of the half's Rs unit) on a
+40 um by 1 um device, which keeps its Vdsat low under the 1.1 V across
+Rs2. The block's own bench (``signoff run signoff/sink_range.toml``,
+extracted) reads a ratio of 1.53 to 1.56 over the corners, held under 1.6
+by the row sink_range_gm. The ratio cannot fall much further: a larger
+Rs2 moves current into the main sink, whose drain sits at vref, and at
+51 uA its drain is only 0.07 to 0.13 V above Vdsat at the sign-off corners.
+
+65. The disabled second sink loaded the input with its channel
+--------------------------------------------------------------
+
+With the enable switch between the second sink and its Rs2, the disabled
+block still hung the sink's channel on the input, 37 to 58 fF (block
+testbench, schematic), against about 4 fF of junction that the plan
+allows. At 0.45 um the switch also leaked 0.57 nA at fast, 3.0 V and
+125 C.
+
+Fix: the switch moved to the drain side, between the input and the sink,
+and to 1 um of length. Disabled, the input sees 4.4 fF, and the leakage is
+0.12 nA at the same point (row sink_range_off, 1 nA).

@@ -201,6 +201,11 @@ BUDGETS = {
         ("pm_code0_deg", 60, None, "review R12, 60 deg"),
         ("pm_code15_deg", 60, None, "review R12, 60 deg"),
     ],
+    "sink_range_tb": [
+        ("gm_ratio", None, 1.6, "high-pass corner 5 kHz at 50 uA"),
+        ("gate_margin_v", 0.3, None, "plan 10.2, 0.3 V under the integrator's limit"),
+        ("main_vds_margin_v", 0, None, "main sink out of triode at 51 uA"),
+    ],
     "trim_27": [
         ("code_a", None, None, ""),
         ("code_b", None, None, ""),
