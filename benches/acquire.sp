@@ -60,7 +60,10 @@ end
 .include benches/release.inc
 .control
 echo dark pass
-option method=gear reltol=1e-4
+* With the default truncation tolerance the runs at ss_cold and ff_cold
+* stopped with 'timestep too small' at node iref while the boost pulled
+* the gates down after the step back (failure note 66).
+option method=gear reltol=1e-4 trtol=1
 save outp outn xdut.xcore.vo_a xdut.xcore.vo_b vdd @iamb_step_a[current] xdut.gate_a xdut.gate_b
 * a 200 ns step limit puts 50 points on each period of the 100 kHz sine
 tran 200n $&t_stop 0 200n

@@ -905,3 +905,17 @@ allows. At 0.45 um the switch also leaked 0.57 nA at fast, 3.0 V and
 Fix: the switch moved to the drain side, between the input and the sink,
 and to 1 um of length. Disabled, the input sees 4.4 fF, and the leakage is
 0.12 nA at the same point (row sink_range_off, 1 nA).
+
+66. The acquire bench stopped at node iref after the step back
+--------------------------------------------------------------
+
+With fast acquisition on, the acquire bench's steps ran at tt and ss_hot,
+but at ss_cold and ff_cold the transient stopped with 'timestep too small'
+at node iref about 60 us after the step from 20 uA back to 0, while both
+boosts pulled their gates down at 12 mV/us with the TIA outputs leaving
+the upper rail (schematic). The same run went through with a 100 ns step
+limit in place of 200 ns, and with a truncation tolerance of 1 (as the
+startup bench uses), and both read the same lost times (0.08 and 0.06 ms
+at ss_cold).
+
+Fix: the steps' transient takes trtol=1, like the power-up's.
