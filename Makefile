@@ -14,7 +14,7 @@ gmid:
 	$(PYTHON) -m onarx.gmid --out build/gmid
 
 # drawn blocks: kit PCells first, then placement and wiring
-DRAWN = tia_half dcr_integrator output_stage level_shifter bias_mirror test_dac sink_range
+DRAWN = tia_half dcr_integrator output_stage level_shifter bias_mirror test_dac sink_range acq_boost
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 gds:
 	@test -n "$(PDK_ROOT)" || { echo "gds: PDK_ROOT is not set" >&2; exit 1; }

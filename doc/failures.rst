@@ -918,4 +918,32 @@ limit in place of 200 ns, and with a truncation tolerance of 1 (as the
 startup bench uses), and both read the same lost times (0.08 and 0.06 ms
 at ss_cold).
 
-Fix: the steps' transient takes trtol=1, like the power-up's.
+Fix: the steps' transient takes trtol=1, like the power-up's. The same
+stop was met at tt just as vo_a fell through the boost's upper trip, with
+the boost's buffers of 1 um by 1 um switching its drive in about a
+nanosecond; its buffers became 1 um by 4 um, which give edges of some
+20 ns.
+
+67. The boost leaked into the gate and drew 7.8 uA
+--------------------------------------------------
+
+In its first cut the boost's gate switches were 0.4 and 0.45 um long and
+leaked 105 pA at fast transistors, 3.0 V and 125 C (126 pA with the ff
+models at 125 C) into a gate that the integrator drives with nA, and the
+enabled block drew 7.8 uA (9.2 uA with its drive on), from its 4 uA tail
+and its trip references (block testbench, schematic).
+
+Fix: 2 um switches, which leak 3 to 10 pA inside the window; the tail and
+the trip references halved to 2 uA, all of one 0.5 uA replica unit, and Rd
+doubled to 200 kOhm, which keeps the window at 218 to 359 mV over the
+corners. The block draws 4.3 uA (row acq_boost_inside, 100 pA).
+
+68. The boost's Rd strips broke the implant rules
+-------------------------------------------------
+
+The two 200 kOhm chains of the boost's pair were first drawn on a 1 um
+pitch, and DRC flagged the rppd implant, salicide-block and EXTBlock
+layers between strips (pSD.b, EXTB.b, EXTB.c, Sal.b need 0.31 to 0.42 um).
+
+Fix: the strips sit on a 0.86 um pitch, close enough for those layers to
+merge into one shape across the chain; kept apart they would need 1.32 um.

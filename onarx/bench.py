@@ -201,6 +201,14 @@ BUDGETS = {
         ("pm_code0_deg", 60, None, "review R12, 60 deg"),
         ("pm_code15_deg", 60, None, "review R12, 60 deg"),
     ],
+    "acq_boost_tb": [
+        ("up_na", 150, None, "boost row, 150 nA"),
+        ("down_na", 150, None, "boost row, 150 nA"),
+        ("window_lo_mv", 150, 420, "boost row, 150 to 420 mV"),
+        ("window_hi_mv", 150, 420, "boost row, 150 to 420 mV"),
+        ("inside_125c_pa", None, 100, "boost row, 100 pA"),
+        ("off_pa", None, 100, "boost row, 100 pA"),
+    ],
     "sink_range_tb": [
         ("gm_ratio", None, 1.6, "high-pass corner 5 kHz at 50 uA"),
         ("gate_margin_v", 0.3, None, "plan 10.2, 0.3 V under the integrator's limit"),
