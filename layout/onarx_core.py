@@ -36,7 +36,8 @@ class Core(Drawing):
     # ------------------------------------------------------------ blocks
     def block(self, name, mode, left, bottom):
         """Place one drawn block with its lower left corner at (left, bottom).
-        mode R0, MY (mirrored left to right) or MX (mirrored top to bottom)."""
+        mode R0, MY (mirrored left to right), MX (mirrored top to bottom) or
+        R180 (both)."""
         library = gdstk.read_gds(f"{self.folder}/{name}.gds")
         cell = next(c for c in library.top_level() if c.name == name)
         # every block's device cells get the block's name, so that none clash
@@ -140,6 +141,9 @@ class Block:
         elif mode == "MX":
             origin, rotation, reflect = (left - x0, bottom + y1), 0, True
             self.map = lambda x, y: (x + left - x0, bottom + y1 - y)
+        elif mode == "R180":
+            origin, rotation, reflect = (left + x1, bottom + y1), math.pi, False
+            self.map = lambda x, y: (left + x1 - x, bottom + y1 - y)
         else:
             raise ValueError(mode)
         core.top.add(gdstk.Reference(cell, origin, rotation, x_reflection=reflect))
@@ -233,15 +237,18 @@ core = Core()
 # ============================================================================
 # Floorplan
 # ============================================================================
-# Columns from the left: the supply spine, integrator A, half A, the output
-# stage, half B and integrator B mirrored, and the DAC's logic column. Rows
-# from the bottom: the supply rails, the bias mirror and the DAC with a
-# narrow column of bottom-edge lines between them, the wiring channel, and
-# the halves with the level shifters over their trim pins.
+# Columns from the left: the supply spine, boost A, integrator A, half A,
+# the output stage with the two range sinks over it, half B, integrator B
+# and boost B mirrored, and the lanes of the logic lines. Rows from the
+# bottom: the supply rails, the bias mirror and the DAC with a narrow
+# column of bottom-edge lines between them, the wiring channel, and the
+# halves with the level shifters over their trim pins.
 SPINE_VDD, SPINE_VSS = (1.0, 4.0), (5.0, 8.0)
 BOTTOM_VSS, BOTTOM_VDD = (1.0, 3.0), (4.0, 6.0)
 ROW1 = 8.0
 BLOCK_GAP = 4.0
+BOOST_GAP = 2.5
+TOP_ROW = 10.0
 LANE = 1.5
 
 sizes = {}
@@ -253,29 +260,42 @@ for name in ("bias_mirror", "test_dac", "level_shifter"):
 # channel tracks from the top, under the halves; below them the jogs that
 # bring the input and sink-gate lanes into the bottom row's column
 # A line that comes down from the halves may share an x with one that comes
-# up from the bias mirror only where its track lies higher.
-TRACKS = ["vo_a", "vo_b", "gate_a", "gate_b", "vref_dcr", "vrep", "park", "parkb", "ib_tia_a",
-          "ib_tia_b", "ib_dcr_a", "ib_dcr_b", "ib_out", "vref_a", "vref_b", "vref"]
-CHANNEL = 5.5 + (len(TRACKS) + 1) * TRACK + 2.0
+# up from the bias mirror only where its track lies higher. Two nets share
+# a track where one ends left of the column or the stage and the other
+# starts right of it.
+TRACKS = [("fastb",), ("fast",), ("vo_a", "vo_b"), ("gate_a", "gate_b"), ("vref_dcr",), ("vrep",),
+          ("park",), ("parkb",), ("ib_tia_a",), ("ib_tia_b",), ("ib_dcr_a",), ("ib_dcr_b",),
+          ("ib_out",), ("vref_a", "vref_b"), ("vref", "high")]
+FIRST_TRACK = 5.0
+CHANNEL = FIRST_TRACK + (len(TRACKS) + 1) * TRACK + 2.0
 Y2 = snap(ROW1 + max(sizes["bias_mirror"][1], sizes["test_dac"][1]) + CHANNEL)
 RAIL_VSS = Y2 - 1.5
 RAIL_VDD = Y2 - 3.5
-track = {net: snap(Y2 - 5.5 - k * TRACK) for k, net in enumerate(TRACKS)}
-JOG_IN = snap(Y2 - 5.5 - len(TRACKS) * TRACK)
-JOG_GATE = snap(JOG_IN - TRACK)
+track = {net: snap(Y2 - FIRST_TRACK - k * TRACK) for k, nets in enumerate(TRACKS) for net in nets}
+JOG = {"a": snap(Y2 - FIRST_TRACK - len(TRACKS) * TRACK)}
+JOG["b"] = snap(JOG["a"] - 1.0)
 
 # ============================================================================
-# Halves, integrators and output stage
+# Halves, integrators, boosts and output stage
 # ============================================================================
-dcr_a = core.block("dcr_integrator", "R0", 12.0, Y2)
+boost_a = core.block("acq_boost", "MX", TOP_ROW, Y2)
+dcr_a = core.block("dcr_integrator", "R0", boost_a.right + BOOST_GAP, Y2)
 tia_a = core.block("tia_half", "R0", dcr_a.right + BLOCK_GAP, Y2)
 XA = tia_a.right
 strip_a = {"in": XA + 2.0, "gate_sink": XA + 3.5, "ib_out": XA + 5.0, "vdd": XA + 6.5}
 stage = core.block("output_stage", "MX", XA + 8.5, Y2)
 XB = stage.right + 8.5
-strip_b = {"in": XB - 2.0, "gate_sink": XB - 3.5, "vss": XB - 6.5}
+strip_b = {"in": XB - 2.0, "gate_sink": XB - 3.5, "high": XB - 5.0, "vss": XB - 6.5}
 tia_b = core.block("tia_half", "MY", XB, Y2)
 dcr_b = core.block("dcr_integrator", "MY", tia_b.right + BLOCK_GAP, Y2)
+boost_b = core.block("acq_boost", "R180", dcr_b.right + BOOST_GAP, Y2)
+
+# range sinks over the stage, each beside its half's strip, with the
+# stage's outputs jogged between them
+SINK_FLOOR = snap(stage.top + 3.5)
+range_a = core.block("sink_range", "MY", snap(stage.left - 3.0), SINK_FLOOR)
+range_b = core.block("sink_range", "R0", snap(stage.right + 3.0 - (range_a.right - range_a.left)),
+                     SINK_FLOOR)
 
 # bottom row: the column of bottom-edge lines between the bias mirror and the DAC
 bias = core.block("bias_mirror", "R0", 12.0, ROW1)
@@ -287,9 +307,12 @@ dac = core.block("test_dac", "R0", snap(column["in_b"] + 4.0), ROW1)
 
 def rails(block):
     """A block's supply pins down to the channel's rails."""
+    ends = []
     for net, rail in (("vdd", RAIL_VDD), ("vss", RAIL_VSS)):
         far = block.stub(net, net, rail)
         core.via(far[0], rail, 2, 3, net)
+        ends.append(far[0])
+    return ends
 
 
 def down(block, pin, net):
@@ -298,27 +321,36 @@ def down(block, pin, net):
     return far[0]
 
 
-# ---------------------------------------------------------------- halves and integrators
-taps = {net: [] for net in TRACKS}
+# ---------------------------------------------------------------- halves, integrators and boosts
+taps = {net: [] for net in track}
+rail_ends = []
 for block, half in ((dcr_a, "a"), (dcr_b, "b")):
-    rails(block)
+    rail_ends += rails(block)
     for pin, net in (("sense", f"vo_{half}"), ("ref", "vref_dcr"), ("ibias", f"ib_dcr_{half}"),
                      ("vrep", "vrep"), ("parkb", "parkb"), ("park", "park"), ("gate", f"gate_{half}")):
         taps[net].append(down(block, pin, net))
 for block, half in ((tia_a, "a"), (tia_b, "b")):
-    rails(block)
+    rail_ends += rails(block)
     for pin, net in (("ibias", f"ib_tia_{half}"), ("vref", f"vref_{half}"), ("out", f"vo_{half}")):
+        taps[net].append(down(block, pin, net))
+for block, half in ((boost_a, "a"), (boost_b, "b")):
+    rail_ends += rails(block)
+    for pin, net in (("sense", f"vo_{half}"), ("ref", "vref_dcr"), ("gate", f"gate_{half}"),
+                     ("vrep", "vrep"), ("en", "fast"), ("enb", "fastb"), ("park", "park"),
+                     ("parkb", "parkb")):
         taps[net].append(down(block, pin, net))
 
 # ---------------------------------------------------------------- output stage
 # Mirrored top to bottom, its inputs face the channel and its outputs the
 # top edge. vss leaves at the top beside the outputs and runs down the
 # strip on the stage's right, ibias and vdd down the strip on its left.
+# The range sinks take vss from the same line.
 taps["vo_a"].append(down(stage, "ina", "vo_a"))
 taps["vo_b"].append(down(stage, "inb", "vo_b"))
 lane = strip_b["vss"]
 far = stage.stub("vss", "vss", stage.top + 1.5)
-core.line(2, 0.6, "vss", far, (lane, far[1]))
+sink_vss = [placed.stub("vss", "vss", far[1])[0] for placed in (range_a, range_b)]
+core.line(2, 0.6, "vss", (min(sink_vss), far[1]), (lane, far[1]))
 core.via(lane, far[1], 2, 3, "vss")
 core.line(3, 0.6, "vss", (lane, far[1]), (lane, RAIL_VSS))
 core.via(lane, RAIL_VSS, 2, 3, "vss")
@@ -329,25 +361,51 @@ for pin, net, rail in (("ibias", "ib_out", track["ib_out"]), ("vdd", "vdd", RAIL
     core.line(3, 0.6 if net == "vdd" else 0.4, net, (lane, y), (lane, rail))
     core.via(lane, rail, 2, 3, net)
 taps["ib_out"].append(strip_a["ib_out"])
-for pin in ("outp", "outn"):
-    stage.stub(pin, pin, stage.top + 4.0)
+# outputs jogged inwards past the range sinks
+JOG_OUT = snap(stage.top + 2.8)
+for pin, x in (("outp", snap(range_a.right + 1.5)), ("outn", snap(range_b.left - 1.5))):
+    far = stage.stub(pin, pin, JOG_OUT)
+    core.line(4, 0.4, pin, far, (x, JOG_OUT))
 
 # ---------------------------------------------------------------- inputs and sink gates
 # Each input leaves its half on Metal4 at the inner edge and each sink gate
-# on Metal2; both run down their strip beside the output stage and jog
-# under the channel's tracks into the column to the bottom edge.
-for block, strip, half in ((tia_a, strip_a, "a"), (tia_b, strip_b, "b")):
+# on Metal2. Both run down their strip beside the output stage and jog
+# under the channel's tracks into the column to the bottom edge, half A's
+# pair over half B's, and up the strip to the range sink over the stage.
+# Over the sinks the en link lies lowest, then the gate and the input.
+LINK_EN = snap(range_a.top + 1.0)
+LINK_GATE = snap(LINK_EN + 0.8)
+LINK_IN = snap(LINK_GATE + 0.9)
+for block, strip, sink, half in ((tia_a, strip_a, range_a, "a"), (tia_b, strip_b, range_b, "b")):
     net, lane, y = f"in{half}", column[f"in_{half}"], block.y("in")
     block.stub("in", net, strip["in"])
-    core.line(4, 0.6, net, (strip["in"], y), (strip["in"], JOG_IN), (lane, JOG_IN), (lane, 0.3))
+    core.line(4, 0.6, net, (strip["in"], y), (strip["in"], JOG[half]), (lane, JOG[half]), (lane, 0.3))
+    far = sink.stub("in", net, LINK_IN)
+    core.via(far[0], LINK_IN, 3, 4, net)
+    core.line(4, 0.6, net, (strip["in"], y), (strip["in"], LINK_IN), far)
     net, lane, y = f"gate_sink_{half}", column[f"gate_sink_{half}"], block.y("gate")
     block.stub("gate", net, strip["gate_sink"])
     core.via(strip["gate_sink"], y, 2, 3, net)
-    core.line(3, 0.4, net, (strip["gate_sink"], y), (strip["gate_sink"], JOG_GATE))
-    core.via(strip["gate_sink"], JOG_GATE, 2, 3, net)
-    core.line(2, 0.4, net, (strip["gate_sink"], JOG_GATE), (lane, JOG_GATE))
-    core.via(lane, JOG_GATE, 2, 3, net)
-    core.line(3, 0.4, net, (lane, JOG_GATE), (lane, 0.2))
+    core.line(3, 0.4, net, (strip["gate_sink"], y), (strip["gate_sink"], JOG[half]))
+    core.via(strip["gate_sink"], JOG[half], 2, 3, net)
+    core.line(2, 0.4, net, (strip["gate_sink"], JOG[half]), (lane, JOG[half]))
+    core.via(lane, JOG[half], 2, 3, net)
+    core.line(3, 0.4, net, (lane, JOG[half]), (lane, 0.2))
+    far = sink.stub("gate", net, LINK_GATE)
+    core.line(3, 0.4, net, (strip["gate_sink"], y), (strip["gate_sink"], LINK_GATE), far)
+
+# range enable from the high track up the strip of half B to both sinks
+ends = []
+for sink in (range_a, range_b):
+    far = sink.stub("en", "high", LINK_EN)
+    core.via(far[0], LINK_EN, 2, 3, "high")
+    ends.append(far[0])
+lane = strip_b["high"]
+core.via(lane, LINK_EN, 2, 3, "high")
+core.line(2, 0.4, "high", (min(ends), LINK_EN), (lane, LINK_EN))
+core.line(3, 0.4, "high", (lane, LINK_EN), (lane, track["high"]))
+core.via(lane, track["high"], 2, 3, "high")
+taps["high"].append(lane)
 
 # op-amp references, integrator outputs and vref down the column
 for net in ("vref_a", "gate_a", "vref", "gate_b", "vref_b"):
@@ -366,6 +424,7 @@ for block in (bias, dac):
         far = block.stub(net, net, sum(rail) / 2, edge="bottom")
         core.via(far[0], sum(rail) / 2, 2, 3, net)
 bias.stub("iref", "iref", 0.2, width=0.4, edge="bottom")
+
 
 def fan_out(block, pins):
     """Two close pins on a block's left edge, spread apart before they
@@ -401,8 +460,8 @@ for net, x, y, level in fan_out(dac, [("ib", "ib_dac"), ("vcas", "ib_dac_cas")])
 # Level shifters
 # ============================================================================
 # One row over the halves' trim pins, each trim shifter straight over its
-# switch gates, and the DAC's and test-mode shifters at the right end over
-# the DAC's logic pins.
+# switch gates, and the test and mode shifters abutted at the right end
+# over boost B.
 shift_width, shift_height = sizes["level_shifter"]
 Y_SHIFT = snap(max(tia_a.top, tia_b.top) + 2.0)
 shifters, inputs = [], []
@@ -429,48 +488,83 @@ for block, half in ((tia_a, "a"), (tia_b, "b")):
             core.allowed.append((level, block.pin(pin)[1], net))
             core.line(level, 0.4, net, (x, block.top - 0.3), (x, block.top))
 
-# the test shifters in a row of their own pitch, their outputs jogged on
-# Metal2 to the DAC's pins below them
+# ---------------------------------------------------------------- test and mode shifters
+# Two rows of abutted cells right of integrator B, over boost B: the DAC
+# code shifters in the shifter row and the rest in a row under it. The
+# lower row's inputs turn left on Metal3 and rise beside integrator B on
+# Metal4, and on Metal2 over the supply bridges. Each output turns on a
+# Metal2 track under its row into a lane right of boost B, y on Metal4 over
+# yb on Metal3, so yb must stop higher. The DAC's lines run down their
+# lanes to tracks over the DAC and along them to its logic pins, the mode
+# lines stop at their channel tracks, and the DAC's en and enb pins rise on
+# to the park tracks.
 TEST = [("dac_code4", "code4", "codeb4"), ("dac_code3", "code3", "codeb3"),
         ("dac_code2", "code2", "codeb2"), ("dac_code1", "code1", "codeb1"),
-        ("dac_code0", "code0", "codeb0"), ("dac_sel", "sel", "selb"), ("test_en", "en", "enb")]
-logic_pins = [name for _, *names in TEST for name in names]
-first = min(dac.x(name) for name in logic_pins)
-last = max(dac.x(name) for name in logic_pins)
-if first < dcr_b.right + 3.0:
-    raise SystemExit(f"onarx_core: the DAC's logic pins start at x = {first:.1f}, under integrator B")
-pitch = snap(shift_width + 3.0)
-start = snap(max(dcr_b.right + 6.0 + shift_width / 2, dac.right - 6.5 * pitch))
+        ("dac_code0", "code0", "codeb0"), ("dac_sel", "sel", "selb"), ("test_en", "en", "enb"),
+        ("fast_acq", "fast", "fastb"), ("amb_hi", "high", None)]
+UPPER = 5
+logic_pins = [name for _, *names in TEST for name in names if name in dac.pins]
+start = snap(dcr_b.right + 10.0)
+outputs = []
+for k, (pin, net, net_b) in enumerate(TEST[:UPPER]):
+    outputs.append((shifter(snap(start + shift_width / 2 + k * shift_width), pin), net, net_b))
+row_track = {}
+for placed, net, net_b in outputs:
+    for name in (net, net_b):
+        row_track[name] = snap(Y_SHIFT - 2.0 - len(row_track) * TRACK)
+lower_inputs = {k: snap(min(row_track.values()) - 0.8 - k * TRACK) for k in range(len(TEST) - UPPER)}
+Y_LOWER = snap(min(lower_inputs.values()) - 0.7 - shift_height)
+lower = []
+for k, (pin, net, net_b) in enumerate(TEST[UPPER:]):
+    placed = core.block("level_shifter", "R0", snap(start + k * shift_width), Y_LOWER)
+    lower.append((placed, pin))
+    outputs.append((placed, net, net_b))
+    for name in (net, net_b):
+        if name is not None:
+            row_track[name] = snap(Y_LOWER - 2.0 - (len(row_track) - 2 * UPPER) * TRACK)
+if boost_b.top > min(row_track.values()) - 0.8:
+    raise SystemExit("onarx_core: boost B reaches the tracks under the test shifters")
+
+output_xs = [placed.x("y") for placed, _, _ in outputs]
 pin_xs = [dac.x(name) for name in logic_pins]
-logic_track = {}
-for k, (pin, net, net_b) in enumerate(TEST):
-    # each shifter's outputs fall between the DAC pins' lines below them; a
-    # shift of 1 um at most each way keeps the cells 0.86 um apart (NW.b)
-    nominal = snap(start + k * pitch)
-    shifts = sorted((0.05 * step for step in range(-20, 21)), key=abs)
-    x = next((snap(nominal + shift) for shift in shifts
-              if all(abs(nominal + shift - other) >= 0.75 for other in pin_xs)), None)
-    if x is None:
-        raise SystemExit(f"onarx_core: no room for the {pin} shifter's outputs at x = {nominal:.2f}")
-    placed = shifter(x, pin)
-    xo = placed.x("y")
-    for output, name, level in (("y", net, 3), ("yb", net_b, 4)):
-        y = logic_track[name] = snap(Y_SHIFT - 2.0 - len(logic_track) * TRACK)
-        far = placed.stub(output, name, y)
-        core.via(xo, y, 2, level, name)
-        x = dac.x(name)
-        core.line(2, 0.4, name, (xo, y), (x, y))
-        core.via(x, y, 2, 3, name)
-        dac.stub(name, name, y)
-# the test-mode lines also park both integrators
-for name, net in (("en", "park"), ("enb", "parkb")):
+band = {name: snap(dac.top + 1.0 + k * TRACK) for k, name in enumerate(logic_pins)}
+bottom = dict(band)
+bottom.update({name: track[name] for name in ("fast", "fastb", "high")})
+lanes = []
+lane = snap(boost_b.right + 1.0)
+for placed, net, net_b in outputs:
+    while any(abs(lane - other) < 1.0 for other in output_xs + pin_xs):
+        lane = snap(lane + 0.1)
+    lanes.append(lane)
+    pair = [(net, "y", 4 if net_b else 3)] + ([(net_b, "yb", 3)] if net_b else [])
+    for name, output, level in pair:
+        y, xo = row_track[name], placed.x(output)
+        placed.stub(output, name, y)
+        core.via(xo, y, 2, placed.pin(output)[0], name)
+        core.line(2, 0.4, name, (xo, y), (lane, y))
+        core.via(lane, y, 2, level, name)
+        core.line(level, 0.4, name, (lane, y), (lane, bottom[name]))
+        core.via(lane, bottom[name], 2, level, name)
+        if name in band:
+            x = dac.x(name)
+            core.line(2, 0.4, name, (lane, band[name]), (x, band[name]))
+            core.via(x, band[name], 2, 3, name)
+        else:
+            taps[name].append(lane)
+    lane = snap(lane + TRACK)
+for name in logic_pins:
     x = dac.x(name)
-    core.via(x, track[net], 2, 3, name)
-    taps[net].append(x)
+    net = {"en": "park", "enb": "parkb"}.get(name)
+    dac.stub(name, name, track[net] if net else band[name])
+    if net:
+        core.via(x, track[net], 2, 3, name)
+        taps[net].append(x)
+# the test-mode lines park both integrators and both boosts
+for name, net in (("en", "park"), ("enb", "parkb")):
     core.shapes = [(level, box, net if owner == name else owner) for level, box, owner in core.shapes]
     core.allowed = [(level, box, net if owner == name else owner) for level, box, owner in core.allowed]
 
-RIGHT = snap(max(dac.right, max(placed.right for placed in shifters)) + 2.0)
+RIGHT = snap(max(dac.right, max(placed.right for placed in shifters), max(lanes)) + 1.0)
 
 # ============================================================================
 # Tracks, rails and pins
@@ -479,8 +573,8 @@ for net, xs in taps.items():
     if len(xs) < 2:
         raise SystemExit(f"onarx_core: track {net} has {len(xs)} tap")
     core.line(2, 0.4, net, (min(xs), track[net]), (max(xs), track[net]))
-core.line(2, 1.4, "vss", (SPINE_VSS[0], RAIL_VSS), (dcr_b.right, RAIL_VSS))
-core.line(2, 1.4, "vdd", (SPINE_VDD[0], RAIL_VDD), (dcr_b.right, RAIL_VDD))
+core.line(2, 1.4, "vss", (SPINE_VSS[0], RAIL_VSS), (max(rail_ends), RAIL_VSS))
+core.line(2, 1.4, "vdd", (SPINE_VDD[0], RAIL_VDD), (max(rail_ends), RAIL_VDD))
 core.line(2, 2.0, "vss", (SPINE_VSS[0], sum(BOTTOM_VSS) / 2), (RIGHT - 1.0, sum(BOTTOM_VSS) / 2))
 core.line(2, 2.0, "vdd", (SPINE_VDD[0], sum(BOTTOM_VDD) / 2), (RIGHT - 1.0, sum(BOTTOM_VDD) / 2))
 
@@ -508,8 +602,15 @@ for net in ("vss", "vdd", "vddd"):
         core.via(left, BRIDGE[net], 2, 3, net)
         ends.append(left)
     spine = {"vss": SPINE_VSS, "vdd": SPINE_VDD}.get(net)
-    start = sum(spine) / 2 if spine else min(ends)
-    core.line(3, 0.8, net, (start, BRIDGE[net]), (max(ends), BRIDGE[net]))
+    core.line(3, 0.8, net, (sum(spine) / 2 if spine else min(ends), BRIDGE[net]),
+              (max(ends), BRIDGE[net]))
+    # the lower row's rails rise to the upper row's at the same left end
+    level, box = lower[0][0].pin(net)
+    low, left = snap((box[1] + box[3]) / 2), max(ends)
+    core.allowed += [(level, placed.pin(net)[1], net) for placed, _ in lower]
+    core.line(level, box[3] - box[1], net, (left, low), (max(placed.right for placed, _ in lower), low))
+    core.via(left, low, level, 2, net)
+    core.line(2, 0.4, net, (left, low), (left, rail))
 TOP = snap(BRIDGE["vddd"] + 1.2)
 x = min(placed.left for placed in shifters) - 4.0
 core.line(3, 0.8, "vddd", (x, BRIDGE["vddd"]), (x, TOP - 0.4))
@@ -530,9 +631,18 @@ for placed, pin in inputs:
     x = placed.x("a")
     placed.stub("a", pin, TOP - 0.2, width=0.4, edge="top")
     core.core_pin(level, pin, (box[0], TOP - 1.0, box[2], TOP))
-for pin in ("outp", "outn"):
-    x = stage.x(pin)
-    core.line(4, 0.4, pin, (x, stage.top + 4.0), (x, TOP - 0.2))
+for k, (placed, pin) in enumerate(lower):
+    x, y = snap(dcr_b.right + 5.0 - k), lower_inputs[k]
+    far = placed.stub("a", pin, y, width=0.4, edge="top")
+    core.via(far[0], y, 2, 3, pin)
+    core.line(3, 0.4, pin, far, (x, y))
+    core.via(x, y, 3, 4, pin)
+    core.line(4, 0.4, pin, (x, y), (x, BRIDGE["vss"] - 1.0))
+    core.via(x, BRIDGE["vss"] - 1.0, 2, 4, pin)
+    core.line(2, 0.4, pin, (x, BRIDGE["vss"] - 1.0), (x, TOP - 0.2))
+    core.core_pin(2, pin, (x - 0.2, TOP - 1.0, x + 0.2, TOP))
+for pin, x in (("outp", snap(range_a.right + 1.5)), ("outn", snap(range_b.left - 1.5))):
+    core.line(4, 0.4, pin, (x, JOG_OUT), (x, TOP - 0.2))
     core.core_pin(4, pin, (x - 0.2, TOP - 1.0, x + 0.2, TOP))
 # ---------------------------------------------------------------- bottom edge pins
 for name, level, x in (("ina", 4, column["in_a"]), ("inb", 4, column["in_b"]),
