@@ -25,7 +25,12 @@ isignal     vdd ina dc 0 sin(0 100n 100k)
 
 .include benches/onarx_dut.inc
 
+* The dark point is reached as the other benches reach it: with fast
+* acquisition on, the boost's comparators defeat a direct operating point
+* (failure note 69).
+.include benches/release.inc
 .control
+echo dark pass
 option method=gear reltol=1e-4
 save outp outn xdut.xcore.vo_a xdut.xcore.vo_b @iamb_step_a[current] xdut.gate_a xdut.gate_b
 * a 200 ns step limit puts 50 points on each period of the 100 kHz sine

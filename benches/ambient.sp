@@ -33,6 +33,10 @@ wrdata ambient_0.txt vod
 * ambient pass: follow the ambient current up from the dark operating point
 alter vscale dc=1
 save all
+* 400 iterations a step: with amb_hi high the extracted core's sweep
+* jumped to a railed point near 48 uA with ngspice's default of 100
+* (failure note 70)
+option itl2=400
 dc vscale 0 1 0.05
 set filetype=ascii
 write continuation.raw all

@@ -32,6 +32,10 @@ iideal 0 ideal dc 0 ac 1
 .include benches/release.inc
 .control
 echo dark pass
+* 400 iterations a step: with amb_hi high the extracted core's sweep
+* jumped to a railed point near 48 uA with ngspice's default of 100
+* (failure note 70)
+option itl2=400
 dc vscale 0 1 0.05
 set filetype=ascii
 write continuation.raw all

@@ -809,7 +809,69 @@ stand.
      - 2.09
      - transistors
 
-8. Test-mode sequencer
+8. Operating modes
+------------------
+
+Two static mode pins select a fast acquisition and a high-ambient range.
+Both are low in normal operation, and every row of section 5 that names
+no mode is met there. Each mode adds one block to each half, which
+carries no current while its pin is low, and each block is drawn and
+signed off in a configuration of its own (doc/layout.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Block
+     - Circuit
+     - Rows of section 5
+   * - fast_acq
+     - acq_boost
+     - a window comparator on the TIA output around vref_dcr (trip points
+       218 to 359 mV from it over the corners) that drives about 0.27 uA
+       into the sink gate while the output is under the window and out of
+       it while the output is over it, about forty times the integrator's
+       largest current; inside the window it carries a few pA, and it is
+       off while test_en parks the loops
+     - fast_acquisition, function_fast, boost_toggles,
+       tia_phase_margin_fast, dcr_phase_margin_fast
+   * - amb_hi
+     - sink_range
+     - a second degenerated NMOS sink (56 kOhm, nine strips of the half's
+       Rs unit) from the TIA input to vss on the half's sink gate, behind a
+       drain switch; with 50 uA on each input the two sinks carry about
+       32 and 19 uA with the gate 0.84 V or more under the integrator's
+       limit, and their transconductance is at most 1.56 times that of the
+       lone sink at 20 uA, which holds the high-pass corner
+     - ambient_rejection_high, highpass_corner_high, bandwidth_high,
+       tia_phase_margin_high, dcr_phase_margin_high, noise_high
+
+The output counts as lost after an ambient step until the 100 kHz signal
+is back within 1 dB of its settled amplitude and neither TIA output is
+within 0.3 V of a rail, as in section 7. With fast_acq high the acquire
+bench steps the ambient of both inputs from 0 to 20 uA and back, and
+powers the front end up under 20 uA, counted from the end of a 10 us
+supply ramp; fast_acquisition holds every lost time at 0.2 ms or less at
+every corner. The stab bench reads both loops with the boost enabled,
+where it is idle inside its window and the loops are the linear ones of
+normal operation. The boost turns on only while the output is off its
+operating point by more than the window, so the func bench's data, 20 mV
+peak to peak at each TIA output, never turns it on (boost_toggles).
+
+With amb_hi high the benches reach 50 uA per input on the branch that a
+sunlit front end follows, by the ambient continuation from the released
+dark point in DC steps of 2.5 uA. The range is meant for sunlit use; the
+trim runs with both pins low.
+
+The curve below compares the acquisition with fast_acq low and high
+(``make acquisition``, schematic, tt).
+
+.. figure:: acquisition_modes.png
+
+   TIA output A and Vod after a step of 0 to 20 uA on both inputs, with
+   fast_acq low and high.
+
+9. Test-mode sequencer
 ----------------------
 
 The sequencer (logic/onarx_sequencer.sv) runs on the tester's 1 MHz clock.
@@ -847,8 +909,8 @@ flow bench of the sign-off run.
 
 .. generated flow end
 
-9. Model
---------
+10. Model
+---------
 
 The Verilog-A model (model/onarx.va, compiled with OpenVAF) writes each half
 as Rf(code) parallel to Cf around a two-pole op-amp with Cin at its input,
@@ -1035,7 +1097,7 @@ that the model bench printed in the sign-off run, one column per corner.
 
 .. generated model end
 
-10. Area
+11. Area
 --------
 
 Every block is drawn, and each area below is the CELL.area_um2 figure of
@@ -1043,7 +1105,7 @@ its own sign-off run (``signoff run signoff/BLOCK.toml``); the core's is
 that of ``signoff run signoff/onarx_core.toml``, measured on the
 assembled layout (doc/layout.rst, section 7). The core is 767.38 um by
 317.90 um against a budget of 0.25 mm2. The sequencer's area is that of
-its routed die (section 8).
+its routed die (section 9).
 
 The bottom row sets the core's width: the test DAC (428.9 um wide, set by
 its 100 um unit fingers with a ring dummy at each end of every array
@@ -1118,7 +1180,7 @@ above its devices (failure note 51).
 
 .. generated area end
 
-11. Curves
+12. Curves
 ----------
 
 The curves below are drawn by ``python3 -m onarx.plots`` from the same
@@ -1147,7 +1209,7 @@ sign-off run (transistors).
 
    The sequencer after the stock OpenROAD flow.
 
-12. Design review
+13. Design review
 -----------------
 
 The design review (onarx design review, section 1) keeps each finding with

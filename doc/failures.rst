@@ -947,3 +947,31 @@ layers between strips (pSD.b, EXTB.b, EXTB.c, Sal.b need 0.31 to 0.42 um).
 
 Fix: the strips sit on a 0.86 um pitch, close enough for those layers to
 merge into one shape across the chain; kept apart they would need 1.32 um.
+
+69. The acquisition record found no operating point with the boost on
+---------------------------------------------------------------------
+
+``make acquisition`` runs benches/acquisition.sp from a direct operating
+point in the dark. With fast_acq high that point failed at tt ('timestep
+too small' at the initial time point, node iref), because Newton has to
+settle the boost's comparators at their trip levels together with the
+restore loops. The same run with fast_acq low solved as before.
+
+Fix: the deck reaches the dark point through benches/release.inc, as the
+sign-off's benches do, and the project's Python gives ngspice the
+project's root (variable ROOT) for the continuation script.
+
+70. The 50 uA sweep jumped to a railed point on the extracted core
+------------------------------------------------------------------
+
+With amb_hi high, the ambient and stab benches on the extracted core
+(tt) lost the ambient continuation near 48 uA: between two DC steps the
+sink gate fell from 1.93 V to 0.04 V and ina rose to 3.9 V, a railed
+point that sink_gate_vrep would fail as a figure. The gate's trend up to
+the jump matched the schematic, which reaches 1.98 V at 50 uA, so the
+circuit has a point there; the step ran out of Newton iterations.
+
+Fix: the continuation sweeps of the ac, ambient, func, noise and stab
+benches allow 400 iterations a step (itl2) in place of 100. The ambient
+bench then read dev_db 0.087 dB at 50 uA and the stab bench 81.6 to
+87.0 deg (TIA) and 87.5 to 88.1 deg (restore) at tt on the extracted core.

@@ -98,6 +98,8 @@ def run(deck, corner_name, seed=None, out=None, extra_params=()):
     spice.write_spiceinit(folder)
     with open(folder / ".spiceinit", "a") as init:
         init.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+        # the project's root for decks that call its scripts (benches/release.inc)
+        init.write(f"setcs ROOT = {ROOT}\n")
     (folder / "run.sp").write_text(body)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
                             capture_output=True, text=True)

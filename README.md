@@ -146,6 +146,8 @@ errors and an LVS match.
 | bias_mirror | signoff/bias_mirror.toml | 299.0 x 114.6 | 34265 | bias_mirror_startup, bias_startup.bias_error_pct 5 % or less |
 | test_dac | signoff/test_dac.toml | 428.9 x 97.0 | 41607 | test_dac_dnl, dac_block.dnl_lsb 0.5 LSB or less (16 samples) |
 | level_shifter | signoff/level_shifter.toml | 10.0 x 17.1 | 171 | level_shifter_delay, shifter_block.delay_ns 20 ns or less |
+| acq_boost | signoff/acq_boost.toml | 53.3 x 95.9 | 5113 | acq_boost_up, _down, _window, _inside and _off on the boost bench |
+| sink_range | signoff/sink_range.toml | 31.5 x 30.0 | 945 | sink_range_headroom, _gm and _off on the range bench |
 | onarx_core | signoff/onarx_core.toml | 767.4 x 317.9 | 243950 | onarx_core_power, core_power.power_mw 5 mW or less (tt) |
 
 The following notes apply to the benches.
