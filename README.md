@@ -61,7 +61,7 @@ half's op-amp reference), gate_a and gate_b (each integrator's output)
 and gate_sink_a and gate_sink_b (each half's sink gate). The top level
 onarx ties vref, vref_a and vref_b together and each gate to its sink
 gate; the seven pins leave side by side at the core's bottom edge
-(doc/layout.rst, section 7.2).
+(doc/layout.rst, section 9.2).
 
 ## 3 Results
 
