@@ -27,7 +27,11 @@ isignal     vdd ina dc 0 sin(0 100n 100k)
 
 * The dark point is reached as the other benches reach it: with fast
 * acquisition on, the boost's comparators defeat a direct operating point
-* (failure note 69).
+* (failure note 69). The control section ahead of the include keeps the
+* include out of the netlist that the release's continuation copies.
+.control
+set release_deck = run.sp
+.endc
 .include benches/release.inc
 .control
 echo dark pass

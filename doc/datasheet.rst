@@ -1103,8 +1103,9 @@ that the model bench printed in the sign-off run, one column per corner.
 Every block is drawn, and each area below is the CELL.area_um2 figure of
 its own sign-off run (``signoff run signoff/BLOCK.toml``); the core's is
 that of ``signoff run signoff/onarx_core.toml``, measured on the
-assembled layout (doc/layout.rst, section 9). The core is 767.38 um by
-317.90 um against a budget of 0.25 mm2. The sequencer's area is that of
+assembled layout (doc/layout.rst, section 9). The core is 789.38 um by
+316.60 um against a budget of 0.25 mm2, which the two mode blocks of each
+half and the two mode shifters leave with less than 0.1 % to spare. The sequencer's area is that of
 its routed die (section 9).
 
 The bottom row sets the core's width: the test DAC (428.9 um wide, set by

@@ -959,7 +959,12 @@ restore loops. The same run with fast_acq low solved as before.
 
 Fix: the deck reaches the dark point through benches/release.inc, as the
 sign-off's benches do, and the project's Python gives ngspice the
-project's root (variable ROOT) for the continuation script.
+project's root (variable ROOT) for the continuation script. The first
+such run repeated its release for half an hour: the project's runner
+keeps .include lines as they are, where the sign-off writes them out, so
+the continuation copied the include of release.inc into the dark pass,
+which released again. A control section ahead of that include now ends
+the netlist that the continuation copies.
 
 70. The 50 uA sweep jumped to a railed point on the extracted core
 ------------------------------------------------------------------

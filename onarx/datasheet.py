@@ -138,7 +138,7 @@ def gain_spread(spec_folder):
 
 # ---------------------------------------------------------------- area
 INSTANCES = {"tia_half": 2, "dcr_integrator": 2, "output_stage": 1, "bias_mirror": 1,
-             "test_dac": 1, "level_shifter": 15}
+             "test_dac": 1, "level_shifter": 17, "acq_boost": 2, "sink_range": 2}
 CORE = "onarx_core"
 BUDGET_UM2 = 0.25e6
 

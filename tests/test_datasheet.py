@@ -47,15 +47,16 @@ def test_trim_run_without_a_trimmed_figure_fails(tmp_path):
 # ---------------------------------------------------------------- area
 AREAS = {"tia_half": 22000.0, "dcr_integrator": 20000.0, "output_stage": 8000.0,
          "bias_mirror": 30000.0, "test_dac": 40000.0, "level_shifter": 200.0,
-         "onarx_core": 200000.0}
+         "acq_boost": 5000.0, "sink_range": 1000.0, "onarx_core": 200000.0}
 
 
 def test_area_shares_of_known_blocks():
     text = datasheet.area_table(AREAS)
-    # 2 x 22000 + 2 x 20000 + 8000 + 30000 + 40000 + 15 x 200 = 165000
+    # 2 x 22000 + 2 x 20000 + 8000 + 30000 + 40000 + 17 x 200 + 2 x 5000 + 2 x 1000 = 177400
     assert "   * - tia_half\n     - 2\n     - 22000\n     - 44000\n     - 22.0" in text
-    assert "   * - level_shifter\n     - 15\n     - 200\n     - 3000\n     - 1.5" in text
-    assert "   * - wiring, channels and spacing\n     - \n     - \n     - 35000\n     - 17.5" in text
+    assert "   * - level_shifter\n     - 17\n     - 200\n     - 3400\n     - 1.7" in text
+    assert "   * - acq_boost\n     - 2\n     - 5000\n     - 10000\n     - 5.0" in text
+    assert "   * - wiring, channels and spacing\n     - \n     - \n     - 22600\n     - 11.3" in text
     assert "   * - budget\n     - \n     - \n     - 250000\n     - 125.0" in text
 
 

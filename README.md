@@ -148,7 +148,7 @@ errors and an LVS match.
 | level_shifter | signoff/level_shifter.toml | 10.0 x 17.1 | 171 | level_shifter_delay, shifter_block.delay_ns 20 ns or less |
 | acq_boost | signoff/acq_boost.toml | 53.3 x 95.9 | 5113 | acq_boost_up, _down, _window, _inside and _off on the boost bench |
 | sink_range | signoff/sink_range.toml | 31.5 x 30.0 | 945 | sink_range_headroom, _gm and _off on the range bench |
-| onarx_core | signoff/onarx_core.toml | 767.4 x 317.9 | 243950 | onarx_core_power, core_power.power_mw 5 mW or less (tt) |
+| onarx_core | signoff/onarx_core.toml | 789.4 x 316.6 | 249918 | onarx_core_power, core_power.power_mw 5 mW or less (tt) |
 
 The following notes apply to the benches.
 
