@@ -5,6 +5,12 @@
 * logic_pins.inc or by the deck's own sources, and the device line of the
 * front end is the deck's own.
 
+* 500 Newton iterations for an operating point: with 100, the points
+* that a bench's second pass solves from the continuation's node sets
+* failed at 50 uA with amb_hi high and at ff_cold with fast_acq high, and
+* fell back to a wrong transient point (failure note 71).
+.option itl1=500
+
 * ---------------------------------------------------------------- supplies
 vsupply vdd  0 {vdd}
 vlogic  vddd 0 {vddd}

@@ -980,3 +980,23 @@ Fix: the continuation sweeps of the ac, ambient, func, noise and stab
 benches allow 400 iterations a step (itl2) in place of 100. The ambient
 bench then read dev_db 0.087 dB at 50 uA and the stab bench 81.6 to
 87.0 deg (TIA) and 87.5 to 88.1 deg (restore) at tt on the extracted core.
+
+71. Second passes fell back to a wrong transient point
+------------------------------------------------------
+
+In the first sign-off run with the modes (``make signoff``), three runs
+gave no value: ac at tt and ss_cold with amb_hi high and 50 uA ('response
+does not fall 3 dB above the reference', Zt of 74 mV/A at 10 Hz), and
+stab at ff_cold with fast_acq high and 20 uA ('loop gain never crosses
+unity'). In each, the ambient continuation had ended on the right point
+(at tt: sink gate 1.989 V, vo_a 1.305 V), but the second pass's operating
+point, solved from those node sets after the netlist was loaded again (or
+after each trim code's reset in stab), ran out of ngspice's 100 Newton
+iterations, failed gmin and source stepping and became a transient
+operating point on a wrong branch.
+
+Fix: benches/frontend.inc allows 500 iterations (.option itl1=500), a
+card of the netlist, so that it survives the reload and each reset. The
+same runs, repeated from their own decks with that card, solved directly
+and read Zt of 233 kOhm in band (ac, tt) and 80.3 to 85.9 deg and 88.2 to
+88.7 deg (stab, ff_cold).
