@@ -3,13 +3,11 @@
 # ----------------------------------------------------------------------------
 """Print the figures of benches/boost.sp from the sweeps it wrote.
 
-    python3 -m onarx.boost_post [FOLDER]
+    python3 -m onarx.post boost [FOLDER]
 
-FOLDER defaults to $SIGNOFF_DIR.  Each file holds the offset of sense from
+Each file holds the offset of sense from
 ref and the current that the block drives into the held gate.
 """
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -65,22 +63,3 @@ def boost(folder):
         _, disabled = read_sweep(folder / file)
         figures[name] = float(np.abs(disabled).max()) * 1e12
     return figures
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not folder.is_dir():
-        print(f"boost_post: no run folder {folder}", file=sys.stderr)
-        return 2
-    try:
-        figures = boost(folder)
-    except MeasurementError as error:
-        print(f"boost_post: {error}", file=sys.stderr)
-        return 1
-    measure.print_figures(figures)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from onarx import acquisition, measure
+from onarx import acquisition, boost_post, measure
 from onarx.measure import MeasurementError
 
 SIGNAL_HZ = 100e3
@@ -162,7 +162,7 @@ def dac_block(folder):
 BENCHES = {"ac": ac, "noise": noise, "stab": stab, "tia": tia, "restore_loop": restore_loop,
            "outstage": outstage,
            "ambient": ambient, "acquire": acquire, "power": power, "func": func, "dac": dac,
-           "dac_block": dac_block}
+           "dac_block": dac_block, "boost": boost_post.boost}
 
 
 def main(argv=None):

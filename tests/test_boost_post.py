@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from onarx import boost_post
+from onarx import boost_post, post
 from onarx.measure import MeasurementError
 
 
@@ -85,7 +85,7 @@ def test_short_sweep_or_no_window_fail(tmp_path):
 
 def test_main_prints_each_trip(tmp_path, capsys):
     write_bench(tmp_path)
-    assert boost_post.main([str(tmp_path)]) == 0
+    assert post.main(["boost", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert [line for line in lines if line.startswith("window_mv")] == ["window_mv = 220", "window_mv = 310"]
-    assert boost_post.main([str(tmp_path / "absent")]) == 2
+    assert post.main(["boost", str(tmp_path / "absent")]) == 2
