@@ -35,7 +35,9 @@ set release_deck = run.sp
 .include benches/release.inc
 .control
 echo dark pass
-option method=gear reltol=1e-4
+* trtol=1 as in the acquire bench: with fast_acq high the tt run stopped at
+* node iref 50 us after the step back (failure note 66)
+option method=gear reltol=1e-4 trtol=1
 save outp outn xdut.xcore.vo_a xdut.xcore.vo_b @iamb_step_a[current] xdut.gate_a xdut.gate_b
 * a 200 ns step limit puts 50 points on each period of the 100 kHz sine
 tran 200n $&t_stop 0 200n

@@ -5,7 +5,10 @@ as IP for the optical data input of an automotive visible-light receiver.
 Its trimmed differential transimpedance is 200 kOhm over 1.5 MHz or more.
 An integrator DC-restore loop at each input removes up to 20 uA of ambient
 photocurrent before it reaches the feedback resistor, and a built-in test
-DAC lets a tester trim the gain in the dark.
+DAC lets a tester trim the gain in the dark. Two mode pins add a fast
+acquisition, which brings the output back within 0.2 ms of an ambient
+step or a power-up in sunlight, and a high-ambient range of 50 uA per
+input (doc/datasheet.rst, section 8).
 
 Every block is hand-written SPICE on the kit's high-voltage devices, rppd
 resistors and MIM capacitors, sized from gm/ID tables that `onarx.gmid`
