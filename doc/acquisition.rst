@@ -59,13 +59,18 @@ the settled window, or when an input file is missing or garbled.
 3. Results
 ----------
 
-The run is made by one command, which runs both corners at once and
-writes build/acquisition/summary.txt::
+The run is made by one command, which runs each corner with fast_acq low
+and high, four ngspice runs at once, and writes
+build/acquisition/summary.txt and the curve doc/acquisition_modes.png::
 
-    make acquisition      # python3 -m onarx.acquisition --corner tt --corner ss_hot
+    make acquisition      # python3 -m onarx.acquisition --corner tt --corner ss_hot ...
 
-Both corners take about 5.5 minutes together, one ngspice run each. The
-results are listed in the following table.
+The deck reaches its dark point through benches/release.inc, as the
+sign-off's benches do (failure note 69). The four runs took 19 minutes
+beside a sign-off run. The table below gives fast_acq low; the tt figures
+come from ``python3 -m onarx.acquisition --corner tt`` on this commit, the
+ss_hot figures from the run before it, whose only difference was the
+deck's default truncation tolerance (failure note 66).
 
 .. list-table::
    :header-rows: 1
@@ -77,17 +82,28 @@ results are listed in the following table.
      - Amplitude at 20 uA (mV)
      - Amplitude dark again (mV)
    * - tt
-     - 1.80
+     - 1.81
      - 0.97
-     - 20.49
-     - 20.56
-     - 20.49
+     - 20.58
+     - 20.65
+     - 20.58
    * - ss_hot
-     - 2.54
-     - 2.09
-     - 22.59
-     - 22.64
-     - 22.59
+     - 2.53
+     - 2.10
+     - 22.67
+     - 22.73
+     - 22.68
+
+With fast_acq high the boost of each half drives about 0.27 uA into its
+sink gate while the TIA output is outside the boost's window, and the
+output is back after 0.06 ms (step up) and 0.03 ms (step down) at tt, and
+after 0.09 and 0.08 ms at ss_hot. The sign-off's acquire bench holds the
+same figures, and the power-up under 20 uA, at every corner (row
+fast_acquisition, 0.2 ms).
+
+.. figure:: acquisition_modes.png
+
+   TIA output A and Vod after the step up at tt, fast_acq low and high.
 
 On the step up the TIA outputs fall to 11 mV (tt) and 16 mV (ss_hot) and
 stay under 0.3 V for 1.5 ms and 1.9 ms while the gates slew upward, as

@@ -185,10 +185,9 @@ The table gives every row of the specification and of the project's own
 sign-off configuration, with the minimum, the typical value (worst at tt)
 and the maximum over all of its runs (corners, ambient, temperatures and
 mismatch samples). Every figure comes from one run of ``signoff run -j 8
-signoff/onarx.toml`` (SIGNOFF PASS) on the circuits, benches, trim
-procedure and configuration of this commit, with the GDS and extraction
-that ``make build`` wrote from them (only the documents changed after
-it), the same run as the README's results, and the table is written
+signoff/onarx.toml`` (SIGNOFF PASS) within ``.ci/run`` on a fresh clone
+of commit 07340c7, with the GDS and extraction that ``make build`` wrote
+there, the same run as the README's results, and the table is written
 from that run by ``python3 -m onarx.datasheet``. The View column names what
 was simulated: extracted core means the drawn and assembled core,
 extracted by Magic (capacitance only) with its parallel transistor fingers
@@ -216,10 +215,10 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
      - Status
    * - zt_trimmed_27c
      - differential transimpedance after trim, at 27 C
-     - 4
-     - 199.3
-     - 199.3
-     - 201.8
+     - 6
+     - 199.5
+     - 199.5
+     - 202.1
      - at least 196, at most 204
      - kOhm
      - extracted core
@@ -227,9 +226,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - zt_trimmed_temperature
      - differential transimpedance trimmed at 27 C, at -40 C and 125 C
      - 12
-     - 197.3
-     - 197.7
-     - 203.2
+     - 197.5
+     - 197.9
+     - 203.5
      - at least 192, at most 208
      - kOhm
      - extracted core
@@ -237,9 +236,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - zt_trimmed_27c_mismatch
      - differential transimpedance after trim, at 27 C, with mismatch
      - 16
-     - 199.1
-     - 203.1
-     - 203.1
+     - 199.4
+     - 199.4
+     - 200.5
      - at least 196, at most 204
      - kOhm
      - extracted core
@@ -247,9 +246,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - bandwidth
      - -3 dB bandwidth, at zero and 20 uA ambient
      - 8
-     - 1.847
-     - 2.301
-     - 2.908
+     - 1.843
+     - 2.296
+     - 2.907
      - at least 1.5
      - MHz
      - extracted core
@@ -257,9 +256,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - highpass_corner
      - high-pass corner of the DC-restore loop, at zero and 20 uA ambient
      - 8
-     - 0.5085
-     - 1.965
-     - 2.873
+     - 0.5051
+     - 1.947
+     - 2.842
      - at most 5
      - kHz
      - extracted core
@@ -267,9 +266,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - noise
      - input-referred noise, 1 kHz to 2 MHz, no ambient, photodiode shot noise excluded
      - 4
-     - 1.652
-     - 1.92
-     - 2.331
+     - 1.653
+     - 1.922
+     - 2.334
      - at most 6
      - nA
      - extracted core
@@ -277,9 +276,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - noise_stretch
      - input-referred noise, stretch
      - 4
-     - 1.652
-     - 1.92
-     - 2.331
+     - 1.653
+     - 1.922
+     - 2.334
      - at most 4
      - nA
      - extracted core
@@ -287,9 +286,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - ambient_rejection
      - output change with 20 uA ambient on each input, 200 nA pp at 100 kHz
      - 4
-     - 0.02394
-     - 0.03568
-     - 0.05098
+     - 0.03547
+     - 0.04801
+     - 0.0643
      - at most 1
      - dB
      - extracted core
@@ -317,9 +316,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - tia_phase_margin
      - phase margin of each transimpedance loop, at zero and 20 uA ambient
      - 32
-     - 79.84
-     - 81.63
-     - 99.22
+     - 79.64
+     - 81.42
+     - 98.97
      - at least 50
      - deg
      - extracted core
@@ -327,9 +326,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - dcr_phase_margin
      - phase margin of each DC-restore loop, at zero and 20 uA ambient
      - 32
-     - 88.48
-     - 88.65
-     - 89.61
+     - 88.24
+     - 88.42
+     - 89.55
      - at least 50
      - deg
      - extracted core
@@ -337,9 +336,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - startup
      - largest difference of a bias current, the test DAC's own bias included, between the end of a power-up transient from 0 V and the operating point
      - 4
-     - 1.399e-05
-     - 1.399e-05
-     - 0.001689
+     - 7.259e-05
+     - 7.259e-05
+     - 0.001828
      - at most 5
      - %
      - extracted core
@@ -357,9 +356,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - function_typical
      - differential eye height, 1 Mb/s Manchester data of 200 nA pp over 20 uA ambient, at typical
      - 1
-     - 41.17
-     - 41.17
-     - 41.17
+     - 41.28
+     - 41.28
+     - 41.28
      - at least 20
      - mV
      - extracted core
@@ -367,9 +366,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - function
      - differential eye height, 1 Mb/s Manchester data of 200 nA pp over 20 uA ambient
      - 4
-     - 37.13
-     - 41.17
-     - 45.87
+     - 37.24
+     - 41.28
+     - 45.98
      - at least 20
      - mV
      - extracted core
@@ -377,9 +376,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - model_agreement
      - model against transistors, in-band transimpedance
      - 32
-     - 0.1361
-     - 1.061
-     - 1.476
+     - 0.226
+     - 1.365
+     - 1.836
      - at most 3
      - %
      - model
@@ -437,9 +436,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - cmrr_stretch
      - common-mode photocurrent rejection at 100 kHz after trim, with mismatch, stretch
      - 8
-     - 51.59
-     - 51.59
-     - 76.74
+     - 54.57
+     - 54.57
+     - 77.24
      - at least 40
      - dB
      - extracted core
@@ -467,8 +466,8 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - sink_gate_vrep
      - each sink gate against the replica gate at trim code 0: near zero in the dark, 21 uA through the sink with Rs at 20 uA, and far outside either bound when a restore loop is latched at a rail
      - 12
-     - 8.738
-     - 9.88
+     - 8.734
+     - 9.873
      - 1081
      - at least -100, at most 1500
      - mV
@@ -477,9 +476,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - dcr_loop_sign_typical
      - phase margin of each DC-restore loop at the typical corner, read against negative feedback, so that a loop of the wrong sign reads near -90 deg; the short run at which the swapped-integrator fault is aimed
      - 8
-     - 88.65
-     - 88.65
-     - 89.53
+     - 88.42
+     - 88.42
+     - 89.46
      - at least 50
      - deg
      - extracted core
@@ -487,9 +486,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - tia_phase_margin_typical
      - phase margin of each transimpedance loop at the typical corner, at zero and 20 uA ambient; the short run at which the Cf fault is aimed on transistors
      - 8
-     - 81.63
-     - 81.63
-     - 87.17
+     - 81.42
+     - 81.42
+     - 86.96
      - at least 50
      - deg
      - extracted core
@@ -517,9 +516,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - model_bandwidth
      - -3 dB bandwidth of the compiled model against the front end on transistors, trim code 15, AC into ina through the photodiode model, with 0 and 20 uA of ambient, one value for each
      - 8
-     - 0.01274
-     - 0.8715
-     - 1.018
+     - 0.0032
+     - 0.8417
+     - 1.01
      - at most 3
      - %
      - model
@@ -527,9 +526,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - model_bandwidth_typical
      - -3 dB bandwidth of the compiled model against the transistors at the typical corner; the short run at which the second-pole fault is aimed
      - 2
-     - 0.1977
-     - 0.8715
-     - 0.8715
+     - 0.0032
+     - 0.8417
+     - 0.8417
      - at most 3
      - %
      - model
@@ -537,9 +536,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - model_highpass
      - high-pass corner of the compiled model against the front end on transistors, trim code 15, with 0 and 20 uA of ambient, one value for each; it holds the model's restore loop and the sink's slope at the lit point
      - 8
-     - 1.05
-     - 4.181
-     - 4.895
+     - 1.876
+     - 3.425
+     - 4.193
      - at most 10
      - %
      - model
@@ -559,7 +558,7 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
      - 8
      - 6
      - 6
-     - 7
+     - 6
      - at least 1
      - 
      - extracted core
@@ -567,9 +566,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - trim_return_gate
      - each sink gate against vrep 0.5 us after test_en falls at the end of the trim sequence, so that leaving test mode kicks no sink current
      - 18
-     - 9.859
-     - 15.38
-     - 15.38
+     - 15.59
+     - 22.7
+     - 23.22
      - at most 50
      - mV
      - extracted core
@@ -577,9 +576,9 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - trim_return_gate_typical
      - each sink gate against vrep 0.5 us after test_en falls, at the typical corner and 27 C; the short run at which the C_int fault is aimed
      - 2
-     - 13.01
-     - 13.03
-     - 13.03
+     - 19.26
+     - 19.34
+     - 19.34
      - at most 50
      - mV
      - extracted core
@@ -587,11 +586,121 @@ in Icarus and routed the sequencer after the stock OpenROAD flow.
    * - trim_return_gate_mismatch
      - each sink gate against vrep 0.5 us after test_en falls, with mismatch
      - 16
-     - 12.44
-     - 13.35
-     - 13.35
+     - 17.85
+     - 19.65
+     - 19.65
      - at most 50
      - mV
+     - extracted core
+     - met
+   * - fast_acquisition
+     - with fast_acq high, time the output is lost after an ambient step of 0 to 20 uA on both inputs and back (powerup 0), and after the end of a 10 us supply ramp under 20 uA (powerup 1): until the 100 kHz amplitude of Vod stays within 1 dB of its settled value and neither TIA output is within 0.3 V of a rail
+     - 11
+     - 0.05
+     - 0.1
+     - 0.14
+     - at most 0.2
+     - ms
+     - extracted core
+     - met
+   * - function_fast
+     - eye of the func bench's Manchester data over 20 uA of ambient with fast_acq high
+     - 4
+     - 37.24
+     - 41.28
+     - 45.98
+     - at least 20
+     - mV
+     - extracted core
+     - met
+   * - boost_toggles
+     - turn-ons of each half's acquisition boost during the func bench's data with fast_acq high, once the lit point has settled
+     - 4
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - 
+     - extracted core
+     - met
+   * - tia_phase_margin_fast
+     - phase margin of each transimpedance loop with fast_acq high, at codes 0 and 15 and at 0 and 20 uA
+     - 32
+     - 79.64
+     - 81.42
+     - 98.97
+     - at least 50
+     - deg
+     - extracted core
+     - met
+   * - dcr_phase_margin_fast
+     - phase margin of each DC-restore loop with fast_acq high: the boost is enabled and idle inside its window, so the loop is the linear one
+     - 32
+     - 88.24
+     - 88.42
+     - 89.55
+     - at least 50
+     - deg
+     - extracted core
+     - met
+   * - ambient_rejection_high
+     - 200 nA pp at 100 kHz with 50 uA of ambient on each input against the dark case, amb_hi high, the lit point reached by the ambient continuation from the dark point
+     - 4
+     - 0.06256
+     - 0.08736
+     - 0.1158
+     - at most 1
+     - dB
+     - extracted core
+     - met
+   * - highpass_corner_high
+     - high-pass corner at trim code 15 with amb_hi high, at 0 and 50 uA of ambient on each input
+     - 8
+     - 0.5969
+     - 3.048
+     - 4.479
+     - at most 5
+     - kHz
+     - extracted core
+     - met
+   * - bandwidth_high
+     - -3 dB bandwidth at trim code 15 with amb_hi high, at 0 and 50 uA of ambient on each input
+     - 8
+     - 1.819
+     - 2.261
+     - 2.903
+     - at least 1.5
+     - MHz
+     - extracted core
+     - met
+   * - tia_phase_margin_high
+     - phase margin of each transimpedance loop with amb_hi high, at codes 0 and 15 and at 0 and 50 uA
+     - 31
+     - 79.33
+     - 81.08
+     - 98.77
+     - at least 50
+     - deg
+     - extracted core
+     - met
+   * - dcr_phase_margin_high
+     - phase margin of each DC-restore loop with amb_hi high, at codes 0 and 15 and at 0 and 50 uA
+     - 32
+     - 87.23
+     - 87.53
+     - 89.43
+     - at least 50
+     - deg
+     - extracted core
+     - met
+   * - noise_high
+     - input-referred noise from 1 kHz to 2 MHz with amb_hi high and no ambient, photodiode shot noise excluded
+     - 4
+     - 1.725
+     - 1.981
+     - 2.379
+     - at most 6
+     - nA
      - extracted core
      - met
 
@@ -642,105 +751,105 @@ The runs of the trim bench in the sign-off run are listed below.
    * - ff_cold -40
      - 183.5 / 183.5
      - 13 / 13
-     - 201.6 / 201.6
-     - 9.859 / 10.9
-     - 0.7344
+     - 201.9 / 202
+     - 15.59 / 16.7
+     - 0.5775
    * - ff_cold 125
      - 183.5 / 183.5
      - 13 / 13
-     - 197.3 / 197.3
-     - 14.8 / 15.2
-     - 0.7344
+     - 197.5 / 197.7
+     - 22.75 / 23.22
+     - 0.5775
    * - ff_cold 27
      - 183.5 / 183.5
      - 13 / 13
-     - 199.5 / 199.5
-     - 11.67 / 12.41
-     - 0.7344
+     - 199.7 / 199.9
+     - 18.3 / 19.11
+     - 0.5775
    * - ss_hot -40
      - 227.7 / 227.7
      - 1 / 1
-     - 203.2 / 203.2
-     - 11.24 / 11.37
-     - 0.8572
+     - 203.4 / 203.5
+     - 16.5 / 16.68
+     - 0.7415
    * - ss_hot 125
      - 227.7 / 227.7
      - 1 / 1
-     - 200.8 / 200.8
-     - 14.52 / 14.62
-     - 0.8572
+     - 201 / 201
+     - 21.23 / 21.39
+     - 0.7415
    * - ss_hot 27
      - 227.7 / 227.7
      - 1 / 1
-     - 201.8 / 201.8
-     - 12.46 / 12.58
-     - 0.8572
+     - 202 / 202.1
+     - 18.3 / 18.48
+     - 0.7415
    * - tt -40
      - 205.5 / 205.5
      - 6 / 6
-     - 201 / 201
-     - 11.5 / 11.79
-     - 0.7344
+     - 201.2 / 201.3
+     - 17.03 / 17.39
+     - 0.5775
    * - tt 125
      - 205.5 / 205.5
      - 6 / 6
-     - 197.7 / 197.7
-     - 15.38 / 15.32
-     - 0.7344
+     - 197.9 / 198
+     - 22.69 / 22.7
+     - 0.5775
    * - tt 27
      - 205.5 / 205.5
      - 6 / 6
-     - 199.3 / 199.3
-     - 13.01 / 13.03
-     - 0.7344
+     - 199.5 / 199.6
+     - 19.26 / 19.34
+     - 0.5775
    * - tt 27 sample 1
-     - 206.1 / 206
+     - 205.9 / 205.8
      - 6 / 6
-     - 199.9 / 200
-     - 12.87 / 13.35
-     - 7.341
+     - 200.5 / 200.5
+     - 19.46 / 19.59
+     - 6.241
    * - tt 27 sample 2
-     - 205.3 / 204.8
-     - 7 / 7
-     - 203.1 / 202.6
-     - 13.19 / 12.58
-     - 4.441
-   * - tt 27 sample 3
      - 205.4 / 205.4
      - 6 / 6
-     - 199.7 / 199.7
-     - 13.13 / 13.03
-     - 6.077
+     - 200.1 / 200.2
+     - 19.42 / 19.5
+     - 4.941
+   * - tt 27 sample 3
+     - 205.8 / 206.1
+     - 6 / 6
+     - 199.4 / 199.6
+     - 19.45 / 19.65
+     - 6.441
    * - tt 27 sample 4
-     - 205.6 / 205.6
+     - 206.3 / 206.5
      - 6 / 6
-     - 199.3 / 199.4
-     - 12.44 / 13.3
-     - 5.941
+     - 199.7 / 199.8
+     - 17.85 / 18.42
+     - 0.5775
    * - tt 27 sample 5
-     - 205.8 / 205.7
+     - 206.8 / 206.9
      - 6 / 6
-     - 199.4 / 199.4
-     - 12.44 / 12.75
-     - 4.441
+     - 200.1 / 200.3
+     - 19.01 / 19.6
+     - 5.641
    * - tt 27 sample 6
-     - 203.9 / 204
-     - 7 / 7
-     - 202.4 / 202.5
-     - 13.16 / 13.28
-     - 5.241
+     - 206 / 205.8
+     - 6 / 6
+     - 199.8 / 199.8
+     - 18.15 / 19.62
+     - 7.482
    * - tt 27 sample 7
-     - 205.3 / 205.1
+     - 205.7 / 205.9
      - 6 / 6
-     - 199.2 / 199.1
-     - 13.19 / 12.96
-     - 5.241
+     - 199.4 / 199.6
+     - 19.57 / 19.61
+     - 5.577
    * - tt 27 sample 8
-     - 206.3 / 206.2
+     - 205.8 / 205.8
      - 6 / 6
-     - 200.1 / 200
-     - 12.48 / 12.65
-     - 3.502
+     - 199.4 / 199.8
+     - 18.06 / 19.57
+     - 6.441
 
 .. generated trim end
 
@@ -765,15 +874,15 @@ transistors of the sign-off corners at 27 C.
    * - before trim (code 8, 27 C, test mode)
      - 34
      - 183.5
-     - 205.5
+     - 205.8
      - 227.7
      - 21.5
    * - after trim (normal mode, run temperature)
      - 34
-     - 197.3
-     - 199.9
-     - 203.2
-     - 2.94
+     - 197.5
+     - 199.8
+     - 203.5
+     - 2.99
 
 .. generated spread end
 
@@ -781,33 +890,51 @@ transistors of the sign-off corners at 27 C.
 ----------------------------------
 
 An ambient step moves each sink gate by up to 0.75 V on 20 pF, and the
-weak-inversion integrator slews at a few nA, so the output is lost for
-milliseconds after a step. The transistor figures come from ``make
-acquisition`` (the acquisition note, section 1), which steps the ambient current of both
-inputs from 0 to 20 uA and back. The output counts as lost until the
-100 kHz signal is back within 1 dB of its settled amplitude. The same
-steps with the fitted model (``make model-acquisition``, the model note)
-settle the sink gates in the same time as the transistors (2.71 against
-2.7 ms at tt, 3.58 against 3.5 ms at ss_hot), but give the output back
-earlier (1.59 and 0.41 ms at tt). The model's output recovers before its
-gate has settled, so the transistor figures below are the ones that
-stand.
+weak-inversion integrator slews at a few nA, so with fast_acq low the
+output is lost for milliseconds after a step. The transistor figures come
+from ``make acquisition`` (the acquisition note), which steps the ambient
+current of both inputs from 0 to 20 uA and back, once with fast_acq low
+and once high. The output counts as lost until the 100 kHz signal is back
+within 1 dB of its settled amplitude and neither TIA output is within
+0.3 V of a rail. The same steps with the fitted model (``make
+model-acquisition``, the model note) settle the sink gates in the same
+time as the transistors with fast_acq low (2.71 against 2.7 ms at tt,
+3.58 against 3.5 ms at ss_hot), but give the output back earlier (1.59
+and 0.41 ms at tt); those model figures were fitted before the modes were
+added and were not rerun. The transistor figures below are the ones that
+stand. The tt rows come from ``python3 -m onarx.acquisition --corner tt``
+on this commit's circuits, the ss_hot rows from ``make acquisition`` on
+the same circuits one commit earlier, whose deck took the default
+truncation tolerance (failure note 66); both on the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - fast_acq
      - Lost after 0 to 20 uA (ms)
      - Lost after 20 to 0 uA (ms)
      - View
    * - tt
-     - 1.80
+     - low
+     - 1.81
      - 0.97
-     - transistors
+     - schematic
+   * - tt
+     - high
+     - 0.06
+     - 0.03
+     - schematic
    * - ss_hot
-     - 2.54
-     - 2.09
-     - transistors
+     - low
+     - 2.53
+     - 2.10
+     - schematic
+   * - ss_hot
+     - high
+     - 0.09
+     - 0.08
+     - schematic
 
 8. Operating modes
 ------------------
@@ -905,7 +1032,7 @@ flow bench of the sign-off run.
    * - fast corner
      - setup slack 799.4616 ns, hold slack 0.1818 ns
    * - run time
-     - 112 s
+     - 116 s
 
 .. generated flow end
 
@@ -940,50 +1067,50 @@ that the model bench printed in the sign-off run, one column per corner.
      - ss_hot
      - tt
    * - zt_err_pct
-     - 0.5128 / 0.5124 / 0.5923 / 0.5919 / 1.213 / 1.212 / 1.476 / 1.476
-     - 0.3898 / 0.3896 / 0.4667 / 0.4666 / 0.8972 / 0.8969 / 1.118 / 1.117
-     - 0.1363 / 0.1361 / 0.2019 / 0.2017 / 0.525 / 0.5246 / 0.7039 / 0.7036
-     - 0.3141 / 0.3138 / 0.3857 / 0.3854 / 0.8473 / 0.8469 / 1.061 / 1.061
+     - 0.6264 / 0.6763 / 0.7117 / 0.7643 / 1.434 / 1.532 / 1.725 / 1.836
+     - 0.4965 / 0.5432 / 0.5767 / 0.6255 / 1.089 / 1.174 / 1.33 / 1.425
+     - 0.226 / 0.2653 / 0.2818 / 0.3194 / 0.689 / 0.7662 / 0.8767 / 0.96
+     - 0.4134 / 0.4574 / 0.4851 / 0.53 / 1.036 / 1.122 / 1.27 / 1.365
    * - bw_err_pct
-     - 0.7177 / 0.203
-     - 0.8529 / 0.01274
-     - 1.018 / 0.5322
-     - 0.8715 / 0.1977
+     - 0.6768 / 0.4188
+     - 0.7866 / 0.2062
+     - 1.01 / 0.3677
+     - 0.8417 / 0.0032
    * - hp_err_pct
-     - 4.389 / 1.478
-     - 4.895 / 1.05
-     - 3.833 / 2.247
-     - 4.181 / 1.908
+     - 3.483 / 2.561
+     - 4.193 / 1.876
+     - 3.197 / 3.075
+     - 3.425 / 2.836
    * - zt_model_kohm
      - 169.9 / 169.9 / 197.7 / 197.7 / 169.9 / 169.9 / 197.7 / 197.7
      - 210.1 / 210.1 / 244.4 / 244.4 / 210.2 / 210.2 / 244.5 / 244.5
      - 208 / 208 / 241.9 / 241.9 / 208 / 208 / 242 / 242
      - 188.5 / 188.5 / 219.3 / 219.3 / 188.6 / 188.6 / 219.4 / 219.4
    * - zt_transistor_kohm
-     - 170.6 / 170.6 / 198.6 / 198.6 / 171.5 / 171.5 / 199.9 / 199.9
-     - 210.8 / 210.8 / 245.3 / 245.3 / 211.7 / 211.7 / 246.5 / 246.5
-     - 208.2 / 208.2 / 242.2 / 242.2 / 208.7 / 208.7 / 242.9 / 242.9
-     - 189 / 189 / 219.9 / 219.9 / 189.7 / 189.7 / 220.9 / 220.9
+     - 170.8 / 170.9 / 198.9 / 199 / 172 / 172.2 / 200.5 / 200.8
+     - 211.1 / 211.2 / 245.6 / 245.7 / 212.1 / 212.3 / 247.1 / 247.4
+     - 208.4 / 208.5 / 242.4 / 242.5 / 209.2 / 209.4 / 243.5 / 243.8
+     - 189.2 / 189.3 / 220.2 / 220.3 / 190.1 / 190.3 / 221.5 / 221.8
    * - bw_model_mhz
      - 2.888 / 2.888
      - 1.847 / 1.847
      - 1.855 / 1.854
      - 2.297 / 2.296
    * - bw_transistor_mhz
-     - 2.908 / 2.882
-     - 1.863 / 1.847
-     - 1.874 / 1.864
-     - 2.317 / 2.301
+     - 2.907 / 2.876
+     - 1.862 / 1.843
+     - 1.873 / 1.861
+     - 2.316 / 2.296
    * - hp_model_khz
      - 1.199 / 2.915
      - 1.007 / 2.283
      - 0.489 / 1.302
      - 0.7993 / 2.002
    * - hp_transistor_khz
-     - 1.254 / 2.873
-     - 1.058 / 2.26
-     - 0.5085 / 1.273
-     - 0.8342 / 1.965
+     - 1.242 / 2.842
+     - 1.051 / 2.241
+     - 0.5051 / 1.263
+     - 0.8276 / 1.947
    * - tia_pm_deg
      - 77.64 / 82.52 / 77.64 / 82.52
      - 90.43 / 95.28 / 90.48 / 95.32
@@ -1137,47 +1264,57 @@ above its devices (failure note 51).
      - 2
      - 22410
      - 44820
-     - 18.4
+     - 17.9
    * - dcr_integrator
      - 2
      - 20294
      - 40588
-     - 16.6
+     - 16.2
    * - output_stage
      - 1
      - 7774
      - 7774
-     - 3.2
+     - 3.1
    * - bias_mirror
      - 1
      - 34265
      - 34265
-     - 14.0
+     - 13.7
    * - test_dac
      - 1
      - 41607
      - 41607
-     - 17.1
+     - 16.6
    * - level_shifter
-     - 15
+     - 17
      - 171
-     - 2571
-     - 1.1
+     - 2914
+     - 1.2
+   * - acq_boost
+     - 2
+     - 5113
+     - 10226
+     - 4.1
+   * - sink_range
+     - 2
+     - 945
+     - 1890
+     - 0.8
    * - wiring, channels and spacing
      - 
      - 
-     - 72324
-     - 29.6
+     - 65833
+     - 26.3
    * - core (onarx_core)
      - 1
-     - 243950
-     - 243950
+     - 249918
+     - 249918
      - 100.0
    * - budget
      - 
      - 
      - 250000
-     - 102.5
+     - 100.0
 
 .. generated area end
 
