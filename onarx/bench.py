@@ -30,7 +30,8 @@ from onarx.corners import CROSSING_RUNS, CornerError, all_corners, corner
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "blocks"
-CELLS = ("bias_mirror", "tia_half", "dcr_integrator", "output_stage", "test_dac", "level_shifter")
+CELLS = ("bias_mirror", "tia_half", "dcr_integrator", "output_stage", "test_dac", "level_shifter",
+         "acq_boost", "sink_range")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 # the trim at both crossings of transistors and passives, with mismatch
