@@ -213,12 +213,13 @@ of half A needs to come within 10 mV of its final level.
 
 .. generated acquisition begin
 
-Model, fitted from the extracted tia_half, dcr_integrator, output_stage and the schematic of every other block: ``python3 -m onarx.model_record acquisition --corner tt --corner ss_hot``.
+Model, fitted from the extracted bias_mirror, tia_half, dcr_integrator, output_stage, test_dac, level_shifter, acq_boost, sink_range and the schematic of every other block: ``python3 -m onarx.model_record acquisition --corner tt --corner ss_hot``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - fast_acq
      - Lost after 0 to 20 uA (ms)
      - Lost after 20 uA to 0 (ms)
      - Gate within 10 mV, up (ms)
@@ -227,21 +228,41 @@ Model, fitted from the extracted tia_half, dcr_integrator, output_stage and the 
      - Fitted slew up (V/ms)
      - Amplitude dark / 20 uA (mV)
    * - tt
+     - low
      - 1.58
-     - 0.41
+     - 0.42
      - 2.71
      - 3.02
      - 0.640 to 1.561
-     - 0.346
-     - 20.53 / 20.53
+     - 0.345
+     - 20.54 / 20.54
+   * - tt
+     - high
+     - 0.08
+     - 0.04
+     - 0.37
+     - 0.88
+     - 0.640 to 1.561
+     - 13.890
+     - 20.54 / 20.54
    * - ss_hot
+     - low
      - 2.02
-     - 1.43
-     - 3.58
-     - 4.14
+     - 1.44
+     - 3.59
+     - 4.15
      - 0.589 to 1.666
      - 0.311
-     - 22.65 / 22.66
+     - 22.66 / 22.67
+   * - ss_hot
+     - high
+     - 0.10
+     - 0.06
+     - 0.56
+     - 1.34
+     - 0.589 to 1.666
+     - 12.344
+     - 22.66 / 22.67
 
 .. generated acquisition end
 
@@ -253,20 +274,31 @@ the following table beside the model's.
    :header-rows: 1
 
    * - Corner
+     - fast_acq
      - Lost after 0 to 20 uA, model / transistors (ms)
      - Lost after 20 uA to 0, model / transistors (ms)
-     - Gate within 10 mV, up, model / transistors (ms)
-     - Gate, dark to lit, transistors (V)
    * - tt
-     - 1.58 / 1.80
-     - 0.41 / 0.97
-     - 2.71 / 2.7
-     - 0.64 to 1.56
+     - low
+     - 1.58 / 1.81
+     - 0.42 / 0.97
+   * - tt
+     - high
+     - 0.08 / 0.06
+     - 0.04 / 0.03
    * - ss_hot
-     - 2.02 / 2.54
-     - 1.43 / 2.09
-     - 3.58 / 3.5
-     - 0.59 to 1.66
+     - low
+     - 2.02 / 2.53
+     - 1.44 / 2.10
+   * - ss_hot
+     - high
+     - 0.10 / 0.09
+     - 0.06 / 0.08
+
+With fast_acq low the gate takes 2.71 and 3.59 ms to come within 10 mV on
+the model, against about 2.7 and 3.5 ms on transistors, from 0.64 to
+1.56 V (tt) and 0.59 to 1.66 V (ss_hot). With fast_acq high the model's
+boost (its fitted currents and trip points) gives the output back within
+0.02 ms of the transistors.
 
 The sink gate moves as on transistors: the model's gate levels agree
 within 10 mV and its fitted slew (0.346 and 0.311 V/ms) with the
@@ -276,7 +308,7 @@ transistor figure. The lost time differs. The model gives the output back
 down. The model's op-amp is a clipped linear stage with no slewing or
 saturation recovery of its own, which is the likely cause; the difference
 was not examined further. The transistor figures stand for the datasheet:
-1.80 and 0.97 ms at tt, 2.54 and 2.09 ms at ss_hot.
+1.81 and 0.97 ms at tt, 2.53 and 2.10 ms at ss_hot with fast_acq low.
 
 4. Gain spread before trim
 --------------------------
