@@ -899,7 +899,7 @@ within 1 dB of its settled amplitude and neither TIA output is within
 0.3 V of a rail. The same steps with the fitted model (``make
 model-acquisition``, the model note) settle the sink gates in the same
 time as the transistors with fast_acq low (2.71 against 2.7 ms at tt,
-3.58 against 3.5 ms at ss_hot), but give the output back earlier (1.58
+3.59 against 3.5 ms at ss_hot), but give the output back earlier (1.58
 and 0.42 ms at tt); with fast_acq high the model gives 0.08 and 0.04 ms at
 tt and 0.10 and 0.06 ms at ss_hot. The transistor figures below are the ones that
 stand. The tt rows come from ``python3 -m onarx.acquisition --corner tt``
