@@ -285,9 +285,6 @@ def zt_error_pct(model, transistor):
 
 
 # ---------------------------------------------------------------- modes
-BOOST_EDGE = 0.005      # V, width of the model's trip at each window edge
-
-
 def fit_boost(sense, current):
     """Boost currents and trip points from a sweep of the sense input.
 

@@ -425,26 +425,25 @@ vrgate rgate 0 0
 {chr(10).join(parts)}
 .control
 dc vsweep {BOOST_SWEEP[0]} {BOOST_SWEEP[1]} {BOOST_SWEEP[2]}
-wrdata boost.txt v(sweep) i(vgate_a) i(vgate_b)
+wrdata boost.txt v(sense_a) i(vgate_a) v(sense_b) i(vgate_b)
 dc vrgate {RANGE_SWEEP[0]} {RANGE_SWEEP[1]} {RANGE_SWEEP[2]}
 wrdata range.txt v(rgate) i(vin_a) i(vin_b)
-op
-{echo_levels({"vref_dcr_modes": "v(vref_dcr)"})}
 .endc
 .end
 """
 
 
-def fit_modes(folder, vref_dcr):
+def fit_modes(folder):
     """Boost and second-sink parameters of each half from the modes deck."""
     folder = Path(folder)
-    sweep, (_, current_a, current_b) = measure.read_wrdata(folder / "boost.txt", 3)
+    _, (sense_a, current_a, sense_b, current_b) = measure.read_wrdata(folder / "boost.txt", 4)
     # the held inputs' sources deliver the sinks' current, so it reads negative there
     gate, (_, into_a, into_b) = measure.read_wrdata(folder / "range.txt", 3)
     range_a, range_b = -into_a, -into_b
     found = {}
-    for h, current, second in (("a", current_a, range_a), ("b", current_b, range_b)):
-        boost = fit.fit_boost(sweep + vref_dcr, current)
+    for h, sense, current, second in (("a", sense_a, current_a, range_a),
+                                      ("b", sense_b, current_b, range_b)):
+        boost = fit.fit_boost(sense, current)
         law = fit.fit_range(gate, second)
         found[h] = {"i_boost_up": boost["i_up"], "i_boost_down": boost["i_down"],
                     "v_boost_low": boost["v_low"], "v_boost_high": boost["v_high"],
@@ -879,8 +878,8 @@ def fit_model(header, netlist, folder, also=()):
     levels.update(read_levels(log, [f"i_{h}{code}" for h in HALVES for code in DAC_STEP]))
     dac = fit_dac(levels)
 
-    log = run_deck(modes_deck(header, netlist, levels["vref"]), folder / "modes", "modes")
-    modes = fit_modes(folder / "modes", read_levels(log, ["vref_dcr_modes"])["vref_dcr_modes"])
+    run_deck(modes_deck(header, netlist, levels["vref"]), folder / "modes", "modes")
+    modes = fit_modes(folder / "modes")
 
     fitted = {"tia_pm_deg": margins(halves)}
     try:
