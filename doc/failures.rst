@@ -1000,3 +1000,21 @@ card of the netlist, so that it survives the reload and each reset. The
 same runs, repeated from their own decks with that card, solved directly
 and read Zt of 233 kOhm in band (ac, tt) and 80.3 to 85.9 deg and 88.2 to
 88.7 deg (stab, ff_cold).
+
+72. Metal-3 risers of the bias mirror 0.21 um apart over a long run
+-------------------------------------------------------------------
+
+The kit's rule M3.e asks 0.24 um between metal-3 lines where one is
+0.39 um wide or more and they run side by side for more than 1 um. In
+the bias mirror the 0.4 um risers of sout (x = 23.95 um) and sdcr2
+(x = 23.34 um) ran 0.21 um apart from y = 33.8 to 48.2 um, once in the
+block and once more where the core places it. The block script's own
+wiring check tests 0.21 um on every layer, and the DRC of the sign-off
+run reported no violation, so neither showed it; a run of the kit's
+rule outside the sign-off did.
+
+Fix: the sout riser moved to x = 24.0 um, 0.25 um from sdcr2's. A scan,
+made with KLayout's Python outside the project's checks, of every drawn
+block and the core for metal-1 to metal-5 spacing beside wide lines
+(metal 1: 0.22 um beside 0.3 um; metal 2 to 5: 0.24 um beside 0.39 um;
+run over 1 um) then found none.

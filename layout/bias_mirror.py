@@ -543,10 +543,13 @@ SOURCES = [
     ("stia1",  9.91,   head(lower["tia1"][-1], "bottom"),        31.0),
     ("stia2",  54.61,  head(lower["tia2"][-1], "bottom"),        32.0),
     ("sslave", 108.07, head(lower["sref"][-1], "top"),           33.0),
-    ("sout",   23.95,  head(lower["out"][-1], "top"),            34.0),
+    ("sout",   24.0,   head(lower["out"][-1], "top"),            34.0),
     ("sdcr1",  1.15,   head(upper["dcr1b"][-1], "top"),          47.0),
     ("sdcr2",  94.93,  head(upper["dcr2"][0], "bottom"),         48.0),
 ]
+# sout's riser at 24.0 keeps 0.25 um from the sdcr2 riser at 23.34: beside
+# a metal-3 line 0.39 um wide or more, over a run of more than 1 um, the
+# kit asks 0.24 um (M3.e), not the 0.21 um that check() tests.
 mirrors = {info["source"]: info for placed in (short_lower, short_upper) for kind, info in placed}
 for net, riser, end, jog in SOURCES:
     y = mirrors[net]["rows"][net][2]
