@@ -1009,7 +1009,7 @@ The kit's rule M3.e asks 0.24 um between metal-3 lines where one is
 the bias mirror the 0.4 um risers of sout (x = 23.95 um) and sdcr2
 (x = 23.34 um) ran 0.21 um apart from y = 33.8 to 48.2 um, once in the
 block and once more where the core places it. The block script's own
-wiring check tests 0.21 um on every layer, and the DRC of the sign-off
+wiring check tests 0.21 um on metals 2 to 4, and the DRC of the sign-off
 run reported no violation, so neither showed it; a run of the kit's
 rule outside the sign-off did.
 
